@@ -12,7 +12,9 @@ CONFIG := signoff/lisrf.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 
-.PHONY: all cells netlists sim test signoff clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cells netlists array sim test signoff check clean
 
 all: cells netlists
 
@@ -25,11 +27,21 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 		-o $(abspath $(BUILD)/cells) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# type out the regular part of the array
-netlists: netlist/array.spice
+# type out the regular netlists and pattern benches
+GENERATED_NETLISTS := netlist/loads.spice netlist/array.spice netlist/lisrf.spice netlist/critical.spice
+GENERATED_BENCHES := bench/array.sp bench/address.sp bench/critical.sp bench/standby.sp
 
-netlist/array.spice: scripts/make_array.py
-	$(PYTHON) scripts/make_array.py > $@
+netlists: $(GENERATED_NETLISTS) $(GENERATED_BENCHES)
+
+$(GENERATED_NETLISTS) &: scripts/make_netlists.py
+	$(PYTHON) scripts/make_netlists.py netlist
+
+$(GENERATED_BENCHES) &: scripts/make_benches.py
+	$(PYTHON) scripts/make_benches.py bench
+
+# full-array checkerboard at typical
+array: BENCH = array
+array: sim
 
 # one bench at one corner while working
 sim: cells netlists
@@ -39,7 +51,10 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 signoff: cells netlists
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# tests, then sign-off of every configuration
+check: test signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,123 @@
+LISRF read energy bench
+.include $ROOT/netlist/loads.spice
+
+* supplies: column and clock driver each on their own
+vdd vdd 0 {vdd}
+vcolumn vdd_column 0 {vdd}
+vclock_driver vdd_clock 0 {vdd}
+vbench vbench 0 {vdd}
+
+* clock through a clock buffer, high (precharge) first
+vclock clk_src 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)
+xclock_buffer clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
+
+* read port inputs: row 15 in every cycle
+vre re_src 0 {vdd}
+vra0 ra0_src 0 {vdd}
+vra1 ra1_src 0 {vdd}
+vra2 ra2_src 0 {vdd}
+vra3 ra3_src 0 {vdd}
+xbuffer_re re_src 0 0 vbench vbench re sky130_fd_sc_hd__buf_2
+xbuffer_ra0 ra0_src 0 0 vbench vbench ra0 sky130_fd_sc_hd__buf_2
+xbuffer_ra1 ra1_src 0 0 vbench vbench ra1 sky130_fd_sc_hd__buf_2
+xbuffer_ra2 ra2_src 0 0 vbench vbench ra2 sky130_fd_sc_hd__buf_2
+xbuffer_ra3 ra3_src 0 0 vbench vbench ra3 sky130_fd_sc_hd__buf_2
+
+* latches, clock driver and read decoder
+xlatch_re re clk_late re_l vdd 0 input_latch
+xlatch_ra0 ra0 clk_late ra_l0 vdd 0 input_latch
+xlatch_ra1 ra1 clk_late ra_l1 vdd 0 input_latch
+xlatch_ra2 ra2 clk_late ra_l2 vdd 0 input_latch
+xlatch_ra3 ra3 clk_late ra_l3 vdd 0 input_latch
+xclock clk re_l clk_late pre_b rev_b vdd_clock 0 clock_driver
+xread_decoder ra_l0 ra_l1 ra_l2 ra_l3 re_l clk
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd 0 row_decoder
+
+* critical column, write port idle
+xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vdd pre_b rev_b rbl vs q vdd_column 0 column
+crbl rbl 0 {column_wire_scale*c_rbl_wire}
+cvs vs 0 {column_wire_scale*c_vs_wire}
+xload clk q 0 0 vbench vbench sampled sky130_fd_sc_hd__dfxtp_1
+
+* other 15 columns on PRE_B and REV_B, reading zeros
+xprecharge1 pre_b vdd vdd vdd 0 precharge
+xprecharge2 pre_b vdd vdd vdd 0 precharge
+xprecharge3 pre_b vdd vdd vdd 0 precharge
+xprecharge4 pre_b vdd vdd vdd 0 precharge
+xprecharge5 pre_b vdd vdd vdd 0 precharge
+xprecharge6 pre_b vdd vdd vdd 0 precharge
+xprecharge7 pre_b vdd vdd vdd 0 precharge
+xprecharge8 pre_b vdd vdd vdd 0 precharge
+xprecharge9 pre_b vdd vdd vdd 0 precharge
+xprecharge10 pre_b vdd vdd vdd 0 precharge
+xprecharge11 pre_b vdd vdd vdd 0 precharge
+xprecharge12 pre_b vdd vdd vdd 0 precharge
+xprecharge13 pre_b vdd vdd vdd 0 precharge
+xprecharge14 pre_b vdd vdd vdd 0 precharge
+xprecharge15 pre_b vdd vdd vdd 0 precharge
+xrestore1 vdd rev_b q_idle1 vdd 0 sense_restore
+xrestore2 vdd rev_b q_idle2 vdd 0 sense_restore
+xrestore3 vdd rev_b q_idle3 vdd 0 sense_restore
+xrestore4 vdd rev_b q_idle4 vdd 0 sense_restore
+xrestore5 vdd rev_b q_idle5 vdd 0 sense_restore
+xrestore6 vdd rev_b q_idle6 vdd 0 sense_restore
+xrestore7 vdd rev_b q_idle7 vdd 0 sense_restore
+xrestore8 vdd rev_b q_idle8 vdd 0 sense_restore
+xrestore9 vdd rev_b q_idle9 vdd 0 sense_restore
+xrestore10 vdd rev_b q_idle10 vdd 0 sense_restore
+xrestore11 vdd rev_b q_idle11 vdd 0 sense_restore
+xrestore12 vdd rev_b q_idle12 vdd 0 sense_restore
+xrestore13 vdd rev_b q_idle13 vdd 0 sense_restore
+xrestore14 vdd rev_b q_idle14 vdd 0 sense_restore
+xrestore15 vdd rev_b q_idle15 vdd 0 sense_restore
+cpre pre_b 0 {c_clock_wire}
+crev rev_b 0 {c_clock_wire}
+
+* wordline loads of the other 15 columns
+crwl0 rwl0 0 {15*c_cell_rwl+c_wordline_wire}
+crwl1 rwl1 0 {15*c_cell_rwl+c_wordline_wire}
+crwl2 rwl2 0 {15*c_cell_rwl+c_wordline_wire}
+crwl3 rwl3 0 {15*c_cell_rwl+c_wordline_wire}
+crwl4 rwl4 0 {15*c_cell_rwl+c_wordline_wire}
+crwl5 rwl5 0 {15*c_cell_rwl+c_wordline_wire}
+crwl6 rwl6 0 {15*c_cell_rwl+c_wordline_wire}
+crwl7 rwl7 0 {15*c_cell_rwl+c_wordline_wire}
+crwl8 rwl8 0 {15*c_cell_rwl+c_wordline_wire}
+crwl9 rwl9 0 {15*c_cell_rwl+c_wordline_wire}
+crwl10 rwl10 0 {15*c_cell_rwl+c_wordline_wire}
+crwl11 rwl11 0 {15*c_cell_rwl+c_wordline_wire}
+crwl12 rwl12 0 {15*c_cell_rwl+c_wordline_wire}
+crwl13 rwl13 0 {15*c_cell_rwl+c_wordline_wire}
+crwl14 rwl14 0 {15*c_cell_rwl+c_wordline_wire}
+crwl15 rwl15 0 {15*c_cell_rwl+c_wordline_wire}
+
+* row 15 holds 1, the others 0
+.ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
+.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
+.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
+.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
+.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
+.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
+.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
+.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
+.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
+.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
+.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
+.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
+.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
+.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
+.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
+.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
+
+.tran 0.01n 300n 0 0.2n
+
+.control
+set num_threads=1
+save clk i(vcolumn) i(vclock_driver) vdd_column vdd_clock
+run
+write energy.raw clk i(vcolumn) i(vclock_driver) vdd_column vdd_clock
+.endc
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was read against the specification for faults in normal operation, at the limits of
+supply and temperature, and across mode changes, and its budgets were recomputed by hand. The
+findings below are the cases that could be shown to fail. Each names the bench, row or fault
+that now covers it. A second reading of the plan added findings 12 and 13.
+
+Nothing in the reading itself was simulated. The "covered by" column names what runs in the
+sign-off configuration, and the README's table of results gives the figure of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The row decoder had no enable, so the write wordline of WA fired in every evaluation,
+       and its NOR3 took the inverted clock, which would open wordlines during precharge. A bench
+       that leaves WA and D unchanged in read cycles rewrites the same data and never sees it.
+     - serious
+     - A NAND2 of EN and the inverted clock feeds each row's NOR3. In every read cycle the
+       benches point WA at a written word that is read back later, with D inverted. In every
+       cycle without a read, RA points at another word and Q must stay low.
+     - array and critical benches (bits_correct, q_idle_errors), rows function_full_array,
+       function_every_corner, array_q_idle, critical_q_idle
+   * - 2
+     - At slow_cold the data of word k+1 reached WBL about 0.6 ns after the rising edge while
+       WWL of word k was still on, so word k took the next word's data.
+     - serious
+     - Every input passes a latch that opens on CLK_LATE, a replica of the wordline turn-off
+       path. Benches change their inputs 0.2 ns after the rising edge.
+     - critical bench at every corner, with D changing on every write
+   * - 3
+     - PRE_B fell one stage after the rising clock edge while RWL fell four stages later, so
+       precharge drove an open read stack and pumped VS, costing 3 to 20 fJ a read that an
+       energy bench with its own precharge driver would not see.
+     - serious
+     - PRE_B is NAND2(CLK, CLK_LATE), so precharge starts after the wordlines are off and ends
+       before they rise. The energy bench drives RWL15 and PRE_B from the real decoder and clock
+       driver.
+     - energy bench (row read_energy), access bench (rows q_hold and precharge_overlap)
+   * - 4
+     - A single keeper pfet is too strong at minimum size against a read stack of a few uA at
+       slow_cold, and too heavy on Q when made long. With VS near 0.6 V the stack keeps about
+       0.1 V of overdrive, so RBL can stall above the trip point.
+     - serious
+     - The keeper is a minimum switch on KEEP_B in series with a long pfet whose gate is on VSS.
+       Footer and stack were sized on one column at slow_cold first.
+     - access bench at slow_cold (row read_access), sense bench, critical bench at slow_cold
+   * - 5
+     - Sixteen pfet_01v8_lvt restore pull-ups, off with RBL precharged, leak 2 to 7 uA at
+       fast_hot against a 1 uA budget line, and cost about 3 fJ a read in every precharge.
+     - serious
+     - The pull-up draws from a pfet_01v8 header that is on only in a read evaluation (REV_B low).
+     - standby bench (row standby_current), energy bench
+   * - 6
+     - A keeper tied on cannot move a model read energy computed from C_RBL, V_low and C_Q with
+       no contention term. V_low rises, so the figure falls and the fault escapes.
+     - serious
+     - The model takes its read energy from the energy bench's figure at the same corner.
+     - not built yet (model and its fault are on the pending list)
+   * - 7
+     - A fault with the precharge gate on CLK could sit only in the top cell or the clock driver,
+       outside the energy bench that was to catch it.
+     - serious
+     - The first circuit fault swaps the precharge and keeper-switch gates inside the precharge
+       cell, which the energy bench holds.
+     - fault tests/faults/precharge_gates_swapped.patch, caught by row read_energy
+   * - 8
+     - The kit's sf section is fast nfet and slow pfet, and fs the reverse, so the skewed corners
+       of the first plan tested the easiest write and never the slow pass gate against the fast
+       pull-up.
+     - serious
+     - Corners fs_cold (fs, 1.62 V, -20 C) for the write and sf_hot (sf, 1.62 V, 85 C) for the
+       trip point and leakage.
+     - critical bench at every corner (row function_every_corner)
+   * - 9
+     - The read energy budget left out the precharge gate's wire and driver drains and the keeper
+       and D-pin loads on Q.
+     - minor
+     - Budget rewritten with Q at 5.5 fF, precharge share 5 fJ, header 2 fJ, C_RBL at most 18 fF.
+     - energy bench (row read_energy)
+   * - 10
+     - The stretch energy ratio of 0.6 is out of reach with V_low near 0.35 V. The swing alone
+       gives 0.83, and the restore gate adds to RBL.
+     - minor
+     - Expected 0.85 to 0.95, printed and recorded as unmet. The baseline is slowed to equal
+       access time by its stack, never by its keeper.
+     - not built yet (baseline bench on the pending list)
+   * - 11
+     - On two cores a whole sign-off run takes about 50 minutes, over the 30-minute aim.
+     - minor
+     - CI is sized for eight cores, and each bench's minutes key is set from its measured time.
+     - the first CI run's times, recorded in the README
+   * - 12
+     - A decoder with A[3] wired to A[2] aliases words 8 to 11 onto 0 to 3 and 4 to 7 onto 12
+       to 15. The array bench reads each word straight after writing it, and checkerboard data
+       depends only on A[0], so both pattern benches pass with 8 usable words.
+     - serious
+     - The address bench writes 16 different words (the address and its complement, twice) to
+       the full array and then reads all 16.
+     - address bench, row distinct_words
+   * - 13
+     - The user's flip-flop samples Q on the edge that starts precharge, so Q's hold is only
+       about the replica delay, shortest at fast_hot. Nothing tied the hold that the flow's
+       constraints assume to the transistors.
+     - serious
+     - A row at every corner requires the access bench's q_hold_ns to be at least 0.5 ns, the
+       output hold that the datasheet states and that the flow's constraints must use.
+     - access bench, row q_hold (the flow is not built yet and is on the pending list)
