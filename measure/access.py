@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# Read access, output hold and precharge overlap
+
+import argparse
+import sys
+from pathlib import Path
+
+# Put the project root on the path when run as a script
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from measure import cli
+from measure.rawfile import MeasurementError, read_raw
+from measure.waveform import check_time, clip, crossings, intersect, intervals, value_at
+
+
+def read_delays(time, clock, data, vdd):
+    """Delay from each clock fall to the first data rise in the same low phase."""
+    half = vdd / 2
+    clock_falls = crossings(time, clock, half, "fall")
+    clock_rises = crossings(time, clock, half, "rise")
+    data_rises = crossings(time, data, half, "rise")
+
+    delays = []
+    for fall in clock_falls:
+        later_rises = clock_rises[clock_rises > fall]
+        phase_end = later_rises[0] if later_rises.size else time[-1]
+        inside = data_rises[(data_rises > fall) & (data_rises <= phase_end)]
+        if inside.size:
+            delays.append(float(inside[0] - fall))
+    return delays
+
+
+def hold_delays(time, clock, data, vdd):
+    """Delay from each clock rise with the data high to the next data fall."""
+    half = vdd / 2
+    clock_rises = crossings(time, clock, half, "rise")
+    clock_falls = crossings(time, clock, half, "fall")
+    data_falls = crossings(time, data, half, "fall")
+
+    delays = []
+    for rise in clock_rises:
+        if value_at(time, data, rise) < half:
+            continue
+        later_falls = data_falls[data_falls > rise]
+        phase_end = clock_falls[clock_falls > rise]
+
+        # Skip a high phase cut off by the end of the file, and refuse one
+        # that ends with the data still high, because precharge must clear it.
+        if not phase_end.size:
+            if later_falls.size:
+                delays.append(float(later_falls[0] - rise))
+            continue
+        if not later_falls.size or later_falls[0] > phase_end[0]:
+            raise MeasurementError(f"the data output stayed high through the precharge "
+                                   f"phase from {rise:.6g} s to {phase_end[0]:.6g} s")
+        delays.append(float(later_falls[0] - rise))
+    return delays
+
+
+def overlap_spans(time, clock, precharge, wordline, vdd):
+    """Spans with precharge on (below VDD/2) and the wordline above 10% of VDD.
+
+    Time before the first clock edge is power-up, not a cycle, and is left out.
+    """
+    edges = np.concatenate((crossings(time, clock, vdd / 2, "rise"),
+                            crossings(time, clock, vdd / 2, "fall")))
+    if not edges.size:
+        raise MeasurementError("the clock never crosses VDD/2")
+    precharge_on = intervals(time, precharge, vdd / 2, "below")
+    wordline_on = intervals(time, wordline, 0.1 * vdd, "above")
+    return clip(intersect(precharge_on, wordline_on), float(edges.min()), float(time[-1]))
+
+
+def longest_overlap(time, clock, precharge, wordline, vdd):
+    spans = overlap_spans(time, clock, precharge, wordline, vdd)
+    return max((end - start for start, end in spans), default=0.0)
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="access.py",
+        description="Read access, output hold and precharge overlap, in nanoseconds.")
+    parser.add_argument("raw", help="ngspice raw file (a bare name is read from $SIGNOFF_DIR)")
+    parser.add_argument("--clock", required=True, help="clock node")
+    parser.add_argument("--data", required=True, help="data output node")
+    parser.add_argument("--precharge", help="precharge node, active low (PRE_B)")
+    parser.add_argument("--wordline", help="read wordline node")
+    parser.add_argument("--vdd", type=float, help="supply for the thresholds "
+                        "(default $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+    if (arguments.precharge is None) != (arguments.wordline is None):
+        parser.error("--precharge and --wordline go together")
+    return arguments
+
+
+def measure(arguments):
+    vdd = cli.supply_voltage(arguments.vdd)
+    plot = read_raw(cli.locate_raw(arguments.raw), "transient")
+    time = check_time(plot.scale)
+    clock = plot.vector(arguments.clock)
+    data = plot.vector(arguments.data)
+
+    # Take the worst read and the worst hold
+    reads = read_delays(time, clock, data, vdd)
+    if not reads:
+        raise MeasurementError("no read: the data output never rose through VDD/2 "
+                               "in a low clock phase")
+    holds = hold_delays(time, clock, data, vdd)
+    if not holds:
+        raise MeasurementError("no hold: the data output was never high at a rising "
+                               "clock edge and then fell")
+    figures = [("access_ns", max(reads) * 1e9), ("q_hold_ns", min(holds) * 1e9)]
+
+    # Measure the overlap
+    if arguments.precharge is not None:
+        overlap = longest_overlap(time, clock, plot.vector(arguments.precharge),
+                                  plot.vector(arguments.wordline), vdd)
+        figures.append(("overlap_ns", overlap * 1e9))
+    return figures
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    return cli.run("access.py", measure, arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+# Running the measurement scripts from the tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_script(name, *arguments, environment=None, cwd=None):
+    """Run measure/NAME.py as the sign-off post command would, and echo it."""
+    command = [sys.executable, str(ROOT / "measure" / name), *map(str, arguments)]
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment or {})
+    print("$", " ".join(command[1:]))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60, env=env,
+                            cwd=cwd or ROOT)
+    print(result.stdout + result.stderr, end="")
+    return result
+
+
+def figures(result):
+    """Parse 'name = number' lines, refusing anything else on stdout."""
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals, f"unparsed output line {line!r}"
+        values[name] = float(number)
+    return values
+
+
+def assert_failed(result):
+    assert result.returncode != 0, "the script passed on bad input"
+    assert result.stdout == "", "the script printed a figure on failure"
+    assert "error" in result.stderr

@@ -1,0 +1,69 @@
+# Measurement scripts
+
+A LISRF bench is an ngspice deck that saves its waveforms with `write NAME.raw vectors...` into its run folder. The scripts in this folder read that raw file after the run and print figures as `name = number` lines, which the sign-off tool judges against the limits. You normally call them from the `post` key of a bench in `signoff/lisrf.toml`. They start in the project root with `SIGNOFF_DIR` set to the run folder and `SIGNOFF_VDD` set to the corner's supply.
+
+A raw file given as a bare file name (`energy.raw`) is looked up in `$SIGNOFF_DIR`. A path with a folder part is taken relative to the current folder. The supply used for thresholds is `--vdd` when given and `SIGNOFF_VDD` otherwise.
+
+## Writing the raw file
+
+Both the binary and the ASCII raw formats are read, for transient and DC plots with real data. The scripts here use the transient plot. Save only the vectors that the post command needs, for example:
+
+```
+write energy.raw v(clk) v(vdd) i(vdd) v(vclk) i(vclk)
+```
+
+Vector names are matched without regard to case. A node can be given as `clk` or `v(clk)`, and a source current as `i(vdd)` or `vdd#branch`. In a `post` command, use the spellings without parentheses (`clk`, `vdd#branch`) so that the shell needs no quoting.
+
+## Read energy
+
+`energy.py` integrates the power drawn from one or more supplies over a window of one clock period. The window opens at the K-th crossing (counted from 1) of the clock through VDD/2 in the chosen direction.
+
+```
+python3 measure/energy.py energy.raw --clock clk --edge fall --index 3 --period 100e-9 \
+    --supply vdd#branch vdd 1 --supply vclk#branch vclk 0.0625
+```
+
+| option | meaning |
+|---|---|
+| `--clock NODE` | clock node that opens the window |
+| `--edge rise` or `--edge fall` | direction of that crossing |
+| `--index K` | which crossing, from 1 |
+| `--period SECONDS` | window length |
+| `--supply CURRENT VOLTAGE WEIGHT` | branch current of a source, the node it drives, and the share of its energy to count (0.0625 for one column of sixteen on a shared clock driver) |
+| `--name NAME` | figure name, `energy_fj` by default |
+| `--vdd V` | supply for the clock threshold |
+
+ngspice reports a branch current as flowing into the source's + terminal, so a supply that delivers current shows negative values. The energy of each supply is therefore taken as the negative integral of V times I. The integral is trapezoidal over the file's own time points, and the values at both window ends are interpolated. The result is printed in femtojoules.
+
+## Read access and output hold
+
+`access.py` measures the timing of the data output against the clock. Every threshold is VDD/2 except the wordline threshold, which is 10% of VDD.
+
+```
+python3 measure/access.py access.raw --clock clk --data q --precharge pre_b --wordline rwl3
+```
+
+| figure | measured as | worst |
+|---|---|---|
+| `access_ns` | clock fall to the first data rise in the same low phase | largest |
+| `q_hold_ns` | clock rise to the next data fall, in cycles where the data is high at the rise | smallest |
+| `overlap_ns` | time with PRE_B below VDD/2 while the wordline is above 10% of VDD | longest single span |
+
+`overlap_ns` is printed only when you give both `--precharge` and `--wordline`. A value of 0 means that the two were never on together, which is a measured result. Time before the first clock edge is power-up and is not counted as overlap.
+
+A cycle in which the data output does not rise is a read of 0 and is skipped. A data rise after the clock has risen again does not count as a read.
+
+## Failures
+
+A figure that cannot be measured is never printed as zero or estimated. The script prints a message on stderr, prints no figure at all, and exits with status 1 (status 2 for a wrong command line). This happens for:
+
+- a missing, empty, truncated or garbled raw file, a wrong variable count, or data that is not finite
+- a vector that is not in the file
+- a clock with fewer edges than `--index` asks for, or a window that runs past the end of the data
+- a file with no read (`access.py`), or no cycle with the data high at a rising clock edge
+- a data output that stays high through a whole precharge phase
+- no supply voltage, when neither `--vdd` nor `SIGNOFF_VDD` is given
+
+## Tests
+
+The tests run with `python3 -m pytest -v tests` from the project root and need ngspice on the path, without the PDK. One test deck, `tests/cases/rc_step.sp`, charges 100 fF through 10 kohm from a 1.8 V pulse. The energy drawn while charging must be within 2% of C V^2 (324 fJ), and the 50% delay within 2% of R C ln 2 (0.693 ns). The other tests write synthetic raw files with exactly known crossings and energies, in both formats. They check each worst case with unequal cycles in both orders, the effect of an inverted clock, and the failures listed above.
