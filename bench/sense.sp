@@ -1,0 +1,93 @@
+* LISRF column sense margin
+.include ../build/cells/bitcell.spice
+.include ../build/cells/precharge.spice
+.include ../build/cells/footer.spice
+.include ../build/cells/sense_restore.spice
+.include ../netlist/column.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8 wire_scale=1 rser=1e12 sweep=0 one=1
+
+* supplies
+vcol vcol 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* one precharge and one evaluation of row 15
+vclk clkin 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+vpre prein 0 pwl(0 {vdd*sweep} 1.5n {vdd*sweep} 1.6n 0 50n 0 50.1n {vdd})
+vrev revin 0 pwl(0 {vdd*(1-sweep)} 50.2n {vdd*(1-sweep)} 50.3n 0)
+vr15 r15in 0 pwl(0 0 51.5n 0 51.6n {vdd})
+
+* drivers
+xbclk clkin 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+xbpre prein 0 0 vdrv vdrv pre_b sky130_fd_sc_hd__buf_2
+xbrev revin 0 0 vdrv vdrv rev_b sky130_fd_sc_hd__buf_2
+xb15 r15in 0 0 vdrv vdrv rwl15 sky130_fd_sc_hd__buf_4
+xbidle 0 0 0 vdrv vdrv rwlidle sky130_fd_sc_hd__buf_2
+vwbl wbl 0 0
+vwblb wblb 0 {vdd}
+
+* column under test
+xcol rwl15 rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ wbl wblb pre_b rev_b rbl vs q vcol 0 column
+
+* wire estimates and the other 15 columns' access gates on RWL15
+crbl rbl 0 {6f*wire_scale}
+cvs vs 0 {5f*wire_scale}
+crwl15 rwl15 0 {8f*wire_scale}
+xg15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9135 as=0.9135 pd=11.13 ps=11.13
+
+* Q loaded by a flip-flop D pin
+xff clk q 0 0 vdrv vdrv qff sky130_fd_sc_hd__dfxtp_1
+
+* trip point source, cut off by rser during the transients
+vforce force 0 {vdd}
+rforce force rbl {rser}
+
+* read of 1 (one=1): row 15 holds 1, the rest 0; read of 0 (one=0): the reverse
+.ic v(xcol.x15.q)={vdd*one} v(xcol.x15.qb)={vdd*(1-one)}
+.ic v(xcol.x14.q)={vdd*(1-one)} v(xcol.x14.qb)={vdd*one} v(xcol.x13.q)={vdd*(1-one)} v(xcol.x13.qb)={vdd*one}
+.ic v(xcol.x12.q)={vdd*(1-one)} v(xcol.x12.qb)={vdd*one} v(xcol.x11.q)={vdd*(1-one)} v(xcol.x11.qb)={vdd*one}
+.ic v(xcol.x10.q)={vdd*(1-one)} v(xcol.x10.qb)={vdd*one} v(xcol.x9.q)={vdd*(1-one)} v(xcol.x9.qb)={vdd*one}
+.ic v(xcol.x8.q)={vdd*(1-one)} v(xcol.x8.qb)={vdd*one} v(xcol.x7.q)={vdd*(1-one)} v(xcol.x7.qb)={vdd*one}
+.ic v(xcol.x6.q)={vdd*(1-one)} v(xcol.x6.qb)={vdd*one} v(xcol.x5.q)={vdd*(1-one)} v(xcol.x5.qb)={vdd*one}
+.ic v(xcol.x4.q)={vdd*(1-one)} v(xcol.x4.qb)={vdd*one} v(xcol.x3.q)={vdd*(1-one)} v(xcol.x3.qb)={vdd*one}
+.ic v(xcol.x2.q)={vdd*(1-one)} v(xcol.x2.qb)={vdd*one} v(xcol.x1.q)={vdd*(1-one)} v(xcol.x1.qb)={vdd*one}
+.ic v(xcol.x0.q)={vdd*(1-one)} v(xcol.x0.qb)={vdd*one}
+
+.control
+save rbl q vcol
+
+* read of 1
+tran 20p 100n
+meas tran supply find v(vcol) at=1n
+meas tran rbl_one find v(rbl) at=99.9n
+set volts = "$&supply"
+set low = "$&rbl_one"
+
+* read of 0
+alterparam one=0
+reset
+tran 20p 100n
+meas tran rbl_zero find v(rbl) at=99.9n
+set high = "$&rbl_zero"
+
+* trip point: RBL forced through 1 ohm, header on
+alterparam one=1
+alterparam rser=1
+alterparam sweep=1
+reset
+dc vforce 0 $volts 0.001
+let half=$volts/2
+meas dc q_half when v(q)=half fall=1
+set trip = "$&q_half"
+
+setplot const
+let v_low=$low
+let v_high=$high
+let v_trip=$trip
+let margin_mv=1000*min(v_high - v_trip, v_trip - v_low)
+print margin_mv v_low v_high v_trip
+.endc
+.end

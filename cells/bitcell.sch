@@ -1,0 +1,152 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=WWL}
+C {ipin.sym} -300 -160 0 0 {name=p2 lab=RWL}
+C {iopin.sym} -300 -120 0 0 {name=p3 lab=WBL}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=WBLB}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=RBL}
+C {iopin.sym} -300 0 0 0 {name=p6 lab=VS}
+C {iopin.sym} -300 40 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -300 80 0 0 {name=p8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPUL
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l_MPUL_D sig_type=std_logic lab=q}
+C {lab_pin.sym} -20 0 0 1 {name=l_MPUL_G sig_type=std_logic lab=qb}
+C {lab_pin.sym} 20 -30 0 0 {name=l_MPUL_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l_MPUL_B sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPUR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l_MPUR_D sig_type=std_logic lab=qb}
+C {lab_pin.sym} 180 0 0 1 {name=l_MPUR_G sig_type=std_logic lab=q}
+C {lab_pin.sym} 220 -30 0 0 {name=l_MPUR_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 0 0 0 {name=l_MPUR_B sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MPDL
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l_MPDL_D sig_type=std_logic lab=q}
+C {lab_pin.sym} 380 0 0 1 {name=l_MPDL_G sig_type=std_logic lab=qb}
+C {lab_pin.sym} 420 30 0 0 {name=l_MPDL_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l_MPDL_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MPDR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l_MPDR_D sig_type=std_logic lab=qb}
+C {lab_pin.sym} 580 0 0 1 {name=l_MPDR_G sig_type=std_logic lab=q}
+C {lab_pin.sym} 620 30 0 0 {name=l_MPDR_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l_MPDR_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MPGL
+L=0.15
+W=0.55
+nf=1
+mult=1
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l_MPGL_D sig_type=std_logic lab=WBL}
+C {lab_pin.sym} 780 0 0 1 {name=l_MPGL_G sig_type=std_logic lab=WWL}
+C {lab_pin.sym} 820 30 0 0 {name=l_MPGL_S sig_type=std_logic lab=q}
+C {lab_pin.sym} 820 0 0 0 {name=l_MPGL_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MPGR
+L=0.15
+W=0.55
+nf=1
+mult=1
+ad=0.1595
+pd=1.68
+as=0.1595
+ps=1.68
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l_MPGR_D sig_type=std_logic lab=WBLB}
+C {lab_pin.sym} 980 0 0 1 {name=l_MPGR_G sig_type=std_logic lab=WWL}
+C {lab_pin.sym} 1020 30 0 0 {name=l_MPGR_S sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1020 0 0 0 {name=l_MPGR_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MRA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.0609
+pd=0.71
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l_MRA_D sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 1180 0 0 1 {name=l_MRA_G sig_type=std_logic lab=RWL}
+C {lab_pin.sym} 1220 30 0 0 {name=l_MRA_S sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1220 0 0 0 {name=l_MRA_B sig_type=std_logic lab=VSS}
+T {RBL drain shared with the mirrored cell: half area} 1160 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MRD
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.0609
+ps=0.71
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l_MRD_D sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1380 0 0 1 {name=l_MRD_G sig_type=std_logic lab=q}
+C {lab_pin.sym} 1420 30 0 0 {name=l_MRD_S sig_type=std_logic lab=VS}
+C {lab_pin.sym} 1420 0 0 0 {name=l_MRD_B sig_type=std_logic lab=VSS}
+T {VS source shared with the mirrored cell: half area} 1360 60 0 0 0.2 0.2 {}

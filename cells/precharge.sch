@@ -1,0 +1,64 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=PRE_B}
+C {ipin.sym} -300 -160 0 0 {name=p2 lab=KEEP_B}
+C {iopin.sym} -300 -120 0 0 {name=p3 lab=RBL}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPRE
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l_MPRE_D sig_type=std_logic lab=RBL}
+C {lab_pin.sym} -20 0 0 1 {name=l_MPRE_G sig_type=std_logic lab=PRE_B}
+C {lab_pin.sym} 20 -30 0 0 {name=l_MPRE_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l_MPRE_B sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MKS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l_MKS_D sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 180 0 0 1 {name=l_MKS_G sig_type=std_logic lab=KEEP_B}
+C {lab_pin.sym} 220 -30 0 0 {name=l_MKS_S sig_type=std_logic lab=kn}
+C {lab_pin.sym} 220 0 0 0 {name=l_MKS_B sig_type=std_logic lab=VDD}
+T {switch on the RBL side} 160 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MKL
+L=5
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l_MKL_D sig_type=std_logic lab=kn}
+C {lab_pin.sym} 380 0 0 1 {name=l_MKL_G sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -30 0 0 {name=l_MKL_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 0 0 0 {name=l_MKL_B sig_type=std_logic lab=VDD}
+T {long weak device} 360 60 0 0 0.2 0.2 {}
