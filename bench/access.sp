@@ -93,22 +93,22 @@ crwl14 rwl14 0 {15*c_cell_rwl+c_wordline_wire}
 crwl15 rwl15 0 {15*c_cell_rwl+c_wordline_wire}
 
 * row 15 holds 1, the others 0
-.ic v(xcol.xcell15.q)={vdd} v(xcol.xcell15.qb)=0
-.ic v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd}
-.ic v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
-.ic v(xcol.xcell12.q)=0 v(xcol.xcell12.qb)={vdd}
-.ic v(xcol.xcell11.q)=0 v(xcol.xcell11.qb)={vdd}
-.ic v(xcol.xcell10.q)=0 v(xcol.xcell10.qb)={vdd}
-.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
-.ic v(xcol.xcell8.q)=0 v(xcol.xcell8.qb)={vdd}
-.ic v(xcol.xcell7.q)=0 v(xcol.xcell7.qb)={vdd}
-.ic v(xcol.xcell6.q)=0 v(xcol.xcell6.qb)={vdd}
-.ic v(xcol.xcell5.q)=0 v(xcol.xcell5.qb)={vdd}
-.ic v(xcol.xcell4.q)=0 v(xcol.xcell4.qb)={vdd}
-.ic v(xcol.xcell3.q)=0 v(xcol.xcell3.qb)={vdd}
-.ic v(xcol.xcell2.q)=0 v(xcol.xcell2.qb)={vdd}
-.ic v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
-.ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}
+.ic v(xcol.x15.q)={vdd} v(xcol.x15.qb)=0
+.ic v(xcol.x14.q)=0 v(xcol.x14.qb)={vdd}
+.ic v(xcol.x13.q)=0 v(xcol.x13.qb)={vdd}
+.ic v(xcol.x12.q)=0 v(xcol.x12.qb)={vdd}
+.ic v(xcol.x11.q)=0 v(xcol.x11.qb)={vdd}
+.ic v(xcol.x10.q)=0 v(xcol.x10.qb)={vdd}
+.ic v(xcol.x9.q)=0 v(xcol.x9.qb)={vdd}
+.ic v(xcol.x8.q)=0 v(xcol.x8.qb)={vdd}
+.ic v(xcol.x7.q)=0 v(xcol.x7.qb)={vdd}
+.ic v(xcol.x6.q)=0 v(xcol.x6.qb)={vdd}
+.ic v(xcol.x5.q)=0 v(xcol.x5.qb)={vdd}
+.ic v(xcol.x4.q)=0 v(xcol.x4.qb)={vdd}
+.ic v(xcol.x3.q)=0 v(xcol.x3.qb)={vdd}
+.ic v(xcol.x2.q)=0 v(xcol.x2.qb)={vdd}
+.ic v(xcol.x1.q)=0 v(xcol.x1.qb)={vdd}
+.ic v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}
 
 .tran 0.01n 400n 0 0.2n
 

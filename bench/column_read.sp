@@ -1,12 +1,7 @@
 * LISRF column read, design deck
-.include ../build/cells/bitcell.spice
-.include ../build/cells/precharge.spice
-.include ../build/cells/footer.spice
-.include ../build/cells/sense_restore.spice
-.include ../netlist/column.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vdd=1.8 wire_scale=1 rser=1e12 sweep=0
+.include $ROOT/netlist/loads.spice
+.param rser=1e12 sweep=0
 
 * supplies: column alone, drivers and loads apart
 vcol vcol 0 {vdd}
@@ -30,15 +25,15 @@ vwbl wbl 0 0
 vwblb wblb 0 {vdd}
 
 * column under test
-xcol rwl15 rwl14 rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle
+xcol rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwl14 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wbl wblb pre_b rev_b rbl vs q vcol 0 column
 
 * wire estimates and the other 15 columns' access gates on each selected wordline
-crbl rbl 0 {6f*wire_scale}
-cvs vs 0 {5f*wire_scale}
-crwl15 rwl15 0 {8f*wire_scale}
-crwl14 rwl14 0 {8f*wire_scale}
+crbl rbl 0 {column_wire_scale*c_rbl_wire}
+cvs vs 0 {column_wire_scale*c_vs_wire}
+crwl15 rwl15 0 {c_wordline_wire}
+crwl14 rwl14 0 {c_wordline_wire}
 xg15a 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9135 as=0.9135 pd=11.13 ps=11.13
 xg14a 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9135 as=0.9135 pd=11.13 ps=11.13
 

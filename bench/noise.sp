@@ -1,12 +1,7 @@
 * LISRF column noise margin
-.include ../build/cells/bitcell.spice
-.include ../build/cells/precharge.spice
-.include ../build/cells/footer.spice
-.include ../build/cells/sense_restore.spice
-.include ../netlist/column.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vdd=1.8 wire_scale=1 level=0
+.include $ROOT/netlist/loads.spice
+.param level=0
 
 * supplies
 vcol vcol 0 {vdd}
@@ -30,14 +25,14 @@ vwblb wblb 0 {vdd}
 vlevel rwlnoise 0 {level}
 
 * column under test
-xcol rwl15 rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise
+xcol rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wbl wblb pre_b rev_b rbl vs q vcol 0 column
 
 * wire estimates and the other 15 columns' access gates on RWL15
-crbl rbl 0 {6f*wire_scale}
-cvs vs 0 {5f*wire_scale}
-crwl15 rwl15 0 {8f*wire_scale}
+crbl rbl 0 {column_wire_scale*c_rbl_wire}
+cvs vs 0 {column_wire_scale*c_vs_wire}
+crwl15 rwl15 0 {c_wordline_wire}
 xg15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9135 as=0.9135 pd=11.13 ps=11.13
 
 * Q loaded by a flip-flop D pin
@@ -63,14 +58,14 @@ set peak = "$&q_peak"
 setplot const
 let half=$volts/2
 let low=0
-let high=half
+let high=$volts
 if $peak > half
   let high=0
 end
 
-* bisect the level, nine steps up to VDD/2
+* bisect the level, ten steps up to VDD
 let step=0
-while step < 9
+while step < 10
   let mid=(low+high)/2
   alterparam level=$&mid
   reset

@@ -29,7 +29,7 @@ def load_estimates():
 .param c_wordline_wire=8f c_clock_wire=15f
 
 * loads of a bitcell that a bench does not simulate, from its device sizes and junctions
-.param c_cell_rwl=0.9f c_cell_wwl=1.8f c_cell_rbl=0.45f c_cell_vs=0.45f c_cell_wbl=0.7f
+.param c_cell_rwl=0.6f c_cell_wwl=1.0f c_cell_rbl=0.45f c_cell_vs=0.45f c_cell_wbl=0.7f
 """
 
 
