@@ -29,7 +29,11 @@ xlatch_ra0 ra0 clk_late ra_l0 vdd 0 input_latch
 xlatch_ra1 ra1 clk_late ra_l1 vdd 0 input_latch
 xlatch_ra2 ra2 clk_late ra_l2 vdd 0 input_latch
 xlatch_ra3 ra3 clk_late ra_l3 vdd 0 input_latch
-xclock clk re_l clk_late pre_b rev_b vdd_clock 0 clock_driver
+xclock clk re_l clk_late pre_b_drive rev_b_drive vdd_clock 0 clock_driver
+
+* ammeters on the PRE_B and REV_B nets, whose charging the column shares with 15 others
+vpre_meter pre_b_drive pre_b 0
+vrev_meter rev_b_drive rev_b 0
 xread_decoder ra_l0 ra_l1 ra_l2 ra_l3 re_l clk
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 row_decoder
@@ -116,8 +120,8 @@ crwl15 rwl15 0 {15*c_cell_rwl+c_wordline_wire}
 
 .control
 set num_threads=1
-save clk i(vcolumn) i(vclock_driver) vdd_column vdd_clock
+save clk i(vcolumn) i(vclock_driver) i(vpre_meter) i(vrev_meter) vdd_column vdd_clock
 run
-write energy.raw clk i(vcolumn) i(vclock_driver) vdd_column vdd_clock
+write energy.raw clk i(vcolumn) i(vclock_driver) i(vpre_meter) i(vrev_meter) vdd_column vdd_clock
 .endc
 .end

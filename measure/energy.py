@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # Put the project root on the path when run as a script
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -44,6 +46,28 @@ def supply_energy(time, current, voltage, start, end):
     return -integrate(time, voltage * current, start, end)
 
 
+def charging_energy(time, current, voltage, start, end):
+    """Energy a supply spends charging a net, from an ammeter whose current flows into the net.
+
+    Only the charging part counts, because the discharge returns the charge to ground and not
+    to the supply.
+    """
+    return integrate(time, voltage * np.maximum(current, 0.0), start, end)
+
+
+def weighted(parser, option, triples):
+    chosen = []
+    for current, voltage, weight in triples or []:
+        try:
+            share = float(weight)
+        except ValueError:
+            parser.error(f"{option} weight {weight!r} is not a number")
+        if not math.isfinite(share) or share <= 0:
+            parser.error(f"{option} weight {weight!r} must be positive")
+        chosen.append((current, voltage, share))
+    return chosen
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="energy.py",
@@ -54,9 +78,13 @@ def parse_arguments(argv):
                         help="direction of the clock edge that opens the window")
     parser.add_argument("--index", required=True, type=int, help="which edge, from 1")
     parser.add_argument("--period", required=True, type=float, help="window length in seconds")
-    parser.add_argument("--supply", required=True, action="append", nargs=3,
+    parser.add_argument("--supply", action="append", nargs=3,
                         metavar=("CURRENT", "VOLTAGE", "WEIGHT"),
                         help="source branch current, its node, and the share to count")
+    parser.add_argument("--charge", action="append", nargs=3,
+                        metavar=("CURRENT", "VOLTAGE", "WEIGHT"),
+                        help="ammeter current into a driven net, the supply node of its "
+                             "driver, and the share to count")
     parser.add_argument("--name", default="energy_fj", help="figure name to print")
     parser.add_argument("--vdd", type=float, help="supply for the clock threshold "
                         "(default $SIGNOFF_VDD)")
@@ -64,16 +92,10 @@ def parse_arguments(argv):
 
     if not math.isfinite(arguments.period) or arguments.period <= 0:
         parser.error(f"--period {arguments.period} must be a positive time in seconds")
-    supplies = []
-    for current, voltage, weight in arguments.supply:
-        try:
-            share = float(weight)
-        except ValueError:
-            parser.error(f"--supply weight {weight!r} is not a number")
-        if not math.isfinite(share) or share <= 0:
-            parser.error(f"--supply weight {weight!r} must be positive")
-        supplies.append((current, voltage, share))
-    arguments.supply = supplies
+    if not arguments.supply and not arguments.charge:
+        parser.error("give at least one --supply or --charge")
+    arguments.supply = weighted(parser, "--supply", arguments.supply)
+    arguments.charge = weighted(parser, "--charge", arguments.charge)
     return arguments
 
 
@@ -92,6 +114,9 @@ def measure(arguments):
     for current, voltage, share in arguments.supply:
         total += share * supply_energy(time, plot.vector(current), plot.vector(voltage),
                                        start, end)
+    for current, voltage, share in arguments.charge:
+        total += share * charging_energy(time, plot.vector(current), plot.vector(voltage),
+                                         start, end)
     return [(arguments.name, total * 1e15)]
 
 

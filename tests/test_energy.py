@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from commands import assert_failed, figures, run_script
-from measure.energy import supply_energy, window_start
+from measure.energy import charging_energy, supply_energy, window_start
 from measure.waveform import crossings, integrate
 from synthetic import NANOSECOND, VDD, piecewise, toggles, triangle, uneven_grid, write_raw
 
@@ -95,6 +95,14 @@ def test_delivered_energy_is_positive_for_negative_branch_current():
     assert supply_energy(time, -current, voltage, 0.0, 1e-9) == pytest.approx(-1.8e-12)
 
 
+def test_charging_energy_counts_only_current_into_the_net():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    current = np.array([1.0, 1.0, 0.0, -2.0, -2.0]) * 1e-3
+    voltage = np.full(5, 1.8)
+    assert charging_energy(time, current, voltage, 0.0, 4e-9) == pytest.approx(1.8 * 1.5e-12)
+    assert charging_energy(time, -current, voltage, 0.0, 4e-9) == pytest.approx(1.8 * 3.0e-12)
+
+
 # Synthetic waveform with known energy
 
 @pytest.mark.parametrize("edge, index, expected", [
@@ -127,6 +135,22 @@ def test_sinking_supply_gives_negative_energy(synthetic):
     result = energy(synthetic, "--clock", "clk", "--edge", "fall", "--index", 1,
                     supplies=(("i(vsink)", "vpwr", "1"),))
     assert measured(result) == pytest.approx(-CORE_FALL_1, rel=1e-6)
+
+
+def test_charge_into_a_net_counts_its_charging_part(synthetic):
+    charging = energy(synthetic, "--clock", "clk", "--edge", "fall", "--index", 1,
+                      "--charge", "i(vsink)", "vpwr", "0.5", supplies=())
+    assert measured(charging) == pytest.approx(CORE_FALL_1 / 2, rel=1e-6)
+
+    # Check that a net that only discharges costs nothing
+    discharging = energy(synthetic, "--clock", "clk", "--edge", "fall", "--index", 1,
+                         "--charge", "i(vdd)", "vpwr", "1", supplies=())
+    assert measured(discharging) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_no_supply_and_no_charge_is_refused(synthetic):
+    result = energy(synthetic, "--clock", "clk", "--edge", "fall", "--index", 1, supplies=())
+    assert_failed(result)
 
 
 def test_supply_voltage_comes_from_signoff(synthetic):
