@@ -32,3 +32,36 @@ Oversized restore pull-up
 A restore pull-up of W = 0.7 to 1 um added gate load to RBL and crowbar current to every read.
 It was cut to W = 0.5 um at L = 0.35 um, which saved about 5 fJ a read at typical and keeps the
 trip point at 0.94 V.
+
+Precharge still on when the read wordline rose
+----------------------------------------------
+
+With PRE_B from a NAND2 and two inverters, PRE_B reached 90% of VDD 0.25 ns after the read
+wordline had reached 10%, so precharge drove an open read stack at the start of every
+evaluation. Larger buffers brought the overlap down to 0.08 ns and a single NAND2 stage alone
+did not remove it. PRE_B is now a single NAND2 stage, and the wordline rise is delayed on
+purpose: the decoder's CLK inverter pfet went from 1.26 um to 0.42 um and the NOR3 pfets from
+1.26 um to 0.84 um, and the replica copies both. The clock bench measures precharge as off once
+PRE_B is within 0.4 V of VDD, and the margin from there to RWL at 10% went from -0.029 ns to
++0.051 ns at fast_hot. CLK to RWL at slow_cold grew from 0.61 ns to 0.83 ns.
+
+Clock-driver energy in the read energy
+--------------------------------------
+
+The first energy bench charged the whole clock-driver supply, divided by 16, to the column. The
+clock driver also holds the wordline replica and drives CLK_LATE to the 26 input latches, so the
+read energy came out at 100.6 fJ at typical, of which 38 fJ was the clock driver. The column's
+share is the energy that charges PRE_B and REV_B, so the bench now measures the charge delivered
+into those two nets through ammeters and counts one sixteenth of it (15.8 fJ). The read energy
+is 78.2 fJ at typical. The whole clock-driver energy is still printed (clock_driver_fj) and goes
+into the array power.
+
+Slower reads after the first
+----------------------------
+
+The first read after power-up starts with VS near ground, and the access bench measured 2.9 ns
+from CLK to Q for it at slow_cold. VS keeps most of its charge between reads, because the diode
+footer only leaks it away below its threshold, so every later read starts with less overdrive on
+the stack. The second read of the same word took 6.1 ns. The access bench therefore reads the
+critical word more than once and takes the worst read, and the energy bench measures the second
+of three reads.
