@@ -150,3 +150,7 @@ C {lab_pin.sym} 1380 0 0 1 {name=l_MRD_G sig_type=std_logic lab=q}
 C {lab_pin.sym} 1420 30 0 0 {name=l_MRD_S sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1420 0 0 0 {name=l_MRD_B sig_type=std_logic lab=VSS}
 T {VS source shared with the mirrored cell: half area} 1360 60 0 0 0.2 0.2 {}
+T {pull-ups 0.42/0.15: minimum, so the pass gates win a write at fs_cold} -40 100 0 0 0.2 0.2 {}
+T {pull-downs 0.42/0.15: minimum, the 6T is never read through its pass gates} 360 100 0 0 0.2 0.2 {}
+T {pass gates 0.55/0.15: stronger than the pull-up pfet} 760 100 0 0 0.2 0.2 {}
+T {read stack 0.42/0.15: light on RBL and VS, still 1.6 ns RBL fall at slow_cold} 1160 100 0 0 0.2 0.2 {}

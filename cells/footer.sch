@@ -23,3 +23,4 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MF_D sig_type=std_logic lab=VS}
 C {lab_pin.sym} -20 0 0 1 {name=l_MF_G sig_type=std_logic lab=VS}
 C {lab_pin.sym} 20 30 0 0 {name=l_MF_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l_MF_B sig_type=std_logic lab=VSS}
+T {diode 8/0.5 in 4 fingers: clamps V_low near 0.32 V at typical and keeps the stack's overdrive at slow_cold and fs_cold. W = 1 stalled the read at slow_cold} -40 60 0 0 0.2 0.2 {}

@@ -62,3 +62,5 @@ C {lab_pin.sym} 380 0 0 1 {name=l_MKL_G sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -30 0 0 {name=l_MKL_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l_MKL_B sig_type=std_logic lab=VDD}
 T {long weak device} 360 60 0 0 0.2 0.2 {}
+T {precharge 0.42/0.15: RBL is about 14 fF, restored well inside the high phase} -40 100 0 0 0.2 0.2 {}
+T {keeper 0.42/5: L = 4 stalled the read at fs_cold, L = 8 costs more energy} 360 100 0 0 0.2 0.2 {}

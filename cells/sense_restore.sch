@@ -60,3 +60,6 @@ C {lab_pin.sym} 420 -30 0 0 {name=l_MN_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 380 0 0 1 {name=l_MN_G sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 420 30 0 0 {name=l_MN_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l_MN_B sig_type=std_logic lab=VSS}
+T {header 0.84/0.15: on only while REV_B is low, cuts the lvt pull-up's leakage} -40 60 0 0 0.2 0.2 {}
+T {pull-up lvt 0.5/0.35: small, to keep gate load on RBL and crowbar current low} 160 60 0 0 0.2 0.2 {}
+T {pull-down 0.42/0.5: weak, for a trip point near 0.94 V at typical} 360 60 0 0 0.2 0.2 {}
