@@ -52,9 +52,15 @@ The first energy bench charged the whole clock-driver supply, divided by 16, to 
 clock driver also holds the wordline replica and drives CLK_LATE to the 26 input latches, so the
 read energy came out at 100.6 fJ at typical, of which 38 fJ was the clock driver. The column's
 share is the energy that charges PRE_B and REV_B, so the bench now measures the charge delivered
-into those two nets through ammeters and counts one sixteenth of it (15.8 fJ). The read energy
-is 78.2 fJ at typical. The whole clock-driver energy is still printed (clock_driver_fj) and goes
-into the array power.
+into those two nets through ammeters and counts one sixteenth of it. The whole clock-driver
+energy is still printed (clock_driver_fj) and is part of the array power.
+
+The first form of that measurement integrated only the positive part of each ammeter current.
+Numerical ringing in the branch currents then added to the sum, and the same circuit gave
+78.2 fJ with a relative tolerance of 1e-4 and 127.4 fJ with ngspice's default tolerance in the
+first CI run. The charge is now the swing of the running ammeter charge over the period, which
+ringing does not move, and both runs give 73.3 to 73.5 fJ (PRE_B 73.7 fJ and REV_B 98.3 fJ over
+all 16 columns).
 
 Slower reads after the first
 ----------------------------

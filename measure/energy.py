@@ -14,7 +14,7 @@ if __package__ in (None, ""):
 
 from measure import cli
 from measure.rawfile import MeasurementError, read_raw
-from measure.waveform import check_time, crossings, integrate
+from measure.waveform import check_time, crossings, cumulative, integrate
 
 
 def window_start(time, clock, level, edge, index):
@@ -47,12 +47,15 @@ def supply_energy(time, current, voltage, start, end):
 
 
 def charging_energy(time, current, voltage, start, end):
-    """Energy a supply spends charging a net, from an ammeter whose current flows into the net.
+    """Energy a supply spends charging a net that rises and falls once in the window.
 
-    Only the charging part counts, because the discharge returns the charge to ground and not
-    to the supply.
+    The charge is the swing of the running ammeter charge, not the integral of the positive
+    current, because numerical ringing in a branch current would add to a rectified sum. The
+    discharge returns the charge to ground, not to the supply.
     """
-    return integrate(time, voltage * np.maximum(current, 0.0), start, end)
+    charge = cumulative(time, current, start, end)
+    supply = integrate(time, voltage, start, end) / (end - start)
+    return supply * float(np.max(charge) - np.min(charge))
 
 
 def weighted(parser, option, triples):

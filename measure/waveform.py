@@ -78,8 +78,8 @@ def clip(spans, start, end):
     return [(a, b) for a, b in clipped if b > a]
 
 
-def integrate(time, values, start, end):
-    """Trapezoidal integral over the file's own points, ends interpolated."""
+def window_samples(time, values, start, end):
+    """The file's own points inside the window, with both ends interpolated."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if start < time[0] or end > time[-1] or end < start:
@@ -89,4 +89,16 @@ def integrate(time, values, start, end):
     points = np.concatenate(([start], time[inner], [end]))
     samples = np.concatenate(([value_at(time, values, start)], values[inner],
                               [value_at(time, values, end)]))
-    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)))
+    return points, samples
+
+
+def cumulative(time, values, start, end):
+    """Running trapezoidal integral over the window, starting at zero."""
+    points, samples = window_samples(time, values, start, end)
+    steps = 0.5 * (samples[1:] + samples[:-1]) * np.diff(points)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def integrate(time, values, start, end):
+    """Trapezoidal integral over the file's own points, ends interpolated."""
+    return float(cumulative(time, values, start, end)[-1])

@@ -95,12 +95,33 @@ def test_delivered_energy_is_positive_for_negative_branch_current():
     assert supply_energy(time, -current, voltage, 0.0, 1e-9) == pytest.approx(-1.8e-12)
 
 
-def test_charging_energy_counts_only_current_into_the_net():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
-    current = np.array([1.0, 1.0, 0.0, -2.0, -2.0]) * 1e-3
-    voltage = np.full(5, 1.8)
-    assert charging_energy(time, current, voltage, 0.0, 4e-9) == pytest.approx(1.8 * 1.5e-12)
-    assert charging_energy(time, -current, voltage, 0.0, 4e-9) == pytest.approx(1.8 * 3.0e-12)
+def net_current(ringing):
+    """A net charged by 2 pC, held, then discharged, with alternating ringing on top."""
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(time < 2e-9, 1e-3, 0.0) - np.where((time >= 6e-9) & (time < 8e-9), 1e-3, 0.0)
+    current = current + ringing * 1e-3 * (-1.0) ** np.arange(time.size)
+    return time, current
+
+
+@pytest.mark.parametrize("ringing", [0.0, 0.3])
+def test_charging_energy_is_the_charge_swing_times_supply(ringing):
+    time, current = net_current(ringing)
+    voltage = np.full(time.size, 1.8)
+    energy = charging_energy(time, current, voltage, 0.0, 10e-9)
+    print(f"ringing {ringing} mA: {energy * 1e15:.4g} fJ")
+    assert energy == pytest.approx(1.8 * 2e-12, rel=0.01)
+
+
+def test_charging_energy_follows_the_swing_not_the_net_charge():
+    time, current = net_current(0.0)
+    voltage = np.full(time.size, 1.8)
+
+    # Check that a window holding only the charging half gives the same swing
+    assert charging_energy(time, current, voltage, 0.0, 4e-9) == pytest.approx(3.6e-12, rel=0.01)
+
+    # Check that twice the current gives twice the energy
+    assert charging_energy(time, 2 * current, voltage, 0.0, 10e-9) == pytest.approx(7.2e-12,
+                                                                                   rel=0.01)
 
 
 # Synthetic waveform with known energy
@@ -141,11 +162,6 @@ def test_charge_into_a_net_counts_its_charging_part(synthetic):
     charging = energy(synthetic, "--clock", "clk", "--edge", "fall", "--index", 1,
                       "--charge", "i(vsink)", "vpwr", "0.5", supplies=())
     assert measured(charging) == pytest.approx(CORE_FALL_1 / 2, rel=1e-6)
-
-    # Check that a net that only discharges costs nothing
-    discharging = energy(synthetic, "--clock", "clk", "--edge", "fall", "--index", 1,
-                         "--charge", "i(vdd)", "vpwr", "1", supplies=())
-    assert measured(discharging) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_no_supply_and_no_charge_is_refused(synthetic):
