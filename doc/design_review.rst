@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was read against the specification for faults in normal operation, at the limits of
+The LISRF architecture was read against the LISRF specification for faults in normal operation, at the limits of
 supply and temperature, and across mode changes, and its budgets were recomputed by hand. The
 findings below are the cases that could be shown to fail. Each names the bench, row or fault
-that now covers it. A second reading of the plan added findings 12 and 13.
+that now covers it. A second reading of the architecture added findings 12 and 13.
 
 Nothing in the reading itself was simulated. The "covered by" column names what runs in the
 sign-off configuration, and the README's table of results gives the figure of each run.
@@ -73,7 +73,7 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - fault tests/faults/precharge_gates_swapped.patch, caught by row read_energy
    * - 8
      - The kit's sf section is fast nfet and slow pfet, and fs the reverse, so the skewed corners
-       of the first plan tested the easiest write and never the slow pass gate against the fast
+       of the first architecture tested the easiest write and never the slow pass gate against the fast
        pull-up.
      - serious
      - Corners fs_cold (fs, 1.62 V, -20 C) for the write and sf_hot (sf, 1.62 V, 85 C) for the

@@ -27,11 +27,56 @@ that is still selected. Reading a stored 1 discharges RBL and drives Q high.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with junction areas and
-estimated wire loads), none yet from an extracted layout or from the model. The run that made
-each figure is named in the last column. Figures of the sign-off run are from `signoff run
-signoff/lisrf.toml` in CI; the others are from `signoff sim` at the corner given.
+estimated wire loads), none yet from an extracted layout or from the model. The column is not
+drawn yet, so the rows that the specification judges on the extracted column are met on the
+schematic only.
 
-RESULTS_TABLE
+The sign-off run is `.ci/run` on a fresh clone of commit f4c5471, which ended in SIGNOFF OPEN
+(every failed item is on the pending list) with its report in build/signoff/lisrf/report.json.
+
+| Row | Limit | Corner | Figure | Source | Run |
+|---|---|---|---|---|---|
+| function_full_array: bits read back, full array checkerboard | at least 256 | typical | 256 | schematic | sign-off run, array bench |
+| function_every_corner: bits read back, critical row and column, checkerboard and inverse | at least 62 | all five | 62 at every corner | schematic | sign-off run, critical bench |
+| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 73.5 fJ (column 62.8 fJ, PRE_B and REV_B share 10.7 fJ) | schematic | sign-off run, energy bench |
+| read_access: CLK falling to Q rising | at most 10 ns | slow_cold | 6.61 ns | schematic | sign-off run, access bench |
+| noise_margin: DC on 15 unselected read wordlines | at least 300 mV | fast_hot | 1036 mV | schematic | sign-off run, noise bench |
+| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 433 mV (30 samples from 433 to 491 mV) | schematic | sign-off run, sense bench |
+| standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 1.00 uA | schematic | sign-off run, standby bench |
+| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 21.4 uW | schematic | sign-off run, array bench |
+| model_agreement: model against transistors | at most 15% | all five | not built | | pending |
+| energy_ratio (stretch): bitline energy against the keeper-domino baseline | at most 0.6 | typical | not built | | pending |
+| march_bench, reset_test, flow_violations, setup_slack, hold_slack | 0 failures, 0 unknowns, 0 violations, no negative slack | | not built | | pending |
+
+The project adds rows of its own, all met in the same sign-off run on the schematic:
+
+| Row | Limit | Corner | Figure |
+|---|---|---|---|
+| distinct_words: 16 different words (address and complement) written, then all read | at least 256 bits | typical | 256 |
+| array_q_idle, address_q_idle, critical_q_idle: Q rising in a cycle without a read | 0 | typical, and all five for critical | 0 |
+| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.01 ns (fast_hot) to 1.97 ns (slow_cold) |
+| precharge_overlap: PRE_B on while RWL15 is above 10% of VDD | 0 ns | all five | 0 ns |
+
+The access bench of the same run gives these figures at the other corners, which no row of the
+specification limits:
+
+| Corner | access_ns | q_hold_ns |
+|---|---|---|
+| typical | 1.43 | 1.31 |
+| slow_cold | 6.61 | 1.97 |
+| fast_hot | 0.84 | 1.01 |
+| fs_cold | 14.43 | 1.55 |
+| sf_hot | 1.49 | 1.66 |
+
+Note that the read at fs_cold (slow nfet, fast pfet, 1.62 V, -20 C) takes 14.4 ns. The fast
+keeper fights the slow read stack while VS still holds charge from the previous read. It still
+reads correctly in the 50 ns evaluation (critical bench), but it is the weakest corner of the
+read path. The planted fault (precharge and keeper-switch gates swapped) raised the read energy
+to 1749 fJ in the same run and was caught by read_energy.
+
+Run times in that run, on eight cores: array 14 minutes, address 13, each critical corner 9,
+standby 2.3, and every column bench under 30 s a run (30 sense samples). The spec check took
+21 minutes. Each bench's minutes key is set from these times with room for a two-core machine.
 
 ## Using it
 
