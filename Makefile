@@ -14,7 +14,7 @@ CELL_NETLISTS := $(patsubst %,$(BUILD)/cells/%.spice,$(CELLS))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells netlists array sim test signoff check clean
+.PHONY: all cells netlists generate array sim test signoff check clean
 
 all: cells netlists
 
@@ -27,6 +27,10 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 		-o $(abspath $(BUILD)/cells) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# type out the row decoder schematic
+cells/row_decoder.sch: scripts/make_row_decoder.py
+	$(PYTHON) scripts/make_row_decoder.py
+
 # type out the regular netlists and pattern benches
 GENERATED_NETLISTS := netlist/loads.spice netlist/array.spice netlist/lisrf.spice netlist/critical.spice
 GENERATED_BENCHES := bench/array.sp bench/address.sp bench/critical.sp bench/standby.sp
@@ -37,6 +41,12 @@ $(GENERATED_NETLISTS) &: scripts/make_netlists.py
 	$(PYTHON) scripts/make_netlists.py netlist
 
 $(GENERATED_BENCHES) &: scripts/make_benches.py
+	$(PYTHON) scripts/make_benches.py bench
+
+# rewrite every generated file from its script
+generate:
+	$(PYTHON) scripts/make_row_decoder.py
+	$(PYTHON) scripts/make_netlists.py netlist
 	$(PYTHON) scripts/make_benches.py bench
 
 # full-array checkerboard at typical
