@@ -31,8 +31,9 @@ estimated wire loads), none yet from an extracted layout or from the model. The 
 drawn yet, so the rows that the specification judges on the extracted column are met on the
 schematic only.
 
-The sign-off run is `.ci/run` on a fresh clone of commit f4c5471, which ended in SIGNOFF OPEN
+The sign-off run is `.ci/run` on a fresh clone of commit 5260a35, which ended in SIGNOFF OPEN
 (every failed item is on the pending list) with its report in build/signoff/lisrf/report.json.
+An earlier run of the same circuits and benches (commit f4c5471) gave the same figures.
 
 | Row | Limit | Corner | Figure | Source | Run |
 |---|---|---|---|---|---|
@@ -74,9 +75,9 @@ reads correctly in the 50 ns evaluation (critical bench), but it is the weakest 
 read path. The planted fault (precharge and keeper-switch gates swapped) raised the read energy
 to 1749 fJ in the same run and was caught by read_energy.
 
-Run times in that run, on eight cores: array 14 minutes, address 13, each critical corner 9,
-standby 2.3, and every column bench under 30 s a run (30 sense samples). The spec check took
-21 minutes. Each bench's minutes key is set from these times with room for a two-core machine.
+Run times in the f4c5471 run, on eight cores: array 14 minutes, address 13, each critical corner
+9, standby 2.3, and every column bench under 30 s a run (30 sense samples). The spec check took
+21 minutes there and 25 minutes in the 5260a35 run. Each bench's minutes key is set from these times with room for a two-core machine.
 
 ## Using it
 
