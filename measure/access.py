@@ -12,8 +12,8 @@ if __package__ in (None, ""):
 import numpy as np
 
 from measure import cli
-from measure.rawfile import MeasurementError, read_raw
-from measure.waveform import check_time, clip, crossings, intersect, intervals, value_at
+from measure.rawfile import MeasurementError
+from measure.waveform import clip, crossings, intersect, intervals, value_at
 
 
 def read_delays(time, clock, data, vdd):
@@ -97,9 +97,7 @@ def parse_arguments(argv):
 
 
 def measure(arguments):
-    vdd = cli.supply_voltage(arguments.vdd)
-    plot = read_raw(cli.locate_raw(arguments.raw), "transient")
-    time = check_time(plot.scale)
+    vdd, plot, time = cli.load_transient(arguments.raw, arguments.vdd)
     clock = plot.vector(arguments.clock)
     data = plot.vector(arguments.data)
 

@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from measure.rawfile import MeasurementError
+from measure.rawfile import MeasurementError, read_raw
+from measure.waveform import check_time
 
 FIGURE_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -32,6 +33,13 @@ def supply_voltage(given):
     if not math.isfinite(given) or given <= 0:
         raise MeasurementError(f"supply voltage {given} is not a positive number")
     return given
+
+
+def load_transient(raw, vdd):
+    """Supply voltage, transient plot and its checked time axis."""
+    supply = supply_voltage(vdd)
+    plot = read_raw(locate_raw(raw), "transient")
+    return supply, plot, check_time(plot.scale)
 
 
 def format_figure(name, value):

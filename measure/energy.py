@@ -13,8 +13,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import cli
-from measure.rawfile import MeasurementError, read_raw
-from measure.waveform import check_time, crossings, cumulative, integrate
+from measure.rawfile import MeasurementError
+from measure.waveform import crossings, cumulative, integrate
 
 
 def window_start(time, clock, level, edge, index):
@@ -103,9 +103,7 @@ def parse_arguments(argv):
 
 
 def measure(arguments):
-    vdd = cli.supply_voltage(arguments.vdd)
-    plot = read_raw(cli.locate_raw(arguments.raw), "transient")
-    time = check_time(plot.scale)
+    vdd, plot, time = cli.load_transient(arguments.raw, arguments.vdd)
 
     # Find the window
     clock = plot.vector(arguments.clock)

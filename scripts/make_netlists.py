@@ -33,6 +33,26 @@ def load_estimates():
 """
 
 
+def column_wires():
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"crbl{bit} rbl{bit} VSS {{column_wire_scale*c_rbl_wire}}")
+        lines.append(f"cvs{bit} vs{bit} VSS {{column_wire_scale*c_vs_wire}}")
+        lines.append(f"cwbl{bit} WBL{bit} VSS {{column_wire_scale*c_wbl_wire}}")
+        lines.append(f"cwblb{bit} WBLB{bit} VSS {{column_wire_scale*c_wbl_wire}}")
+    return lines
+
+
+def row_wires():
+    lines = []
+    for row in range(ROWS):
+        lines.append(f"crwl{row} RWL{row} VSS {{c_wordline_wire}}")
+        lines.append(f"cwwl{row} WWL{row} VSS {{c_wordline_wire}}")
+    lines.append("cpre PRE_B VSS {c_clock_wire}")
+    lines.append("crev REV_B VSS {c_clock_wire}")
+    return lines
+
+
 def array():
     lines = [
         "* LISRF array",
@@ -46,18 +66,10 @@ def array():
         lines.append(f"xcol{bit} {pins} column")
     lines.append("")
     lines.append("* column wires")
-    for bit in range(BITS):
-        lines.append(f"crbl{bit} rbl{bit} VSS {{column_wire_scale*c_rbl_wire}}")
-        lines.append(f"cvs{bit} vs{bit} VSS {{column_wire_scale*c_vs_wire}}")
-        lines.append(f"cwbl{bit} WBL{bit} VSS {{column_wire_scale*c_wbl_wire}}")
-        lines.append(f"cwblb{bit} WBLB{bit} VSS {{column_wire_scale*c_wbl_wire}}")
+    lines += column_wires()
     lines.append("")
     lines.append("* row and clock wires")
-    for row in range(ROWS):
-        lines.append(f"crwl{row} RWL{row} VSS {{c_wordline_wire}}")
-        lines.append(f"cwwl{row} WWL{row} VSS {{c_wordline_wire}}")
-    lines.append("cpre PRE_B VSS {c_clock_wire}")
-    lines.append("crev REV_B VSS {c_clock_wire}")
+    lines += row_wires()
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 
@@ -131,16 +143,8 @@ def critical():
         lines.append(f"crwl_cells{row} RWL{row} VSS {{{BITS - 1}*c_cell_rwl}}")
         lines.append(f"cwwl_cells{row} WWL{row} VSS {{{BITS - 1}*c_cell_wwl}}")
     lines += ["", "* wires, as in the array"]
-    for bit in range(BITS):
-        lines.append(f"crbl{bit} rbl{bit} VSS {{column_wire_scale*c_rbl_wire}}")
-        lines.append(f"cvs{bit} vs{bit} VSS {{column_wire_scale*c_vs_wire}}")
-        lines.append(f"cwbl{bit} WBL{bit} VSS {{column_wire_scale*c_wbl_wire}}")
-        lines.append(f"cwblb{bit} WBLB{bit} VSS {{column_wire_scale*c_wbl_wire}}")
-    for row in range(ROWS):
-        lines.append(f"crwl{row} RWL{row} VSS {{c_wordline_wire}}")
-        lines.append(f"cwwl{row} WWL{row} VSS {{c_wordline_wire}}")
-    lines.append("cpre PRE_B VSS {c_clock_wire}")
-    lines.append("crev REV_B VSS {c_clock_wire}")
+    lines += column_wires()
+    lines += row_wires()
     lines.append(".ends critical")
     return "\n".join(lines) + "\n"
 
