@@ -31,9 +31,10 @@ estimated wire loads), none yet from an extracted layout or from the model. The 
 drawn yet, so the rows that the specification judges on the extracted column are met on the
 schematic only.
 
-The sign-off run is `.ci/run` on a fresh clone of commit 5260a35, which ended in SIGNOFF OPEN
+The sign-off run is `.ci/run` on a fresh clone of commit 03c6b78, which ended in SIGNOFF OPEN
 (every failed item is on the pending list) with its report in build/signoff/lisrf/report.json.
-An earlier run of the same circuits and benches (commit f4c5471) gave the same figures.
+Earlier runs of the same circuits and benches (commits f4c5471 and 5260a35) gave the same
+figures.
 
 | Row | Limit | Corner | Figure | Source | Run |
 |---|---|---|---|---|---|
@@ -77,7 +78,7 @@ to 1749 fJ in the same run and was caught by read_energy.
 
 Run times in the f4c5471 run, on eight cores: array 14 minutes, address 13, each critical corner
 9, standby 2.3, and every column bench under 30 s a run (30 sense samples). The spec check took
-21 minutes there and 25 minutes in the 5260a35 run. Each bench's minutes key is set from these times with room for a two-core machine.
+21 minutes there, 25 minutes in the 5260a35 run and 23 minutes in the 03c6b78 run. Each bench's minutes key is set from these times with room for a two-core machine.
 
 ## Using it
 
