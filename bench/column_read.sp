@@ -53,8 +53,9 @@ rforce force rbl {rser}
 
 .control
 set num_threads=1
-save rbl vs q rwl15 vcol i(vcol)
+save rbl vs q rwl15 rwl14 vcol i(vcol)
 tran 20p 300n
+write column_read.raw rbl vs q rwl15 rwl14
 
 * levels, speed and energy of the read of row 15
 meas tran supply find v(vcol) at=1n
