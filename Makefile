@@ -127,3 +127,9 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# March C- controller bench and reset test in Icarus
+.PHONY: march
+
+march:
+	signoff sim $(CONFIG) march --out $(BUILD)/sim/march

@@ -1,4 +1,5 @@
 // March C- self-test controller
+`timescale 1ns / 1ps
 
 module march_controller (
   input  logic        clk,
