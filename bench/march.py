@@ -28,7 +28,7 @@ KINDS = {
     "idempotent_down_0": True, "idempotent_down_1": True,
 }
 MARCH_FIGURES = ("sequence_errors", "unknown_errors", "done_edge", "fail_edge", "detected",
-                 "fail_address", "case_failures")
+                 "fail_address", "run_errors", "detection_errors")
 RESET_FIGURES = ("sampled_edges", "unknown_outputs", "restart_errors")
 FIGURE_LINE = re.compile(r"^([a-z_]+) = (-?\d+)$")
 SIMULATOR_ERROR = re.compile(r"\berror\b|^%|fatal", re.IGNORECASE)
@@ -185,14 +185,19 @@ def case_plusargs(case):
     return arguments
 
 
-def describe(case, figures):
+def case_failed(figures, clean):
+    """One failure for a fault case judged wrong, or whose run went wrong beyond the fault-free one."""
+    return int(figures["detection_errors"] > 0 or figures["run_errors"] > clean["run_errors"])
+
+
+def describe(case, figures, clean):
     if figures["detected"]:
         outcome = f"fail at word {figures['fail_address']} after edge {figures['fail_edge']}"
     else:
         outcome = "not detected"
     expected = (f"expected at word {case['address']}" if case["expect"] == "detect"
                 else "listed miss")
-    verdict = "ok" if figures["case_failures"] == 0 else "FAILED"
+    verdict = "ok" if case_failed(figures, clean) == 0 else "FAILED"
     return f"march: {case['name']}: {outcome}, {expected}, {verdict}"
 
 
@@ -220,18 +225,18 @@ def main():
 
     # fault-free run
     clean = simulate(work, march_program, MARCH_FIGURES)
-    failures = clean["case_failures"]
+    failures = clean["run_errors"] + clean["detection_errors"]
     print(f"march: fault-free run: done after edge {clean['done_edge']}, "
           f"{clean['sequence_errors']} sequence errors, fail {clean['detected']}, "
-          f"{clean['case_failures']} failures", flush=True)
+          f"{failures} failures", flush=True)
 
     # injected faults
     detected = 0
     listed_misses = 0
     for case in cases:
         figures = simulate(work, march_program, MARCH_FIGURES, case_plusargs(case))
-        print(describe(case, figures), flush=True)
-        failures += figures["case_failures"]
+        print(describe(case, figures, clean), flush=True)
+        failures += case_failed(figures, clean)
         detected += figures["detected"]
         if case["expect"] == "miss" and not figures["detected"]:
             listed_misses += 1

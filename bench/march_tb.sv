@@ -47,7 +47,8 @@ module march_tb;
   int unknown_errors = 0;
   int done_edge = -1;
   int fail_edge = -1;
-  int case_failures = 0;
+  int run_errors = 0;
+  int detection_errors = 0;
 
   // append one march element, each operation written as r0, r1, w0 or w1
   task automatic add_element(input bit descending, input string operations);
@@ -142,20 +143,20 @@ module march_tb;
       check_operation(edge_index);
     end
 
-    // judge the case
-    case_failures = sequence_errors + unknown_errors;
+    // judge the run, then the case
+    run_errors = sequence_errors + unknown_errors;
     if (done_edge != OPERATIONS) begin
-      case_failures++;
+      run_errors++;
       $display("march_tb: done after edge %0d, expected %0d", done_edge, OPERATIONS);
     end
     if (expectation == "detect") begin
       if (fail !== 1'b1 || fail_address !== expected_fail_address) begin
-        case_failures++;
+        detection_errors++;
         $display("march_tb: fail %b at word %0d, expected fail at word %0d",
                  fail, fail_address, expected_fail_address);
       end
     end else if (fail !== 1'b0) begin
-      case_failures++;
+      detection_errors++;
       $display("march_tb: fail asserted at word %0d", fail_address);
     end
 
@@ -165,7 +166,8 @@ module march_tb;
     $display("fail_edge = %0d", fail_edge);
     $display("detected = %0d", fail === 1'b1);
     $display("fail_address = %0d", fail_address);
-    $display("case_failures = %0d", case_failures);
+    $display("run_errors = %0d", run_errors);
+    $display("detection_errors = %0d", detection_errors);
     $display("march_tb: end");
     $finish;
   end
