@@ -220,8 +220,11 @@ def main():
     reset_program = compile_bench(work, "march_reset_tb", [CONTROLLER, MODEL, RESET_BENCH])
 
     # the netlist has no timescale of its own and takes the bench's
-    netlist_program = compile_bench(work, "march_reset_netlist", [MODEL, RESET_BENCH, netlist],
-                                    warnings="-Wno-timescale")
+    netlist_march_program = compile_bench(work, "march_tb_netlist",
+                                          [MODEL, FAULT, MARCH_BENCH, netlist],
+                                          warnings="-Wno-timescale")
+    netlist_reset_program = compile_bench(work, "march_reset_netlist",
+                                          [MODEL, RESET_BENCH, netlist], warnings="-Wno-timescale")
 
     # fault-free run
     clean = simulate(work, march_program, MARCH_FIGURES)
@@ -229,6 +232,14 @@ def main():
     print(f"march: fault-free run: done after edge {clean['done_edge']}, "
           f"{clean['sequence_errors']} sequence errors, fail {clean['detected']}, "
           f"{failures} failures", flush=True)
+
+    # fault-free run of the netlist
+    netlist_clean = simulate(work, netlist_march_program, MARCH_FIGURES)
+    netlist_failures = netlist_clean["run_errors"] + netlist_clean["detection_errors"]
+    failures += netlist_failures
+    print(f"march: fault-free run of the Yosys netlist: done after edge "
+          f"{netlist_clean['done_edge']}, {netlist_clean['sequence_errors']} sequence errors, "
+          f"fail {netlist_clean['detected']}, {netlist_failures} failures", flush=True)
 
     # injected faults
     detected = 0
@@ -243,7 +254,7 @@ def main():
 
     # reset test, on the source and on the netlist
     unknown_outputs = 0
-    for label, program in (("source", reset_program), ("Yosys netlist", netlist_program)):
+    for label, program in (("source", reset_program), ("Yosys netlist", netlist_reset_program)):
         figures = simulate(work, program, RESET_FIGURES)
         print(f"march: reset test on the {label}: {figures['unknown_outputs']} unknown output "
               f"bits in {figures['sampled_edges']} edges, {figures['restart_errors']} restart "

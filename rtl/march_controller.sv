@@ -15,7 +15,7 @@ module march_controller (
   output logic [3:0]  fail_address
 );
 
-  // march elements, in test order
+  // number the march elements in test order
   localparam logic [2:0] WRITE_0 = 3'd0;     // either order (w0)
   localparam logic [2:0] UP_R0_W1 = 3'd1;    // ascending (r0, w1)
   localparam logic [2:0] UP_R1_W0 = 3'd2;    // ascending (r1, w0)
@@ -47,7 +47,7 @@ module march_controller (
              (step_element == DOWN_R0_W1) || (step_element == DOWN_R1_W0);
   endfunction
 
-  // value read first in an element; its write stores the inverse
+  // give the value that an element reads (its write stores the inverse)
   function automatic logic read_value(input logic [2:0] step_element);
     read_value = (step_element == UP_R1_W0) || (step_element == DOWN_R1_W0);
   endfunction
@@ -94,6 +94,7 @@ module march_controller (
   // compare the word read in the cycle that this edge ends
   assign read_wrong = re && (q != {16{data}});
 
+  // launch the operation and keep the first failing word
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       element <= IDLE;
@@ -118,7 +119,7 @@ module march_controller (
     end
   end
 
-  // read and write share the address, and never the cycle
+  // drive both ports from one address, because no cycle both reads and writes
   assign ra = address;
   assign wa = address;
   assign d = {16{data}};
