@@ -86,6 +86,10 @@ module march_fault (
     logic rose;
     logic fell;
 
+    if (access_ns < 0.0 || qhold_ns < 0.0) begin
+      $display("march_fault: the bench did not set the model's access and hold times");
+      $fatal(1);
+    end
     if (re === 1'b1)
       flip <= #(access_ns) good[ra] ^ faulty[ra];
 

@@ -102,7 +102,7 @@ module march_tb;
     if (fail === 1'b1 && fail_edge < 0) fail_edge = edge_index;
   endtask
 
-  // read values, checked against what the model returns
+  // report every read that the injector changed
   always @(posedge clk) begin
     if (rst_n && re === 1'b1 && q !== model_q)
       $display("march_tb: word %0d read as %h, stored %h", ra, q, model_q);
