@@ -213,7 +213,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/lisrf.toml march --out build/sim/march`` on
-commit 7ec1a2c, with Icarus Verilog 13.0 and Yosys 0.69, around the SystemVerilog model at its
+commit bb8dd54, with Icarus Verilog 13.0 and Yosys 0.69, around the SystemVerilog model at its
 typical defaults. No transistor netlist takes part.
 
 .. list-table::
@@ -271,6 +271,6 @@ Planted fault
 
 tests/faults/march_slip.patch drops element 4 from the descending elements, so it runs with
 ascending addresses. Its [[fault]] entry expects spec:march_bench to fail. Applied to a scratch
-checkout of commit 7ec1a2c, the same bench gave failures = 66: 32 wrong operations in each of the
+checkout of commit bb8dd54, the same bench gave failures = 66: 32 wrong operations in each of the
 two fault-free runs, and two coupling faults that the slipped sequence no longer detects
 (idempotent <up;0> with the aggressor below the victim and <up;1> with it above).
