@@ -133,3 +133,12 @@ clean:
 
 march:
 	signoff sim $(CONFIG) march --out $(BUILD)/sim/march
+
+# Controller through the stock OpenROAD flow, and its picture
+.PHONY: flow flow-picture
+
+flow:
+	$(PYTHON) flow/flow.py --out $(BUILD)/flow
+
+flow-picture: flow
+	$(PYTHON_EXE) flow/picture.py $(BUILD)/flow/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png

@@ -1,0 +1,52 @@
+"""Routed controller picture"""
+
+import argparse
+import os
+import sys
+
+import klayout.lay as lay
+
+# drawing layers shown, as (layer, datatype): poly, li, met1 to met5 and their cuts
+SHOWN = {(66, 20), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44),
+         (71, 20), (71, 44), (72, 20)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a PNG picture of the routed controller.")
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--size", type=int, default=640, help="longer side in pixels")
+    args = parser.parse_args()
+
+    # Read the layout and the kit's layer colours
+    if not os.path.isfile(args.gds):
+        sys.exit(f"picture: no layout at {args.gds}")
+    layer_file = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if not os.path.isfile(layer_file):
+        sys.exit(f"picture: no layer properties at {layer_file}")
+    print(f"picture: reading {args.gds}")
+    view = lay.LayoutView()
+    view.load_layout(args.gds, True)
+    view.load_layer_props(layer_file)
+
+    # Hide all but the routing layers
+    layout = view.cellview(0).layout()
+    for node in view.each_layer():
+        info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
+        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+
+    # Save at the layout's aspect ratio
+    box = layout.top_cell().dbbox()
+    scale = args.size / max(box.width(), box.height())
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
+    view.save_image(args.png, width, height)
+    print(f"picture: wrote {args.png}, {width} by {height} pixels, {os.path.getsize(args.png)} bytes")
+
+
+if __name__ == "__main__":
+    main()
