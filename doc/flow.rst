@@ -177,7 +177,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/lisrf.toml flow --out build/sim/flow`` on
-commit 7d833ad, on the routed layout with extracted parasitics. The run took about 1.5 minutes
+commit e6b35fc, on the routed layout with extracted parasitics. The run took about 1.5 minutes
 on two cores.
 
 .. list-table::
