@@ -1,0 +1,79 @@
+* LISRF model characterisation, read wordline
+
+.include $ROOT/netlist/loads.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* clock through a clock buffer, high (precharge) first
+vclock clk_src 0 pulse({vdd} 0 50n 0.1n 0.1n 49.9n 100n)
+xclock_buffer clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
+
+* read port inputs: row 15 in every cycle
+vre re_src 0 {vdd}
+vra0 ra0_src 0 {vdd}
+vra1 ra1_src 0 {vdd}
+vra2 ra2_src 0 {vdd}
+vra3 ra3_src 0 {vdd}
+xbuffer_re re_src 0 0 vbench vbench re sky130_fd_sc_hd__buf_2
+xbuffer_ra0 ra0_src 0 0 vbench vbench ra0 sky130_fd_sc_hd__buf_2
+xbuffer_ra1 ra1_src 0 0 vbench vbench ra1 sky130_fd_sc_hd__buf_2
+xbuffer_ra2 ra2_src 0 0 vbench vbench ra2 sky130_fd_sc_hd__buf_2
+xbuffer_ra3 ra3_src 0 0 vbench vbench ra3 sky130_fd_sc_hd__buf_2
+
+* latches, clock driver and read decoder
+xlatch_re re clk_late re_l vdd 0 input_latch
+xlatch_ra0 ra0 clk_late ra_l0 vdd 0 input_latch
+xlatch_ra1 ra1 clk_late ra_l1 vdd 0 input_latch
+xlatch_ra2 ra2 clk_late ra_l2 vdd 0 input_latch
+xlatch_ra3 ra3 clk_late ra_l3 vdd 0 input_latch
+xclock clk re_l clk_late pre_b rev_b vdd 0 clock_driver
+xread_decoder ra_l0 ra_l1 ra_l2 ra_l3 re_l clk
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd 0 row_decoder
+
+* the column's read-stack gates on every wordline, write port idle
+xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vdd pre_b rev_b rbl vs q vdd 0 column
+crbl rbl 0 {column_wire_scale*c_rbl_wire}
+cvs vs 0 {column_wire_scale*c_vs_wire}
+cpre pre_b 0 {c_clock_wire}
+crev rev_b 0 {c_clock_wire}
+
+* wordline wire and the other 15 columns' access gates
+crwl0 rwl0 0 {15*c_cell_rwl+c_wordline_wire}
+crwl1 rwl1 0 {15*c_cell_rwl+c_wordline_wire}
+crwl2 rwl2 0 {15*c_cell_rwl+c_wordline_wire}
+crwl3 rwl3 0 {15*c_cell_rwl+c_wordline_wire}
+crwl4 rwl4 0 {15*c_cell_rwl+c_wordline_wire}
+crwl5 rwl5 0 {15*c_cell_rwl+c_wordline_wire}
+crwl6 rwl6 0 {15*c_cell_rwl+c_wordline_wire}
+crwl7 rwl7 0 {15*c_cell_rwl+c_wordline_wire}
+crwl8 rwl8 0 {15*c_cell_rwl+c_wordline_wire}
+crwl9 rwl9 0 {15*c_cell_rwl+c_wordline_wire}
+crwl10 rwl10 0 {15*c_cell_rwl+c_wordline_wire}
+crwl11 rwl11 0 {15*c_cell_rwl+c_wordline_wire}
+crwl12 rwl12 0 {15*c_cell_rwl+c_wordline_wire}
+crwl13 rwl13 0 {15*c_cell_rwl+c_wordline_wire}
+crwl14 rwl14 0 {15*c_cell_rwl+c_wordline_wire}
+crwl15 rwl15 0 {15*c_cell_rwl+c_wordline_wire}
+
+* row 15 holds 1, the others 0
+.ic v(xcol.x15.q)={vdd} v(xcol.x15.qb)=0 v(xcol.x14.q)=0 v(xcol.x14.qb)={vdd}
+.ic v(xcol.x13.q)=0 v(xcol.x13.qb)={vdd} v(xcol.x12.q)=0 v(xcol.x12.qb)={vdd} v(xcol.x11.q)=0 v(xcol.x11.qb)={vdd}
+.ic v(xcol.x10.q)=0 v(xcol.x10.qb)={vdd} v(xcol.x9.q)=0 v(xcol.x9.qb)={vdd} v(xcol.x8.q)=0 v(xcol.x8.qb)={vdd}
+.ic v(xcol.x7.q)=0 v(xcol.x7.qb)={vdd} v(xcol.x6.q)=0 v(xcol.x6.qb)={vdd} v(xcol.x5.q)=0 v(xcol.x5.qb)={vdd}
+.ic v(xcol.x4.q)=0 v(xcol.x4.qb)={vdd} v(xcol.x3.q)=0 v(xcol.x3.qb)={vdd} v(xcol.x2.q)=0 v(xcol.x2.qb)={vdd}
+.ic v(xcol.x1.q)=0 v(xcol.x1.qb)={vdd} v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}
+
+.tran 0.01n 420n 0 0.2n
+
+.control
+set num_threads=1
+save clk rwl15
+run
+write model_wordline.raw clk rwl15
+.endc
+.end
