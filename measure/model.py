@@ -177,10 +177,10 @@ def run_model(folder, parameters):
             stream.write(" ".join(command) + "\n" + result.stdout + result.stderr)
         if result.returncode != 0:
             raise MeasurementError(f"{command[0]} failed, see {log}")
-    return testbench_figures(result.stdout)
+    return read_testbench_report(result.stdout)
 
 
-def testbench_figures(text):
+def read_testbench_report(text):
     """The model testbench's access and energy, refused if it counted any error."""
     values = {}
     for line in text.splitlines():
