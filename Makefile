@@ -127,3 +127,8 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# timed model against the access circuit at one corner
+.PHONY: model
+model: BENCH = model
+model: sim
