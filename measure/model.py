@@ -250,7 +250,7 @@ def column_read(time, signals, vdd, v_trip, read=READ):
     later_falls = later_falls[later_falls > rise]
     end = float(later_falls[0]) if later_falls.size else float(time[-1])
 
-    # Evaluate: wordline on, bitline down to the trip point, data up
+    # Time the evaluation
     wordline_on = first_crossing(time, signals["wordline"], vdd / 2, "rise", fall, rise,
                                  "the wordline never rose through VDD/2")
     tripped = first_crossing(time, signals["bitline"], v_trip, "fall", wordline_on, rise,
@@ -261,7 +261,7 @@ def column_read(time, signals, vdd, v_trip, read=READ):
     if current <= 0:
         raise MeasurementError(f"the net bitline current is {current:.4g} A, not a discharge")
 
-    # Precharge: charge from the column supply over the swing, less its standing leakage
+    # Weigh the precharge charge, less the standing leakage, against the swing
     v_low = value_at(time, signals["bitline"], rise)
     v_high = value_at(time, signals["bitline"], end)
     if v_high - v_low < 0.05 * vdd:
@@ -314,7 +314,7 @@ def characterise(header, netlist, folder, vdd):
     (folder / "rbl_devices.spice").write_text(
         "".join(f".save {vector}\n" for vector, _ in devices))
 
-    # Column: trip point, restore, read current and bitline capacitance
+    # Characterise the column
     deck = prepare_deck(ROOT / "bench" / "model_column.sp", folder, header, netlist, flat)
     run_ngspice(deck, ["model_column.raw", "model_trip.raw"])
     sweep = read_raw(folder / "model_trip.raw", "DC transfer characteristic")
@@ -329,13 +329,13 @@ def characterise(header, netlist, folder, vdd):
              f"{column['v_low']:.4g} V at the end, {column['t_evaluate'] * 1e9:.4g} ns "
              f"to the trip point")
 
-    # Wordline
+    # Time the wordline
     deck = prepare_deck(ROOT / "bench" / "model_wordline.sp", folder, header, netlist, flat)
     run_ngspice(deck, ["model_wordline.raw"])
     plot = read_raw(folder / "model_wordline.raw", "transient")
     t_wl = wordline_delay(plot.scale, plot.vector("clk"), plot.vector("rwl15"), vdd)
 
-    # Read energy, the energy bench's circuit and measurement
+    # Measure the read energy as the energy bench does
     deck = prepare_deck(ROOT / "bench" / "energy.sp", folder, header, netlist, flat)
     run_ngspice(deck, ["energy.raw"])
     options = energy.parse_arguments([str(folder / "energy.raw"), *ENERGY_OPTIONS,

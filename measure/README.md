@@ -71,6 +71,26 @@ python3 measure/baseline.py baseline.raw --clock clk --index 3 --period 100e-9 \
 
 The script fails when a data output does not rise in the low clock phase that opens the window, because the window then holds no read of a 1, and when a supply delivers no energy.
 
+## Timed model
+
+`model.py` is the command of the model bench, not a post command. It runs in the project root
+with the variables that signoff gives a command bench, builds its decks in `$SIGNOFF_DIR` from
+`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the decks under bench/, measures the model's
+parameters, runs the model in Icarus and prints the figures listed in doc/model.rst.
+
+```
+signoff sim signoff/lisrf.toml model --corner typical -j 1 --out build/sim/model-typical
+```
+
+Its measurements are functions of the same module:
+
+| function | measured as |
+|---|---|
+| `wordline_delay` | clock fall to wordline rise, both at VDD/2, in the fourth low phase |
+| `trip_point` | sweep value at which the restore output first falls through VDD/2 |
+| `column_read` | on the fourth read: restore delay, mean net bitline current from the wordline at VDD/2 to the trip point, and the precharge charge less its standing leakage over the swing |
+| `devices_on` | every MOSFET of the column with a channel end on RBL, and the sign of its current |
+
 ## Failures
 
 A figure that cannot be measured is never printed as zero or estimated. The script prints a message on stderr, prints no figure at all, and exits with status 1 (status 2 for a wrong command line). This happens for:
