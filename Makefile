@@ -142,3 +142,8 @@ flow:
 
 flow-picture: flow
 	$(PYTHON_EXE) flow/picture.py $(BUILD)/flow/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png
+
+# timed model against the access circuit at one corner
+.PHONY: model
+model: BENCH = model
+model: sim
