@@ -147,3 +147,13 @@ flow-picture: flow
 .PHONY: model
 model: BENCH = model
 model: sim
+
+# datasheet tables and plots from the folder of a sign-off run of signoff/lisrf.toml
+RUN ?= $(BUILD)/signoff/lisrf
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) scripts/make_results_table.py $(RUN) doc/datasheet_rows.rst --corners doc/datasheet_corners.rst
+	$(PYTHON) scripts/make_plots.py read $(RUN) doc/read_waveforms.png
+	$(PYTHON) scripts/make_plots.py corners $(RUN) doc/corner_figures.png
+	$(PYTHON_EXE) flow/picture.py $(RUN)/spec/flow/typical/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png

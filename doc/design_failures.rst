@@ -132,3 +132,30 @@ column at typical, because its grounded stack keeps its full overdrive. Its read
 were lengthened to bring it to the LISRF access time. Note that the long access device pulls the
 baseline's RBL about 0.17 V below ground when RWL15 falls, by its channel charge, which the
 precharge then restores.
+
+Net bitline current with the wrong sign
+---------------------------------------
+
+The first model bench gave the mean net RBL current at typical as -24.1 uA. It took each
+device's channel current as current into the drain named in the netlist, but ngspice gives a
+MOSFET's current from its higher channel end to its lower one, and Magic's extraction names the
+ends freely (the selected read device is extracted with RBL on its source side). The bench now
+signs each device by its type, an nfet's current leaving RBL and a pfet's entering it. I_READ at
+typical is 24.14 uA, and C_RBL x (VDD - V_TRIP) / I_READ gives 0.485 ns against 0.496 ns for RBL
+to fall from RWL15 at VDD/2 to the trip point in the same run.
+
+Icarus taking the wrong branch of a string case
+-----------------------------------------------
+
+The first fault-free March run reported a failure at word 0. Icarus 13 took the wrong branch of
+a case statement on a string, printed "VVP ERROR ... operand width mismatch" and still exited
+with status 0, so the fault injector flipped bit 0 with no fault set. The injector now turns the
+fault kind into an integer when it starts, and bench/march.py fails on any Icarus error line, on
+a missing end marker and on a missing figure.
+
+March bench counting one slip many times
+----------------------------------------
+
+With the planted March slip applied, the first march bench counted 866 failures, because each
+of its 27 runs counted the same 32 sequence errors again. Sequence errors now count only in the
+fault-free runs, and a fault case adds one failure when its detection is wrong.

@@ -64,7 +64,7 @@ sign-off configuration, and the README's table of results gives the figure of ea
        no contention term. V_low rises, so the figure falls and the fault escapes.
      - serious
      - The model takes its read energy from the energy bench's figure at the same corner.
-     - not built yet (model and its fault are on the pending list)
+     - model bench, row model_energy, and the keeper-switch fault (caught by model_energy)
    * - 7
      - A fault with the precharge gate on CLK could sit only in the top cell or the clock driver,
        outside the energy bench that was to catch it.
@@ -113,7 +113,8 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - serious
      - A row at every corner requires the access bench's q_hold_ns to be at least 0.5 ns, the
        output hold that the datasheet states and that the flow's constraints must use.
-     - access bench, row q_hold (the flow is not built yet and is on the pending list)
+     - access bench, row q_hold, and the flow bench, whose constraints give Q an output hold
+       of 0.5 ns
    * - 14
      - At fs_cold with 7 fixed-seed mismatch samples, 3 reads of a stored 1 left RBL at 1.07 to
        1.23 V after the 50 ns evaluation, above trip points of 0.93 to 0.99 V, so Q never rose.
@@ -144,17 +145,17 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - serious
      - The swapped-gates patch makes the same slip in the precharge schematic and in the layout
        script, and its build redraws the column, so LVS still matches and the extracted column
-       carries the fault. The keeper-switch fault will do the same.
-     - faults check of signoff/lisrf.toml (swapped gates, caught by read_energy); the
-       keeper-switch fault arrives with the model and is on the pending list
+       carries the fault. The keeper-switch fault does the same.
+     - faults check of signoff/lisrf.toml (swapped gates, caught by read_energy, and keeper
+       switch on, caught by model_energy)
    * - 18
      - The model's equation needs t_wl, I_read, C_RBL and t_restore, which no bench prints, and
        fitting them to the access run would make the agreement row unable to fail.
      - serious
-     - A characterisation bench will print the four parameters from block runs on the fourth
-       of four consecutive reads, and the model is compared with the access bench, which it
-       never reads.
-     - not built yet (the model and its bench are on the pending list)
+     - The model bench measures the parameters in block runs on the fourth of four
+       consecutive reads, and compares the model with the access circuit, from which it takes
+       no parameter of the access time.
+     - model bench, row model_agreement at every corner
    * - 19
      - A budget of 80 fJ scaled by the square of VDD is missed at fast_hot with no contention,
        because the swing grows and the column's leakage over the period adds 6 to 12 fJ.

@@ -57,7 +57,7 @@ def plot_read(run, output):
 def plot_corners(run, output):
     model, transistors, energy = [], [], []
     for corner in CORNERS:
-        log = run / "spec" / "model" / corner / "run.log"
+        log = run / "spec" / "model" / corner / "command.log"
         print(f"reading {log}")
         figures = read_figures(log)
         for name in ("model_access_ns", "transistor_access_ns", "energy_fj"):
@@ -73,11 +73,12 @@ def plot_corners(run, output):
     left.bar([p - 0.2 for p in places], transistors, width=0.4, label="transistors")
     left.bar([p + 0.2 for p in places], model, width=0.4, label="model")
     left.set_ylabel("access time (ns)")
-    left.legend(fontsize=7)
+    left.legend(fontsize=7, loc="upper center")
     right.bar(places, energy, width=0.5, color="tab:green")
-    right.axhline(80.0, color="tab:red", linewidth=1, label="limit, 80 fJ")
+    right.axhline(80.0, color="tab:red", linewidth=1, label="80 fJ limit (typical and the 1.62 V corners)")
     right.set_ylabel("read energy per column (fJ)")
-    right.legend(fontsize=7)
+    right.legend(fontsize=7, loc="upper left")
+    right.set_ylim(0, 125)
     for axis in (left, right):
         axis.set_xticks(list(places))
         axis.set_xticklabels(CORNERS, rotation=30, fontsize=7)
