@@ -1,0 +1,307 @@
+LISRF datasheet
+===============
+
+LISRF is a register file of 16 words by 16 bits with one write port and one read port, for the
+line buffers of a low-power image sensor on SKY130. A read and a write of two different words can
+share a cycle. Each read bitline (RBL) is a 16-input dynamic OR with reduced-swing evaluation:
+the read stacks of a column return to a shared read-source node (VS), which a diode-connected
+nfet_01v8_lvt footer holds above ground while the read current flows. RBL therefore falls only
+to about VS, and a high-skewed sense-restore inverter gives Q its full swing. A read of a
+stored 1 costs 68.6 fJ per column at typical, against the 80 fJ that the specification allows.
+
+The macro is built at transistor level. The bit column is drawn and extracted, and the
+periphery (input latches, clock driver, decoders and write drivers) is simulated from its
+schematics. A timed SystemVerilog model, model/lisrf.sv, stands in for the macro in logic
+simulation. A March C- self-test controller comes with it.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    CLK --> clock_driver --CLK_LATE--> 26 input latches <-- RE RA[3:0] WE WA[3:0] D[15:0]
+               |  PRE_B, REV_B               |
+               |             latched RE, RA  |  latched WE, WA      latched D[i]
+               |             read decoder    |  write decoder       write driver
+               |               RWL[15:0]     |    WWL[15:0]         |  WBL, WBLB
+               v                             v                      v
+            16 columns: 16 bitcells, precharge and keeper, footer on VS, sense-restore --> Q[i]
+
+Each column holds 16 bitcells, one precharge cell with the keeper, one footer and one
+sense-restore stage. The clock driver makes the precharge enable (PRE_B), the footer's read
+enable (REV_B) and CLK_LATE, a copy of CLK delayed through a replica of the wordline turn-off
+path, on which the input latches open.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, 10 MHz. The array precharges while CLK is high and evaluates while it is low
+   * - RE
+     - input
+     - read enable, active high
+   * - RA[3:0]
+     - input
+     - read address
+   * - WE
+     - input
+     - write enable, active high
+   * - WA[3:0]
+     - input
+     - write address
+   * - D[15:0]
+     - input
+     - write data
+   * - Q[15:0]
+     - output
+     - read data. Low outside a read, and low through a read of a stored 0
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground
+
+Operation
+---------
+
+You launch every input on the rising edge of CLK. The input latches are transparent while
+CLK_LATE is high and close shortly after CLK falls, so the inputs must be stable from 2 ns
+before the falling edge until 3 ns after it. Outside that window they may change at any time.
+
+While CLK is high, every RBL is precharged to VDD and Q is low. When CLK falls, the read
+decoder raises the wordline of RA if RE is high, and the write decoder raises the wordline of WA
+if WE is high. In a read, each column whose selected cell stores a 1 discharges RBL towards VS,
+and its sense-restore stage drives Q high after the access time. A stored 0 leaves RBL high and
+Q low. In a write, the write drivers put D on the write bitlines and the selected word takes it
+during the low phase. When CLK rises again, the wordlines turn off, precharge starts, and Q
+returns low after the output hold time. Sample Q on the rising edge that ends the read cycle.
+
+.. code-block:: text
+
+                  |<------------------------- 100 ns ------------------------->|
+                     precharge                           evaluation
+                  +----------------------------+                               +------
+    CLK   --------+                            +-------------------------------+
+
+    inputs =======X============================================================X======
+                launch              |<- 2 ns ->:<- 3 ns ->|                  launch
+
+                                                            +----------------------+
+    Q     --------------------------------------------------+                      +--
+                                               |<- access ->|                  |   |
+                                                                           output hold
+
+The drawing shows a read of a stored 1. Q rises after the access time and falls after the
+output hold, once CLK has risen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 15 25
+
+   * - Timing parameter
+     - Min
+     - Max
+     - Note
+   * - CLK period
+     - 100 ns
+     -
+     - 10 MHz, 50% duty cycle
+   * - input setup, stable before CLK falls
+     - 2 ns
+     -
+     - the latches close 0.64 to 1.31 ns after CLK falls
+   * - input hold, stable after CLK falls
+     - 3 ns
+     -
+     -
+   * - access time, CLK falling to Q rising
+     -
+     - 10 ns
+     - at most 4.65 ns at the five corners (fs_cold)
+   * - output hold, CLK rising to Q falling
+     - 0.5 ns
+     -
+     - at least 1.01 ns at the five corners (fast_hot)
+
+A read of the word that is being written in the same cycle is undefined, and the model returns
+X on Q for it. A read and a write of two different words in one cycle are defined, and the
+benches run them together.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Range
+   * - supply VDD
+     - 1.62 V to 1.98 V, 1.8 V nominal
+   * - temperature
+     - -20 C to 85 C
+   * - clock
+     - 10 MHz from the system, with real edges (the benches drive CLK through a
+       sky130_fd_sc_hd__clkbuf_4)
+   * - trim
+     - none
+
+The sign-off corners are these. The kit's fs section is a slow nfet with a fast pfet, and its
+sf section the reverse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+   * - fs_cold
+     - fs
+     - 1.62 V
+     - -20 C
+     - typical
+   * - sf_hot
+     - sf
+     - 1.62 V
+     - 85 C
+     - typical
+
+Results
+-------
+
+Every figure in this section comes from the sign-off run named in the README: `.ci/run` on a
+fresh clone, which runs `signoff run signoff/lisrf.toml`. The source column says what the bench
+simulates. "Extracted column" means the column drawn in Magic and extracted with capacitance,
+inside schematic drivers and loads. "Schematic" means transistor netlists with junction areas
+and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The sign-off tool labels every
+figure of this configuration "on the schematic", whichever column a deck holds. The table is
+typed out from the run's own table by `make datasheet`.
+
+.. include:: datasheet_rows.rst
+
+energy_ratio is a stretch row, which is printed and gates nothing. It is missed (see Baseline
+below).
+
+Access time and read energy at every corner
+-------------------------------------------
+
+The model bench measures the model's parameters at each corner from block runs on the fourth of
+four consecutive reads, runs the model in Icarus, and compares its access time with the access
+circuit's worst of five reads at the same corner. The read energy is the energy bench's figure at
+that corner, which the model uses as its energy per bit read as 1. doc/model.rst describes each
+parameter.
+
+.. include:: datasheet_corners.rst
+
+.. image:: corner_figures.png
+
+The read energy at fast_hot (1.98 V) is above 80 fJ. The specification's energy row is set at
+typical, and the project's own row at the three 1.62 V corners, so no row limits it there. The
+swing and the column's leakage over the period both grow with the supply.
+
+The waveforms below are RBL, VS and Q in the column read bench of the same run at typical, on
+the extracted column, for a read of a stored 1 and of a stored 0. The bench drives RWL15 and
+RWL14 from sky130_fd_sc_hd buffers rather than from the decoder.
+
+.. image:: read_waveforms.png
+
+Output hold
+-----------
+
+Q stays high for at least the output hold after CLK rises, because precharge starts only after
+the wordlines are off. The row q_hold holds the transistors to 0.5 ns at every corner, and the
+controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.01 ns at fast_hot
+and up to 1.99 ns at slow_cold.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Area
+     - Source
+   * - bitcell
+     - 10.93 um² (6.43 um by 1.70 um)
+     - drawn column, layout/column.tcl
+   * - column (16 bitcells, precharge, footer, sense-restore)
+     - 219.97 um² (6.43 um by 34.21 um)
+     - drawn column, Magic's bounding box
+   * - 16 columns abutted
+     - 3,519 um² (102.9 um by 34.21 um)
+     - column pitch times 16
+   * - periphery
+     - not drawn
+     -
+   * - March C- controller, placed and routed
+     - 1,591.5 um² of cells, 4,080 um² die
+     - OpenROAD flow, doc/flow.rst
+
+The periphery is not drawn, so the macro's own area is not known yet.
+
+.. image:: column_layout.png
+   :width: 480
+
+Baseline
+--------
+
+The keeper-domino baseline (doc/baseline.rst) is a conventional column built from the LISRF
+bitcell, with its read sources on ground, lengthened read devices that give it the LISRF access
+time at typical, and a keeper at a ratio of 0.2. At typical it reads in 1.72 ns against the LISRF
+column's 1.69 ns in the same bench, and the LISRF column uses 0.750 of its energy (57.1 fJ
+against 76.2 fJ), measured on the whole column supplies. The stretch goal of 0.6 is missed.
+
+Self-test controller
+--------------------
+
+rtl/march_controller.sv runs March C- (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; r0) over
+the 16 words with solid data backgrounds, one operation a cycle, and reports done, fail and the
+first failing address. It takes 160 cycles after reset. Its bench around the model detects 24 of
+26 injected cell faults. The two it misses are coupling faults between two bits of one word,
+which solid backgrounds never expose. doc/march.rst has the ports and the fault table, and
+doc/flow.rst the controller's OpenROAD flow with sky130_fd_sc_hd.
+
+Open items
+----------
+
+* energy_ratio (stretch) is 0.750 against 0.6 at typical.
+* At fs_hot (fs, 1.62 V, 85 C), a crossing of the specification's ranges outside the sign-off
+  corners, a read costs 81.9 fJ on the extracted column (doc/crossings.rst).
+* The standby transient of the full array at fast_cold (ff, 1.98 V, -20 C) does not finish within
+  its time-out. Its cause is not known.
+* The periphery is not drawn, so the full-array and periphery rows come from the schematic, and
+  the macro's area is not known.
+* No Liberty view is made. The macro is judged by its transistor benches and the model.
+
+Regenerating this datasheet
+---------------------------
+
+The two included tables and the plots are made from the folder of a sign-off run by
+``make datasheet RUN=build/signoff/lisrf``, which runs scripts/make_results_table.py,
+scripts/make_plots.py and flow/picture.py. ``make picture`` redraws the column layout from
+layout/column.tcl.
