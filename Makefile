@@ -141,7 +141,7 @@ flow:
 	$(PYTHON) flow/flow.py --out $(BUILD)/flow
 
 flow-picture: flow
-	$(PYTHON_EXE) flow/picture.py $(BUILD)/flow/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png
+	$(PYTHON_EXE) layout/picture.py --layers routing --size 640 $(BUILD)/flow/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png
 
 # timed model against the access circuit at one corner
 .PHONY: model
@@ -156,4 +156,4 @@ datasheet:
 	$(PYTHON) scripts/make_results_table.py $(RUN) doc/datasheet_rows.rst --corners doc/datasheet_corners.rst
 	$(PYTHON) scripts/make_plots.py read $(RUN) doc/read_waveforms.png
 	$(PYTHON) scripts/make_plots.py corners $(RUN) doc/corner_figures.png
-	$(PYTHON_EXE) flow/picture.py $(RUN)/spec/flow/typical/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png
+	$(PYTHON_EXE) layout/picture.py --layers routing --size 640 $(RUN)/spec/flow/typical/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png

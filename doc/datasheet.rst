@@ -303,5 +303,5 @@ Regenerating this datasheet
 
 The two included tables and the plots are made from the folder of a sign-off run by
 ``make datasheet RUN=build/signoff/lisrf``, which runs scripts/make_results_table.py,
-scripts/make_plots.py and flow/picture.py. ``make picture`` redraws the column layout from
+scripts/make_plots.py and layout/picture.py. ``make picture`` redraws the column layout from
 layout/column.tcl.

@@ -1,4 +1,4 @@
-"""Column layout picture"""
+"""Layout picture of the column or the routed controller"""
 
 import argparse
 import os
@@ -7,15 +7,23 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# drawing layers shown, as (layer, datatype): wells, diffusion, poly, li, met1, met2 and cuts
-SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (65, 44)}
+# drawing layers shown, as (layer, datatype)
+SHOWN = {
+    # wells, diffusion, poly, li, met1, met2 and cuts
+    "column": {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
+               (65, 44)},
+    # poly, li, met1 to met5 and their cuts
+    "routing": {(66, 20), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44),
+                (71, 20), (71, 44), (72, 20)},
+}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write a PNG picture of a GDS layout.")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--height", type=int, default=1400, help="picture height in pixels")
+    parser.add_argument("--layers", choices=sorted(SHOWN), default="column", help="layers to show")
+    parser.add_argument("--size", type=int, default=1400, help="longer side in pixels")
     args = parser.parse_args()
 
     # read the layout and the kit's layer colours
@@ -33,17 +41,19 @@ def main():
     layout = view.cellview(0).layout()
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
-        node.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        node.visible = info is not None and (info.layer, info.datatype) in SHOWN[args.layers]
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    # keep the column's aspect ratio
+    # keep the layout's aspect ratio
     box = layout.top_cell().dbbox()
-    width = max(1, round(args.height * box.width() / box.height()))
-    view.save_image(args.png, width, args.height)
-    print(f"picture: wrote {args.png}, {width} by {args.height} pixels, {os.path.getsize(args.png)} bytes")
+    scale = args.size / max(box.width(), box.height())
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
+    view.save_image(args.png, width, height)
+    print(f"picture: wrote {args.png}, {width} by {height} pixels, {os.path.getsize(args.png)} bytes")
 
 
 if __name__ == "__main__":

@@ -145,7 +145,7 @@ CORNER=fast_hot` runs one bench at one corner. These targets run outside CI:
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols, netlisted into build/cells by `make cells` |
 | netlist/ | the column and the keeper-domino baseline column (hand-written SPICE), and the array, top cell, critical-path circuit and load estimates typed out by scripts/make_netlists.py |
-| layout/ | the Magic Tcl script that draws the bit column, and the script of its picture |
+| layout/ | the Magic Tcl script that draws the bit column, and the script that pictures a layout (the column or the routed controller) |
 | bench/ | ngspice benches, the model and March testbenches and the march bench's script. array, address, critical and standby are typed out by scripts/make_benches.py |
 | model/ | the timed SystemVerilog model of the macro |
 | rtl/ | the March C- self-test controller |
