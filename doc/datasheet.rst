@@ -192,13 +192,13 @@ sf section the reverse.
 Results
 -------
 
-Every figure in this section comes from the sign-off run named in the README: `.ci/run` on a
-fresh clone, which runs `signoff run signoff/lisrf.toml`. The source column says what the bench
-simulates. "Extracted column" means the column drawn in Magic and extracted with capacitance,
-inside schematic drivers and loads. "Schematic" means transistor netlists with junction areas
-and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The sign-off tool labels every
-figure of this configuration "on the schematic", whichever column a deck holds. The table is
-typed out from the run's own table by `make datasheet`.
+Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
+f05c8f3, which ended in SIGNOFF PASS for signoff/lisrf.toml and signoff/column.toml. The source
+column says what the bench simulates. "Extracted column" means the column drawn in Magic and
+extracted with capacitance, inside schematic drivers and loads. "Schematic" means transistor
+netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
+sign-off tool labels every figure of this configuration "on the schematic", whichever column a deck
+holds. The table is typed out from the run's own table by ``make datasheet``.
 
 .. include:: datasheet_rows.rst
 

@@ -29,20 +29,25 @@ file. A read of the word that is being written in the same cycle is undefined.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, is the user guide to the macro, with its timing, every row of
+the sign-off and the figures at each corner.
+
 The bit column is drawn in Magic (doc/column_layout.md) and signed off in its own configuration,
 signoff/column.toml, with zero DRC errors, an LVS match and its sense row at typical, slow_cold and
 fast_hot. Every bench that holds the column simulates its extracted netlist, with capacitance
 only, so the rows marked "extracted column" below come from the extracted column inside
 schematic periphery, latches, decoders, drivers and loads. The rest of the macro is not drawn,
 so the full-array and periphery rows come from the schematic (transistor netlists with junction
-areas and estimated wire loads). No figure comes from the model yet.
+areas and estimated wire loads). The model rows come from model/lisrf.sv in Icarus, with
+parameters that the model bench measures on the extracted column at the same corner, and the
+flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit 3ac1ce7. `signoff run
-signoff/column.toml` ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF OPEN,
-with every failed item on the pending list. Its report is build/signoff/lisrf/report.json. A
-second run on a fresh clone of commit 5657245, which changed only this file, gave the same figures.
-`signoff` labels every kind-models figure "on the schematic"; the run decks of the access,
-energy, noise, sense, baseline and column_read benches hold the column extracted by Magic.
+The sign-off run is `.ci/run` on a fresh clone of commit f05c8f3. `signoff run
+signoff/column.toml` ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF PASS as well, with 40 of 40 spec items and 3 of 3 faults passed.
+Its report is build/signoff/lisrf/report.json. `signoff` labels every kind-models figure "on the
+schematic"; the run decks of the access, energy, noise, sense, baseline, column_read and model
+benches hold the column extracted by Magic. The commits after f05c8f3 change only the documents,
+the datasheet's generators and the controller's picture script, which CI does not run.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -54,14 +59,19 @@ energy, noise, sense, baseline and column_read benches hold the column extracted
 | sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 421 mV (30 samples from 421 to 480 mV) | extracted column |
 | standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 1.00 uA | schematic (array as transistors, columns extracted) |
 | array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 23.7 uW | schematic (array as transistors, columns extracted) |
+| model_agreement: model access time against the access circuit | at most 15% | all five | 3.11% (sf_hot); 2.73 typical, 1.31 slow_cold, 2.10 fast_hot, 1.30 fs_cold | model against extracted column |
 | energy_ratio (stretch): column energy against the keeper-domino baseline at equal access | at most 0.6 | typical | 0.750, missed | LISRF extracted column, baseline schematic |
-| model_agreement | at most 15% | all five | not built, pending |  |
-| march_bench, reset_test, flow_violations, setup_slack, hold_slack | 0 failures, 0 unknowns, 0 violations, no negative slack |  | not built, pending |  |
+| march_bench: failures of the controller's self-checking bench around the model | 0 | one run | 0 (24 of 26 injected faults detected, 2 listed misses) | model and controller in Icarus |
+| reset_test: controller outputs X or Z after reset | 0 | one run | 0 | controller and its Yosys netlist in Icarus |
+| flow_violations: routing, antenna, slew, capacitance and fanout violations | 0 | slow and fast Liberty | 0 | routed controller |
+| setup_slack: worst setup slack, 5% derate | at least 0 ns | slow and fast Liberty | 42.42 ns (slow) | routed controller |
+| hold_slack: worst hold slack, 5% derate | at least 0 ns | slow and fast Liberty | 0.281 ns (fast) | routed controller |
 
 The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
+| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 68.6 fJ | model, from the energy bench's circuit on the extracted column |
 | sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 421 mV (slow_cold); worst elsewhere 504 (fs_cold), 560 (sf_hot), 604 (typical), 792 (fast_hot) | extracted column |
 | read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 4.65 ns (fs_cold) | extracted column |
 | read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 52.8, 78.9 and 53.9 fJ | extracted column |
@@ -75,16 +85,21 @@ The project adds rows of its own, all met in the same run:
 | replica_margin_write, replica_margin_read | at least 0 ns | all five | 0.36 ns and 0.42 ns (fast_hot) | schematic |
 | latch_close: CLK falling to CLK_LATE falling | at most 3 ns | all five | 1.31 ns (slow_cold) | schematic |
 | precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.041 ns (fast_hot) | schematic |
+| march_latches, march_undefined_bits: latches and X or Z constant bits in the controller's Yosys netlist | 0 | one run | 0 | Yosys netlist |
 
-The access and energy benches of the same run give these figures at each corner:
+The access and model benches of the same run give these figures at each corner. The access
+time is the worst of five consecutive reads, and the model's is its delay over four reads,
+with parameters measured on the extracted column. The read energy is the energy bench's circuit,
+which the model bench runs at every corner; the energy bench itself runs only at the corners of
+its rows.
 
-| Corner | access_ns, worst of five reads | q_hold_ns | energy_fj |
-|---|---|---|---|
-| typical | 1.24 | 1.33 | 68.6 |
-| slow_cold | 4.23 | 1.99 | 52.8 |
-| fast_hot | 0.75 | 1.01 | not run in CI, as no row limits it |
-| fs_cold | 4.65 | 1.57 | 78.9 |
-| sf_hot | 1.37 | 1.66 | 53.9 |
+| Corner | access_ns, transistors | access_ns, model | q_hold_ns | energy_fj |
+|---|---|---|---|---|
+| typical | 1.24 | 1.21 | 1.33 | 68.6 |
+| slow_cold | 4.23 | 4.17 | 1.99 | 52.8 |
+| fast_hot | 0.75 | 0.73 | 1.01 | 101.4 |
+| fs_cold | 4.65 | 4.59 | 1.57 | 78.9 |
+| sf_hot | 1.37 | 1.33 | 1.66 | 53.9 |
 
 The read energy at fast_hot is limited by no row, because the swing and the column's leakage
 over the period grow with the supply there. The worst read is at fs_cold, where VS keeps its
@@ -96,18 +111,27 @@ typical, and LISRF's column uses 0.750 of its energy (57.1 fJ against 76.2 fJ), 
 whole column supplies. The stretch limit of 0.6 is missed and recorded. The review of the plan
 expected a miss, with a ratio of 0.85 to 0.95.
 
+The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
+injects into the model's outputs, each with the right failing address. The two misses are
+coupling faults between two bits of one word, which solid data backgrounds never expose, and
+they stay listed in tests/cases/march_faults.txt. The routed controller (doc/flow.rst) has 220
+cells (1,591.5 um² of cells on a 4,080 um² die), setup slack of 42.42 ns at the slow corner and
+hold slack of 0.281 ns at the fast one.
+
 The planted faults were caught in the same run: the swapped precharge and keeper-switch gates
-(patched in the schematic and in the layout script) by read_energy at 1825 fJ, and the footer
-gate left unstrapped in the layout script by the LVS of signoff/column.toml.
+(patched in the schematic and in the layout script) by read_energy at 1825 fJ, the keeper switch
+with its gate on VSS (also patched in both) by model_energy at 128.8 fJ, the March element run
+in the wrong address order by march_bench at 66 failures, and the footer gate left unstrapped
+in the layout script by the LVS of signoff/column.toml.
 
 The crossings of the specification's ranges and the access mismatch runs are outside CI and are
 recorded in doc/crossings.rst. Two crossing cases stay open on the pending list: the read energy at
 fs_hot (81.9 fJ) and the standby transient at fast_cold, which does not finish.
 
-Run times in the 3ac1ce7 run, on eight cores: array 18 minutes, address 16, each critical corner
-about 8, standby under 4, and the spec check of signoff/lisrf.toml 32 minutes. The whole CI run
-took about 35 minutes. Each bench's minutes key is set from these times with room for a two-core
-machine.
+Run times in the f05c8f3 run, on eight cores: the spec check of signoff/lisrf.toml 37 minutes,
+its faults check 2 minutes, and the whole CI run about 45 minutes. The model bench takes about
+2 minutes a corner and the flow about 1.5 minutes. Each bench's minutes key is set with room for
+a two-core machine.
 
 ## Using it
 
@@ -162,7 +186,13 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 
 ## Open items
 
-signoff/pending lists every row that is not met or not built yet, with its reason. The
-column_read bench's one row is rbl_capacitance; its other figures are printed for design work. The stability
-and start-up rows of the sign-off do not apply: the macro has no feedback amplifier and no
-self-biased block, the keeper loop is a latch and VS is biased by the read current itself.
+signoff/pending lists every open item with its reason, and CI prints it. After the f05c8f3 run
+it holds the missed stretch row energy_ratio (0.750 against 0.6) and the two crossing cases, the
+read energy at fs_hot and the standby transient at fast_cold. Every row of the specification is
+built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows
+and the full-array rows come from the schematic, and the macro's area is not known.
+
+The column_read bench's one row is rbl_capacitance; its other figures are printed for design
+work. The stability and start-up rows of the sign-off do not apply: the macro has no feedback
+amplifier and no self-biased block, the keeper loop is a latch and VS is biased by the read
+current itself.
