@@ -42,12 +42,13 @@ areas and estimated wire loads). The model rows come from model/lisrf.sv in Icar
 parameters that the model bench measures on the extracted column at the same corner, and the
 flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit f05c8f3. `signoff run
-signoff/column.toml` ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF PASS as well, with 40 of 40 spec items and 3 of 3 faults passed.
-Its report is build/signoff/lisrf/report.json. `signoff` labels every kind-models figure "on the
-schematic"; the run decks of the access, energy, noise, sense, baseline, column_read and model
-benches hold the column extracted by Magic. The commits after f05c8f3 change only the documents,
-the datasheet's generators and the controller's picture script, which CI does not run.
+The sign-off run is `.ci/run` on a fresh clone of commit f05c8f3. `signoff run signoff/column.toml`
+ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF PASS as well, with 40 of 40
+spec items and 3 of 3 faults passed. Its report is build/signoff/lisrf/report.json. `signoff`
+labels every kind-models figure "on the schematic"; the run decks of the access, energy, noise,
+sense, baseline, column_read and model benches hold the column extracted by Magic. The commits
+after f05c8f3 change only the documents, the datasheet's generators and the controller's picture
+script, which CI does not run.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -128,10 +129,10 @@ The crossings of the specification's ranges and the access mismatch runs are out
 recorded in doc/crossings.rst. Two crossing cases stay open on the pending list: the read energy at
 fs_hot (81.9 fJ) and the standby transient at fast_cold, which does not finish.
 
-Run times in the f05c8f3 run, on eight cores: the spec check of signoff/lisrf.toml 37 minutes,
-its faults check 2 minutes, and the whole CI run about 45 minutes. The model bench takes about
-2 minutes a corner and the flow about 1.5 minutes. Each bench's minutes key is set with room for
-a two-core machine.
+Run times in the f05c8f3 run, on eight cores: the spec check of signoff/lisrf.toml 37 minutes, its
+faults check 2 minutes, and the whole CI run about 45 minutes. The model bench takes about 2
+minutes a corner and the flow just under 2 minutes. Each bench's minutes key is set with room for a
+two-core machine.
 
 ## Using it
 
