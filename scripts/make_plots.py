@@ -2,7 +2,6 @@
 # LISRF datasheet plots
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -13,19 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.rawfile import read_raw  # noqa: E402
-
-CORNERS = ["typical", "slow_cold", "fast_hot", "fs_cold", "sf_hot"]
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def read_figures(path):
-    """Read the "name = number" lines that a bench printed."""
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+from scripts.make_results_table import CORNERS, model_figures  # noqa: E402
 
 
 def plot_read(run, output):
@@ -57,12 +44,7 @@ def plot_read(run, output):
 def plot_corners(run, output):
     model, transistors, energy = [], [], []
     for corner in CORNERS:
-        log = run / "spec" / "model" / corner / "command.log"
-        print(f"reading {log}")
-        figures = read_figures(log)
-        for name in ("model_access_ns", "transistor_access_ns", "energy_fj"):
-            if name not in figures:
-                raise SystemExit(f"{log}: no {name}")
+        figures = model_figures(run, corner, ["model_access_ns", "transistor_access_ns", "energy_fj"])
         model.append(figures["model_access_ns"])
         transistors.append(figures["transistor_access_ns"])
         energy.append(figures["energy_fj"])

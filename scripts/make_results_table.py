@@ -135,6 +135,21 @@ CORNER_COLUMNS = [
 ]
 
 
+def model_figures(run, corner, names):
+    """The "name = number" lines that the model bench printed at one corner of a run."""
+    log = run / "spec" / "model" / corner / "command.log"
+    print(f"reading {log}")
+    figures = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip().isidentifier():
+            figures[name.strip()] = float(value)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SystemExit(f"{log}: no {', '.join(missing)}")
+    return figures
+
+
 def write_corners(run, output):
     """Tabulate the model bench's figures at each corner of the run."""
     lines = [
@@ -146,15 +161,7 @@ def write_corners(run, output):
         "   * - Corner",
     ] + [f"     - {title}" for _, title in CORNER_COLUMNS]
     for corner in CORNERS:
-        log = run / "spec" / "model" / corner / "command.log"
-        figures = {}
-        for line in log.read_text().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals and name.strip().isidentifier():
-                figures[name.strip()] = float(value)
-        missing = [name for name, _ in CORNER_COLUMNS if name not in figures]
-        if missing:
-            raise SystemExit(f"{log}: no {', '.join(missing)}")
+        figures = model_figures(run, corner, [name for name, _ in CORNER_COLUMNS])
         lines.append(f"   * - {corner}")
         lines += [f"     - {figures[name]:.3g}" for name, _ in CORNER_COLUMNS]
     output.write_text("\n".join(lines) + "\n")
