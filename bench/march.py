@@ -226,20 +226,17 @@ def main():
     netlist_reset_program = compile_bench(work, "march_reset_netlist",
                                           [MODEL, RESET_BENCH, netlist], warnings="-Wno-timescale")
 
-    # fault-free run
-    clean = simulate(work, march_program, MARCH_FIGURES)
-    failures = clean["run_errors"] + clean["detection_errors"]
-    print(f"march: fault-free run: done after edge {clean['done_edge']}, "
-          f"{clean['sequence_errors']} sequence errors, fail {clean['detected']}, "
-          f"{failures} failures", flush=True)
-
-    # fault-free run of the netlist
-    netlist_clean = simulate(work, netlist_march_program, MARCH_FIGURES)
-    netlist_failures = netlist_clean["run_errors"] + netlist_clean["detection_errors"]
-    failures += netlist_failures
-    print(f"march: fault-free run of the Yosys netlist: done after edge "
-          f"{netlist_clean['done_edge']}, {netlist_clean['sequence_errors']} sequence errors, "
-          f"fail {netlist_clean['detected']}, {netlist_failures} failures", flush=True)
+    # fault-free runs, on the source and on the netlist
+    failures = 0
+    for label, program in (("source", march_program), ("Yosys netlist", netlist_march_program)):
+        figures = simulate(work, program, MARCH_FIGURES)
+        run_failures = figures["run_errors"] + figures["detection_errors"]
+        print(f"march: fault-free run of the {label}: done after edge {figures['done_edge']}, "
+              f"{figures['sequence_errors']} sequence errors, fail {figures['detected']}, "
+              f"{run_failures} failures", flush=True)
+        failures += run_failures
+        if label == "source":
+            clean = figures
 
     # injected faults
     detected = 0

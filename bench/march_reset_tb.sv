@@ -72,6 +72,15 @@ module march_reset_tb;
     end
   endtask
 
+  // hold reset for some edges, checking the outputs after each
+  task automatic hold_reset(input int edges, input string phase);
+    for (int edge_index = 0; edge_index < edges; edge_index++) begin
+      @(posedge clk);
+      #(LAUNCH_NS);
+      check_idle(phase);
+    end
+  endtask
+
   // run one test from release and check that it ends on time and passes
   task automatic run_to_done(input string phase);
     int done_edge = -1;
@@ -88,11 +97,7 @@ module march_reset_tb;
 
   initial begin
     // hold reset from power-up with q toggling
-    for (int edge_index = 0; edge_index < FIRST_RESET_EDGES; edge_index++) begin
-      @(posedge clk);
-      #(LAUNCH_NS);
-      check_idle("power-up reset");
-    end
+    hold_reset(FIRST_RESET_EDGES, "power-up reset");
 
     // release and run part of the test
     toggling = 1'b0;
@@ -103,11 +108,7 @@ module march_reset_tb;
     #(LAUNCH_NS);
     toggling = 1'b1;
     rst_n = 1'b0;
-    for (int edge_index = 0; edge_index < SECOND_RESET_EDGES; edge_index++) begin
-      @(posedge clk);
-      #(LAUNCH_NS);
-      check_idle("reset during the test");
-    end
+    hold_reset(SECOND_RESET_EDGES, "reset during the test");
 
     // release and run the whole test
     toggling = 1'b0;

@@ -8,16 +8,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_script(name, *arguments, environment=None, cwd=None):
-    """Run measure/NAME.py as the sign-off post command would, and echo it."""
-    command = [sys.executable, str(ROOT / "measure" / name), *map(str, arguments)]
+def run_program(path, *arguments, environment=None, cwd=None, timeout=60):
+    """Run a Python script of the project as sign-off would, outside its variables, and echo it."""
+    command = [sys.executable, str(path), *map(str, arguments)]
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env.update(environment or {})
     print("$", " ".join(command[1:]))
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60, env=env,
+    result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, env=env,
                             cwd=cwd or ROOT)
     print(result.stdout + result.stderr, end="")
     return result
+
+
+def run_script(name, *arguments, environment=None, cwd=None):
+    """Run measure/NAME.py as the sign-off post command would, and echo it."""
+    return run_program(ROOT / "measure" / name, *arguments, environment=environment, cwd=cwd)
 
 
 def figures(result):

@@ -1,28 +1,19 @@
 # March bench tests
 
-import os
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from commands import ROOT, run_program
+from conftest import CASES
 
 
 def run_march(case_file, folder):
     """Run bench/march.py on one case list, in its own run folder."""
     for tool in ("iverilog", "vvp", "yosys"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    command = [sys.executable, str(ROOT / "bench" / "march.py"), "--cases", str(CASES / case_file)]
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(folder)
-    print("$", " ".join(command[1:]))
-    result = subprocess.run(command, capture_output=True, text=True, env=env, cwd=ROOT)
-    print(result.stdout + result.stderr, end="")
-    return result
+    return run_program(ROOT / "bench" / "march.py", "--cases", CASES / case_file,
+                       environment={"SIGNOFF_DIR": str(folder)}, timeout=None)
 
 
 def figures(result):
