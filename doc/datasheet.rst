@@ -193,7 +193,7 @@ Results
 -------
 
 Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
-f05c8f3, which ended in SIGNOFF PASS for signoff/lisrf.toml and signoff/column.toml. The source
+9825c5d, which ended in SIGNOFF PASS for signoff/lisrf.toml and signoff/column.toml. The source
 column says what the bench simulates. "Extracted column" means the column drawn in Magic and
 extracted with capacitance, inside schematic drivers and loads. "Schematic" means transistor
 netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The

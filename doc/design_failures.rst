@@ -159,3 +159,10 @@ March bench counting one slip many times
 With the planted March slip applied, the first march bench counted 866 failures, because each
 of its 27 runs counted the same 32 sequence errors again. Sequence errors now count only in the
 fault-free runs, and a fault case adds one failure when its detection is wrong.
+
+March bench stopping on its own figure
+--------------------------------------
+
+The first error check of bench/march.py matched "error" inside the figure line
+"sequence_errors = 0" and stopped the bench. Figure lines are now exempt from the check, which
+still fails the bench on any other line that reports an error.

@@ -42,13 +42,13 @@ areas and estimated wire loads). The model rows come from model/lisrf.sv in Icar
 parameters that the model bench measures on the extracted column at the same corner, and the
 flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit f05c8f3. `signoff run signoff/column.toml`
+The sign-off run is `.ci/run` on a fresh clone of commit 9825c5d. `signoff run signoff/column.toml`
 ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF PASS as well, with 40 of 40
 spec items and 3 of 3 faults passed. Its report is build/signoff/lisrf/report.json. `signoff`
 labels every kind-models figure "on the schematic"; the run decks of the access, energy, noise,
-sense, baseline, column_read and model benches hold the column extracted by Magic. The commits
-after f05c8f3 change only the documents, the datasheet's generators and the controller's picture
-script, which CI does not run.
+sense, baseline, column_read and model benches hold the column extracted by Magic. An earlier run
+on commit f05c8f3 gave the same figures and verdicts. The commits after 9825c5d change only the
+documents.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -129,8 +129,8 @@ The crossings of the specification's ranges and the access mismatch runs are out
 recorded in doc/crossings.rst. Two crossing cases stay open on the pending list: the read energy at
 fs_hot (81.9 fJ) and the standby transient at fast_cold, which does not finish.
 
-Run times in the f05c8f3 run, on eight cores: the spec check of signoff/lisrf.toml 37 minutes, its
-faults check 2 minutes, and the whole CI run about 45 minutes. The model bench takes about 2
+Run times in the 9825c5d run, on eight cores: the spec check of signoff/lisrf.toml 39 minutes, its
+faults check 2 minutes, and the whole CI run about 50 minutes. The model bench takes about 2
 minutes a corner and the flow just under 2 minutes. Each bench's minutes key is set with room for a
 two-core machine.
 
@@ -187,11 +187,11 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 
 ## Open items
 
-signoff/pending lists every open item with its reason, and CI prints it. After the f05c8f3 run
-it holds the missed stretch row energy_ratio (0.750 against 0.6) and the two crossing cases, the
-read energy at fs_hot and the standby transient at fast_cold. Every row of the specification is
-built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows
-and the full-array rows come from the schematic, and the macro's area is not known.
+signoff/pending lists every open item with its reason, and CI prints it. After the 9825c5d run it
+holds the missed stretch row energy_ratio (0.750 against 0.6) and the two crossing cases, the read
+energy at fs_hot and the standby transient at fast_cold. Every row of the specification is built
+and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
+full-array rows come from the schematic, and the macro's area is not known.
 
 The column_read bench's one row is rbl_capacitance; its other figures are printed for design
 work. The stability and start-up rows of the sign-off do not apply: the macro has no feedback
