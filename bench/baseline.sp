@@ -3,13 +3,12 @@ LISRF column against the keeper-domino baseline
 .include $ROOT/netlist/baseline_column.spice
 .param level=0
 
-* supplies: each column on its own, drivers on the bench supply
-* The precharge and keeper of the LISRF column share its VDD with the cells, the footer and the
-* restore, and the extracted column cannot be probed inside. The energy figures are therefore the
-* whole column supply of each column over one read of a 1: precharge, keeper, output stage (restore
-* or inverter) charging Q and its flip-flop D pin, and cell leakage. PRE_B, REV_B and RWL15 are
-* charged from the bench supply and are left out of both.
+* supplies: each column's bitline supply (precharge and keeper) and the rest of the column on
+* their own, drivers on the bench supply. PRE_B, REV_B and RWL15 are charged from the bench
+* supply and are in none of the figures.
+vlisrf_bitline vdd_lisrf_bitline 0 {vdd}
 vlisrf vdd_lisrf 0 {vdd}
+vbaseline_bitline vdd_baseline_bitline 0 {vdd}
 vbaseline vdd_baseline 0 {vdd}
 vnoise vdd_noise 0 {vdd}
 vbench vbench 0 {vdd}
@@ -40,7 +39,7 @@ xnoise_rwl rwl_src 0 0 vbench vbench noise_rwl15 sky130_fd_sc_hd__buf_4
 * LISRF column, write port idle
 xlisrf 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 lisrf_rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd_lisrf lisrf_pre_b lisrf_rev_b lisrf_rbl lisrf_vs q_lisrf vdd_lisrf 0 column
++ 0 vdd_lisrf lisrf_pre_b lisrf_rev_b lisrf_rbl lisrf_vs q_lisrf vdd_lisrf_bitline vdd_lisrf 0 column
 crbl_lisrf lisrf_rbl 0 {column_wire_scale*c_rbl_wire}
 cvs_lisrf lisrf_vs 0 {column_wire_scale*c_vs_wire}
 xload_lisrf clk q_lisrf 0 0 vbench vbench sampled_lisrf sky130_fd_sc_hd__dfxtp_1
@@ -49,7 +48,7 @@ xload_lisrf clk q_lisrf 0 0 vbench vbench sampled_lisrf sky130_fd_sc_hd__dfxtp_1
 * The baseline stays a schematic, so its RBL keeps the wire estimate after the LISRF column is drawn.
 xbaseline 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 baseline_rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd_baseline baseline_pre_b baseline_rbl q_baseline vdd_baseline 0 baseline_column
++ 0 vdd_baseline baseline_pre_b baseline_rbl q_baseline vdd_baseline_bitline vdd_baseline 0 baseline_column
 crbl_baseline baseline_rbl 0 {c_rbl_wire}
 xload_baseline clk q_baseline 0 0 vbench vbench sampled_baseline sky130_fd_sc_hd__dfxtp_1
 
@@ -58,7 +57,7 @@ vlevel rwl_noise 0 {level}
 xnoise rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise
 + rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise rwl_noise noise_rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd_noise noise_pre_b noise_rbl q_noise vdd_noise 0 baseline_column
++ 0 vdd_noise noise_pre_b noise_rbl q_noise vdd_noise vdd_noise 0 baseline_column
 crbl_noise noise_rbl 0 {c_rbl_wire}
 xload_noise clk q_noise 0 0 vbench vbench sampled_noise sky130_fd_sc_hd__dfxtp_1
 
@@ -89,11 +88,11 @@ crwl_noise noise_rwl15 0 {15*c_cell_rwl+c_wordline_wire}
 
 .control
 set num_threads=1
-save clk q_lisrf q_baseline q_noise i(vlisrf) i(vbaseline) vdd_lisrf vdd_baseline
+save clk q_lisrf q_baseline q_noise i(vlisrf) i(vbaseline) i(vlisrf_bitline) i(vbaseline_bitline) vdd_lisrf vdd_baseline vdd_lisrf_bitline vdd_baseline_bitline
 
 * four reads of row 15 for the energy and access measurement, level 0 on the noise copy
 tran 0.01n 400n 0 0.2n
-write baseline.raw clk q_lisrf q_baseline i(vlisrf) i(vbaseline) vdd_lisrf vdd_baseline
+write baseline.raw clk q_lisrf q_baseline i(vlisrf) i(vbaseline) i(vlisrf_bitline) i(vbaseline_bitline) vdd_lisrf vdd_baseline vdd_lisrf_bitline vdd_baseline_bitline
 meas tran supply find v(vdd_lisrf) at=1n
 meas tran q_peak max v(q_noise) from=50n to=100n
 set volts = "$&supply"

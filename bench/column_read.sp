@@ -27,7 +27,7 @@ vwblb wblb 0 {vdd}
 * column under test
 xcol rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwl14 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl wblb pre_b rev_b rbl vs q vcol 0 column
++ wbl wblb pre_b rev_b rbl vs q vcol vcol 0 column
 
 * wire estimates and the other 15 columns' access gates on each selected wordline
 crbl rbl 0 {column_wire_scale*c_rbl_wire}

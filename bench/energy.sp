@@ -1,9 +1,10 @@
 LISRF read energy bench
 .include $ROOT/netlist/loads.spice
 
-* supplies: column and clock driver each on their own
+* supplies: column, its bitline supply and the clock driver each on their own
 vdd vdd 0 {vdd}
 vcolumn vdd_column 0 {vdd}
+vbitline vdd_bitline 0 {vdd}
 vclock_driver vdd_clock 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -41,27 +42,27 @@ xread_decoder ra_l0 ra_l1 ra_l2 ra_l3 re_l clk
 * critical column, write port idle
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd pre_b rev_b rbl vs q vdd_column 0 column
++ 0 vdd pre_b rev_b rbl vs q vdd_bitline vdd_column 0 column
 crbl rbl 0 {column_wire_scale*c_rbl_wire}
 cvs vs 0 {column_wire_scale*c_vs_wire}
 xload clk q 0 0 vbench vbench sampled sky130_fd_sc_hd__dfxtp_1
 
 * other 15 columns on PRE_B and REV_B, reading zeros
-xprecharge1 pre_b vdd vdd vdd 0 precharge
-xprecharge2 pre_b vdd vdd vdd 0 precharge
-xprecharge3 pre_b vdd vdd vdd 0 precharge
-xprecharge4 pre_b vdd vdd vdd 0 precharge
-xprecharge5 pre_b vdd vdd vdd 0 precharge
-xprecharge6 pre_b vdd vdd vdd 0 precharge
-xprecharge7 pre_b vdd vdd vdd 0 precharge
-xprecharge8 pre_b vdd vdd vdd 0 precharge
-xprecharge9 pre_b vdd vdd vdd 0 precharge
-xprecharge10 pre_b vdd vdd vdd 0 precharge
-xprecharge11 pre_b vdd vdd vdd 0 precharge
-xprecharge12 pre_b vdd vdd vdd 0 precharge
-xprecharge13 pre_b vdd vdd vdd 0 precharge
-xprecharge14 pre_b vdd vdd vdd 0 precharge
-xprecharge15 pre_b vdd vdd vdd 0 precharge
+xprecharge1 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge2 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge3 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge4 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge5 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge6 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge7 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge8 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge9 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge10 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge11 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge12 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge13 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge14 pre_b vdd vdd vdd vdd 0 precharge
+xprecharge15 pre_b vdd vdd vdd vdd 0 precharge
 xrestore1 vdd rev_b q_idle1 vdd 0 sense_restore
 xrestore2 vdd rev_b q_idle2 vdd 0 sense_restore
 xrestore3 vdd rev_b q_idle3 vdd 0 sense_restore
@@ -120,8 +121,8 @@ crwl15 rwl15 0 {15*c_cell_rwl+c_wordline_wire}
 
 .control
 set num_threads=1
-save clk i(vcolumn) i(vclock_driver) i(vpre_meter) i(vrev_meter) vdd_column vdd_clock
+save clk i(vcolumn) i(vbitline) i(vclock_driver) i(vpre_meter) i(vrev_meter) vdd_column vdd_bitline vdd_clock
 run
-write energy.raw clk i(vcolumn) i(vclock_driver) i(vpre_meter) i(vrev_meter) vdd_column vdd_clock
+write energy.raw clk i(vcolumn) i(vbitline) i(vclock_driver) i(vpre_meter) i(vrev_meter) vdd_column vdd_bitline vdd_clock
 .endc
 .end

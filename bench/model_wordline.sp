@@ -36,7 +36,7 @@ xread_decoder ra_l0 ra_l1 ra_l2 ra_l3 re_l clk
 * the column's read-stack gates on every wordline, write port idle
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd pre_b rev_b rbl vs q vdd 0 column
++ 0 vdd pre_b rev_b rbl vs q vdd vdd 0 column
 crbl rbl 0 {column_wire_scale*c_rbl_wire}
 cvs vs 0 {column_wire_scale*c_vs_wire}
 cpre pre_b 0 {c_clock_wire}

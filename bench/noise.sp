@@ -27,7 +27,7 @@ vlevel rwlnoise 0 {level}
 * column under test
 xcol rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwlnoise rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl wblb pre_b rev_b rbl vs q vcol 0 column
++ wbl wblb pre_b rev_b rbl vs q vcol vcol 0 column
 
 * wire estimates and the other 15 columns' access gates on RWL15
 crbl rbl 0 {column_wire_scale*c_rbl_wire}

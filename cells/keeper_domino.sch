@@ -7,8 +7,9 @@ E {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=PRE_B}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=RBL}
 C {opin.sym} -300 -120 0 0 {name=p3 lab=Q}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 -40 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=VDDB}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPRE
 L=0.15
 W=0.42
@@ -24,7 +25,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l_MPRE_D sig_type=std_logic lab=RBL}
 C {lab_pin.sym} -20 0 0 1 {name=l_MPRE_G sig_type=std_logic lab=PRE_B}
-C {lab_pin.sym} 20 -30 0 0 {name=l_MPRE_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l_MPRE_S sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} 20 0 0 0 {name=l_MPRE_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MK
 L=2.2
@@ -41,7 +42,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l_MK_D sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 180 0 0 1 {name=l_MK_G sig_type=std_logic lab=Q}
-C {lab_pin.sym} 220 -30 0 0 {name=l_MK_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -30 0 0 {name=l_MK_S sig_type=std_logic lab=VDDB}
 C {lab_pin.sym} 220 0 0 0 {name=l_MK_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP
 L=0.15
@@ -81,3 +82,4 @@ T {precharge 0.42/0.15: the same device as the LISRF precharge} -40 60 0 0 0.2 0
 T {keeper 0.42/2.2, gate on Q: keeper ratio 0.20 at typical (keeper over read stack current, RBL at VDD/2, read devices at L = 1.0), the middle of the usual 0.1 to 0.3. Weaker needs a longer gate on Q, stronger fights the read longer} 160 100 0 0 0.2 0.2 {}
 T {output pull-up 0.84/0.15: twice the minimum, for Q with the keeper gate and a D pin} 360 60 0 0 0.2 0.2 {}
 T {output pull-down 0.42/0.5: the LISRF restore's pull-down, for a trip point near 0.92 V at typical} 560 60 0 0 0.2 0.2 {}
+T {precharge and keeper sources on VDDB, the metered bitline supply, as in the LISRF precharge} -40 140 0 0 0.2 0.2 {}

@@ -28,7 +28,15 @@ def reads_in_window(time, clock, data, vdd, start, end):
     return bool(((data_rises > start) & (data_rises <= phase_end)).any())
 
 
-def column_figures(name, plot, time, clock, vdd, start, end, current, voltage, data):
+def positive_energy(name, plot, time, current, voltage, start, end):
+    energy = supply_energy(time, plot.vector(current), plot.vector(voltage), start, end)
+    if energy <= 0:
+        raise MeasurementError(f"{name}: the supply {current} delivered {energy * 1e15:.4g} fJ, "
+                               f"which is no read (is its sign or its name wrong?)")
+    return energy
+
+
+def column_figures(name, plot, time, clock, vdd, start, end, bitline, rest, data):
     output = plot.vector(data)
 
     # Take the worst read of the file
@@ -42,18 +50,16 @@ def column_figures(name, plot, time, clock, vdd, start, end, current, voltage, d
         raise MeasurementError(f"{name}: the data output {data} does not rise in the clock "
                                f"low phase that starts the window at {start:.6g} s, so the "
                                f"window holds no read of a 1")
-    energy = supply_energy(time, plot.vector(current), plot.vector(voltage), start, end)
-    if energy <= 0:
-        raise MeasurementError(f"{name}: the supply {current} delivered {energy * 1e15:.4g} fJ, "
-                               f"which is no read (is its sign or its name wrong?)")
-    return energy, max(delays)
+    bitline_energy = positive_energy(name, plot, time, *bitline, start, end)
+    rest_energy = positive_energy(name, plot, time, *rest, start, end)
+    return bitline_energy, bitline_energy + rest_energy, max(delays)
 
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="baseline.py",
-        description="Column supply energy and read access of the LISRF column and the "
-                    "keeper-domino baseline, and their ratios.")
+        description="Bitline and whole column supply energy and read access of the LISRF "
+                    "column and the keeper-domino baseline, and their ratios.")
     parser.add_argument("raw", help="ngspice raw file (a bare name is read from $SIGNOFF_DIR)")
     parser.add_argument("--clock", required=True, help="clock node, whose falling edge starts a read")
     parser.add_argument("--index", required=True, type=int,
@@ -62,7 +68,11 @@ def parse_arguments(argv):
     for name in COLUMNS:
         parser.add_argument(f"--{name}", required=True, nargs=3,
                             metavar=("CURRENT", "VOLTAGE", "DATA"),
-                            help=f"{name} column supply branch current, its node, and the data output")
+                            help=f"{name} bitline supply (precharge and keeper) branch current, "
+                                 f"its node, and the data output")
+        parser.add_argument(f"--{name}-column", required=True, nargs=2,
+                            metavar=("CURRENT", "VOLTAGE"),
+                            help=f"{name} column's other supply branch current and its node")
     parser.add_argument("--vdd", type=float, help="supply for the thresholds "
                         "(default $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
@@ -80,15 +90,20 @@ def measure(arguments):
     end = window_end(time, start, arguments.period)
 
     # Measure both columns
+    bitline = {}
     energy = {}
     access = {}
     for name in COLUMNS:
         current, voltage, data = getattr(arguments, name)
-        energy[name], access[name] = column_figures(name, plot, time, clock, vdd, start, end,
-                                                    current, voltage, data)
+        rest = getattr(arguments, f"{name}_column")
+        bitline[name], energy[name], access[name] = column_figures(
+            name, plot, time, clock, vdd, start, end, (current, voltage), rest, data)
 
     return [
-        ("energy_ratio", energy["lisrf"] / energy["baseline"]),
+        ("energy_ratio", bitline["lisrf"] / bitline["baseline"]),
+        ("lisrf_bitline_fj", bitline["lisrf"] * 1e15),
+        ("baseline_bitline_fj", bitline["baseline"] * 1e15),
+        ("column_energy_ratio", energy["lisrf"] / energy["baseline"]),
         ("lisrf_energy_fj", energy["lisrf"] * 1e15),
         ("baseline_energy_fj", energy["baseline"] * 1e15),
         ("lisrf_access_ns", access["lisrf"] * 1e9),

@@ -24,6 +24,7 @@ READ = 4
 # The energy bench's measurement of energy_fj, with the same options as its post command
 ENERGY_OPTIONS = ["--clock", "clk", "--edge", "fall", "--index", "2", "--period", "100e-9",
                   "--supply", "i(vcolumn)", "vdd_column", "1",
+                  "--supply", "i(vbitline)", "vdd_bitline", "1",
                   "--charge", "i(vpre_meter)", "vdd_clock", "0.0625",
                   "--charge", "i(vrev_meter)", "vdd_clock", "0.0625"]
 

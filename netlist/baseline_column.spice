@@ -7,7 +7,7 @@
 
 .subckt baseline_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL WBLB PRE_B RBL Q VDD VSS
++ WBL WBLB PRE_B RBL Q VDDB VDD VSS
 
 * bitcells with their read sources on ground, row 0 next to the periphery
 x0 WWL0 RWL0 WBL WBLB RBL VSS VDD VSS baseline_bitcell
@@ -28,5 +28,5 @@ x14 WWL14 RWL14 WBL WBLB RBL VSS VDD VSS baseline_bitcell
 x15 WWL15 RWL15 WBL WBLB RBL VSS VDD VSS baseline_bitcell
 
 * precharge, keeper and output inverter
-xdomino PRE_B RBL Q VDD VSS keeper_domino
+xdomino PRE_B RBL Q VDDB VDD VSS keeper_domino
 .ends baseline_column

@@ -2,7 +2,7 @@
 
 .subckt column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL WBLB PRE_B REV_B RBL VS Q VDD VSS
++ WBL WBLB PRE_B REV_B RBL VS Q VDDB VDD VSS
 
 * bitcells, row 0 next to the periphery, row 15 at the far end
 x0 WWL0 RWL0 WBL WBLB RBL VS VDD VSS bitcell
@@ -23,7 +23,7 @@ x14 WWL14 RWL14 WBL WBLB RBL VS VDD VSS bitcell
 x15 WWL15 RWL15 WBL WBLB RBL VS VDD VSS bitcell
 
 * periphery
-xpre PRE_B Q RBL VDD VSS precharge
+xpre PRE_B Q RBL VDDB VDD VSS precharge
 xfoot VS VSS footer
 xsense RBL REV_B Q VDD VSS sense_restore
 .ends column

@@ -15,8 +15,9 @@ def names(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
+# The column's bitline supply VDDB joins VDD at every level above it
 def column_pins(rwl, wwl, wbl, wblb, rbl, vs, q):
-    return f"{rwl} {wwl} {wbl} {wblb} PRE_B REV_B {rbl} {vs} {q} VDD VSS"
+    return f"{rwl} {wwl} {wbl} {wblb} PRE_B REV_B {rbl} {vs} {q} VDD VDD VSS"
 
 
 def load_estimates():
@@ -131,7 +132,7 @@ def critical():
     lines += ["", "* critical row in the other columns, each with its periphery"]
     for bit in range(BITS - 1):
         lines.append(f"xcell{bit} WWL{last} RWL{last} WBL{bit} WBLB{bit} rbl{bit} vs{bit} VDD VSS bitcell")
-        lines.append(f"xprecharge{bit} PRE_B Q{bit} rbl{bit} VDD VSS precharge")
+        lines.append(f"xprecharge{bit} PRE_B Q{bit} rbl{bit} VDD VDD VSS precharge")
         lines.append(f"xfooter{bit} vs{bit} VSS footer")
         lines.append(f"xrestore{bit} rbl{bit} REV_B Q{bit} VDD VSS sense_restore")
         lines.append(f"crbl_cells{bit} rbl{bit} VSS {{{ROWS - 1}*c_cell_rbl}}")
