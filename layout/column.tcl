@@ -347,9 +347,12 @@ rect m1 0 -3.71 $cell_width -3.45
 cut mcon 0.32 -3.18
 cut mcon 3.045 -3.58
 
-# VDD to the precharge and the restore header
-rect m1 0.69 -4.385 2.77 -4.065
+# VDDB to the precharge source, VDD to the restore header
+set xVDDB 1.05
+rect m1 0.69 -4.385 [expr {$xVDDB + 0.16}] -4.065
 cut mcon $xK -4.225
+via_at $xVDDB -4.225
+rect m1 1.36 -4.385 2.77 -4.065
 cut mcon $xS -4.225
 via_at $xVDD -4.225
 
@@ -378,12 +381,17 @@ while {$yTap > $yKeeperVdd + 1.0} {
     via_at $xVDD $yTap
     set yTap [expr {$yTap - 8.0}]
 }
+# keeper source on VDDB, the well tap beside it on VDD
 tap n 1.55 $yKeeperVdd
-rect li $xK [expr {$yKeeperVdd - 0.085}] 1.55 [expr {$yKeeperVdd + 0.085}]
-rect m1 0.69 [expr {$yKeeperVdd - 0.16}] 2.77 [expr {$yKeeperVdd + 0.16}]
+rect m1 0.69 [expr {$yKeeperVdd - 0.16}] [expr {$xVDDB + 0.16}] [expr {$yKeeperVdd + 0.16}]
 cut mcon $xK $yKeeperVdd
+via_at $xVDDB $yKeeperVdd
+rect m1 1.39 [expr {$yKeeperVdd - 0.16}] 2.77 [expr {$yKeeperVdd + 0.16}]
 cut mcon 1.55 $yKeeperVdd
 via_at $xVDD $yKeeperVdd
+
+# VDDB track between the keeper and precharge sources, below the end of WBL
+rect m2 [expr {$xVDDB - 0.13}] [expr {$yKeeperVdd - 0.16}] [expr {$xVDDB + 0.13}] -4.065
 set dy 0
 
 # VS: footer drains and gates to the VS track
@@ -429,12 +437,13 @@ pin VS m2 $xVS -0.8
 pin PRE_B m1 0.1 [expr {-3.18 + $dyLogic}]
 pin REV_B m1 0.1 [expr {-3.58 + $dyLogic}]
 pin Q m1 $xQ [expr {-5.78 + $dyLogic}]
+pin VDDB m2 $xVDDB [expr {-4.6 + $dyLogic}]
 pin VDD m2 $xVDD -0.8
 pin VSS m2 $xL -0.8
 set port_order {}
 for {set i 0} {$i < $rows} {incr i} {lappend port_order RWL$i}
 for {set i 0} {$i < $rows} {incr i} {lappend port_order WWL$i}
-lappend port_order WBL WBLB PRE_B REV_B RBL VS Q VDD VSS
+lappend port_order WBL WBLB PRE_B REV_B RBL VS Q VDDB VDD VSS
 set index 1
 foreach name $port_order {
     select top cell
