@@ -34,6 +34,7 @@ ACCESS_OPTIONS = ["--clock", "clk", "--data", "q", "--precharge", "pre_b", "--wo
 
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 CELL_PROBE = re.compile(r"\bxcol\.(x\d+)\.(\w+)")
+EXPRESSION = re.compile(r"'[^']*'|\{[^}]*\}")
 
 
 def progress(message):
@@ -61,7 +62,8 @@ def read_subcircuits(text):
     subcircuits = {}
     current = None
     for line in logical_lines(text):
-        words = line.split()
+        # Quoted or braced parameter values may hold spaces (nrd='0.29 / W')
+        words = EXPRESSION.sub("0", line).split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             if len(words) < 2:
