@@ -280,6 +280,10 @@ def standby_bench():
             lines.append(f".ic v({q})={{vdd*{value}}} v({qb})={{vdd*{1 - value}}}")
     lines += [
         "",
+        "* Tie every node to ground through 1e15 ohm, about 10 pA in all. Without it the",
+        "* operating point at ff and -20 C stays in gmin stepping, because the kit's nfet bins",
+        "* there have a negative DIBL coefficient (Eta0).",
+        ".option rshunt=1e15",
         ".tran 1n 1u 0 5n",
         ".csparam vdd={vdd}",
         "",
