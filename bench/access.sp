@@ -42,7 +42,7 @@ crbl rbl 0 {column_wire_scale*c_rbl_wire}
 cvs vs 0 {column_wire_scale*c_vs_wire}
 xload clk q 0 0 vbench vbench sampled sky130_fd_sc_hd__dfxtp_1
 
-* other 15 columns on PRE_B and REV_B, reading zeros
+* other 15 columns on PRE_B and REV_B, reading zeros, so their footer switches hold FOOT low
 xprecharge1 pre_b vdd vdd vdd vdd 0 precharge
 xprecharge2 pre_b vdd vdd vdd vdd 0 precharge
 xprecharge3 pre_b vdd vdd vdd vdd 0 precharge
@@ -58,21 +58,21 @@ xprecharge12 pre_b vdd vdd vdd vdd 0 precharge
 xprecharge13 pre_b vdd vdd vdd vdd 0 precharge
 xprecharge14 pre_b vdd vdd vdd vdd 0 precharge
 xprecharge15 pre_b vdd vdd vdd vdd 0 precharge
-xrestore1 vdd rev_b q_idle1 vdd 0 sense_restore
-xrestore2 vdd rev_b q_idle2 vdd 0 sense_restore
-xrestore3 vdd rev_b q_idle3 vdd 0 sense_restore
-xrestore4 vdd rev_b q_idle4 vdd 0 sense_restore
-xrestore5 vdd rev_b q_idle5 vdd 0 sense_restore
-xrestore6 vdd rev_b q_idle6 vdd 0 sense_restore
-xrestore7 vdd rev_b q_idle7 vdd 0 sense_restore
-xrestore8 vdd rev_b q_idle8 vdd 0 sense_restore
-xrestore9 vdd rev_b q_idle9 vdd 0 sense_restore
-xrestore10 vdd rev_b q_idle10 vdd 0 sense_restore
-xrestore11 vdd rev_b q_idle11 vdd 0 sense_restore
-xrestore12 vdd rev_b q_idle12 vdd 0 sense_restore
-xrestore13 vdd rev_b q_idle13 vdd 0 sense_restore
-xrestore14 vdd rev_b q_idle14 vdd 0 sense_restore
-xrestore15 vdd rev_b q_idle15 vdd 0 sense_restore
+xrestore1 vdd rev_b q_idle1 q_b_idle1 0 vdd 0 sense_restore
+xrestore2 vdd rev_b q_idle2 q_b_idle2 0 vdd 0 sense_restore
+xrestore3 vdd rev_b q_idle3 q_b_idle3 0 vdd 0 sense_restore
+xrestore4 vdd rev_b q_idle4 q_b_idle4 0 vdd 0 sense_restore
+xrestore5 vdd rev_b q_idle5 q_b_idle5 0 vdd 0 sense_restore
+xrestore6 vdd rev_b q_idle6 q_b_idle6 0 vdd 0 sense_restore
+xrestore7 vdd rev_b q_idle7 q_b_idle7 0 vdd 0 sense_restore
+xrestore8 vdd rev_b q_idle8 q_b_idle8 0 vdd 0 sense_restore
+xrestore9 vdd rev_b q_idle9 q_b_idle9 0 vdd 0 sense_restore
+xrestore10 vdd rev_b q_idle10 q_b_idle10 0 vdd 0 sense_restore
+xrestore11 vdd rev_b q_idle11 q_b_idle11 0 vdd 0 sense_restore
+xrestore12 vdd rev_b q_idle12 q_b_idle12 0 vdd 0 sense_restore
+xrestore13 vdd rev_b q_idle13 q_b_idle13 0 vdd 0 sense_restore
+xrestore14 vdd rev_b q_idle14 q_b_idle14 0 vdd 0 sense_restore
+xrestore15 vdd rev_b q_idle15 q_b_idle15 0 vdd 0 sense_restore
 cpre pre_b 0 {c_clock_wire}
 crev rev_b 0 {c_clock_wire}
 

@@ -75,12 +75,17 @@ set volts = "$&supply"
 print v_low v_high vs_peak energy_fj q_delay_ns c_rbl_ff
 
 * trip point: RBL forced through 1 ohm, header on
+* Sweep down from VDD: Q rises through VDD/2 at the trip point while the pull-down is
+* enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
+* no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
+* states from one sweep point to the next.
 alterparam rser=1
 alterparam sweep=1
 reset
-dc vforce 0 $volts 0.002
+option noopiter
+dc vforce $volts 0 -0.002
 let half=$volts/2
-meas dc v_trip when v(q)=half fall=1
+meas dc v_trip when v(q)=half rise=1
 set trip = "$&v_trip"
 print v_trip
 

@@ -71,12 +71,17 @@ tran 20p 450n
 write model_column.raw
 
 * trip point: RBL forced through 1 ohm, header on
+* Sweep down from VDD: Q rises through VDD/2 at the trip point while the pull-down is
+* enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
+* no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
+* states from one sweep point to the next.
 meas tran supply find v(vcol) at=1n
 set volts = "$&supply"
 alterparam rser=1
 alterparam sweep=1
 reset
-dc vforce 0 $volts 0.001
+option noopiter
+dc vforce $volts 0 -0.001
 write model_trip.raw v(rbl) v(q)
 .endc
 .end

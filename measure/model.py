@@ -232,11 +232,16 @@ def wordline_delay(time, clock, wordline, vdd, read=READ):
 
 
 def trip_point(sweep, output, vdd):
-    """Input level at which the restore output first falls through VDD/2 in a DC sweep."""
-    sweep = check_time(sweep)
-    if output[0] < vdd / 2 or output[-1] > vdd / 2:
-        raise MeasurementError("the restore output does not fall through VDD/2 over the sweep")
-    return float(crossings(sweep, output, vdd / 2, "fall")[0])
+    """Input level at which the restore output first rises through VDD/2 in a DC sweep down.
+
+    The restore holds its output high once it has risen, so the deck sweeps RBL down from VDD.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.ndim != 1 or sweep.size < 2 or np.any(np.diff(sweep) >= 0):
+        raise MeasurementError("the sweep does not fall from VDD")
+    if output[0] > vdd / 2 or output[-1] < vdd / 2:
+        raise MeasurementError("the restore output does not rise through VDD/2 over the sweep")
+    return float(crossings(sweep, output, vdd / 2, "rise")[0])
 
 
 def column_read(time, signals, vdd, v_trip, read=READ):

@@ -24,6 +24,6 @@ x15 WWL15 RWL15 WBL WBLB RBL VS VDD VSS bitcell
 
 * periphery
 xpre PRE_B Q RBL VDDB VDD VSS precharge
-xfoot VS VSS footer
-xsense RBL REV_B Q VDD VSS sense_restore
+xfoot VS q_b foot VSS footer
+xsense RBL REV_B Q q_b foot VDD VSS sense_restore
 .ends column

@@ -133,8 +133,8 @@ def critical():
     for bit in range(BITS - 1):
         lines.append(f"xcell{bit} WWL{last} RWL{last} WBL{bit} WBLB{bit} rbl{bit} vs{bit} VDD VSS bitcell")
         lines.append(f"xprecharge{bit} PRE_B Q{bit} rbl{bit} VDD VDD VSS precharge")
-        lines.append(f"xfooter{bit} vs{bit} VSS footer")
-        lines.append(f"xrestore{bit} rbl{bit} REV_B Q{bit} VDD VSS sense_restore")
+        lines.append(f"xfooter{bit} vs{bit} q_b{bit} foot{bit} VSS footer")
+        lines.append(f"xrestore{bit} rbl{bit} REV_B Q{bit} q_b{bit} foot{bit} VDD VSS sense_restore")
         lines.append(f"crbl_cells{bit} rbl{bit} VSS {{{ROWS - 1}*c_cell_rbl}}")
         lines.append(f"cvs_cells{bit} vs{bit} VSS {{{ROWS - 1}*c_cell_vs}}")
         lines.append(f"cwbl_cells{bit} WBL{bit} VSS {{{ROWS - 1}*c_cell_wbl}}")

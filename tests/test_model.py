@@ -130,15 +130,22 @@ def test_wordline_delay_needs_four_reads():
 # Trip point
 
 def test_trip_point_of_a_known_transfer():
-    sweep = np.linspace(0.0, VDD, 1801)
+    sweep = np.linspace(VDD, 0.0, 1801)
     output = VDD / (1.0 + np.exp((sweep - 0.94) / 0.03))
     assert trip_point(sweep, output, VDD) == pytest.approx(0.94, abs=1e-4)
 
 
-def test_trip_point_of_an_output_that_never_falls_fails():
+def test_trip_point_of_an_output_that_never_rises_fails():
+    sweep = np.linspace(VDD, 0.0, 181)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        trip_point(sweep, np.zeros(sweep.size), VDD)
+
+
+def test_trip_point_of_an_upward_sweep_fails():
     sweep = np.linspace(0.0, VDD, 181)
-    with pytest.raises(MeasurementError, match="does not fall"):
-        trip_point(sweep, np.full(sweep.size, VDD), VDD)
+    output = VDD / (1.0 + np.exp((sweep - 0.94) / 0.03))
+    with pytest.raises(MeasurementError, match="does not fall from VDD"):
+        trip_point(sweep, output, VDD)
 
 
 # Column read

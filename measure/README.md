@@ -87,7 +87,7 @@ Its measurements are functions of the same module:
 | function | measured as |
 |---|---|
 | `wordline_delay` | clock fall to wordline rise, both at VDD/2, in the fourth low phase |
-| `trip_point` | sweep value at which the restore output first falls through VDD/2 |
+| `trip_point` | value of a sweep down from VDD at which the restore output first rises through VDD/2 |
 | `column_read` | on the fourth read: restore delay, mean net bitline current from the wordline at VDD/2 to the trip point, and the precharge charge less its standing leakage over the swing |
 | `devices_on` | every MOSFET of the column with a channel end on RBL, and the sign of its current |
 
