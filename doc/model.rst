@@ -80,7 +80,7 @@ with the figures of the model bench at that corner.
      - V
      - sense-restore trip point
      - bench/model_column.sp: RBL forced through 1 ohm with the restore header on, swept down in DC
-       until Q falls through VDD/2, as the sense bench does it
+       until Q rises through VDD/2, as the sense bench does it
    * - I_READ
      - uA
      - mean net current out of RBL while it falls from VDD to V_TRIP
