@@ -56,12 +56,16 @@ def logical_lines(text):
     return lines
 
 
+# A quoted parameter value such as nrd='0.29 / W' is one word
+WORD = re.compile(r"[^\s=]+\s*=\s*'[^']*'|\S+")
+
+
 def read_subcircuits(text):
     """Every subcircuit as its port list and its instance lines, by lower-case name."""
     subcircuits = {}
     current = None
     for line in logical_lines(text):
-        words = line.split()
+        words = WORD.findall(line)
         keyword = words[0].lower()
         if keyword == ".subckt":
             if len(words) < 2:

@@ -36,6 +36,7 @@ XMS rn q VS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1 as=0.1 pd=1 ps
 .ends
 .subckt precharge PRE_B KEEP_B RBL VDD VSS
 XMPRE RBL PRE_B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1 as=0.1 pd=1 ps=1
++ nrd='0.29 / W' nrs='0.29 / W'
 XMKS RBL KEEP_B kn VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1 as=0.1 pd=1 ps=1
 .ends
 .subckt column RWL0 RWL1 PRE_B RBL VS Q VDD VSS
