@@ -5,8 +5,9 @@ LISRF is a register file of 16 words by 16 bits with one write port and one read
 line buffers of a low-power image sensor on SKY130. A read and a write of two different words can
 share a cycle. Each read bitline (RBL) is a 16-input dynamic OR with reduced-swing evaluation:
 the read stacks of a column return to a shared read-source node (VS), which a diode-connected
-nfet_01v8_lvt footer holds above ground while the read current flows. RBL therefore falls only
-to about VS, and a high-skewed sense-restore inverter gives Q its full swing. A read of a
+nfet_01v8_lvt footer holds above ground while the read current flows. RBL therefore falls
+towards VS, and a high-skewed sense-restore inverter gives Q its full swing. Once Q has risen, a
+switch under the footer diode opens, so RBL stops a little below the trip point. A read of a
 stored 1 costs 68.6 fJ per column at typical, against the 80 fJ that the specification allows.
 
 The macro is built at transistor level. The bit column is drawn and extracted, and the
@@ -28,7 +29,9 @@ Block diagram
             16 columns: 16 bitcells, precharge and keeper, footer on VS, sense-restore --> Q[i]
 
 Each column holds 16 bitcells, one precharge cell with the keeper, one footer and one
-sense-restore stage. The clock driver makes the precharge enable (PRE_B), the footer's read
+sense-restore stage. The sense-restore stage also drives Q_B, the complement of Q, which opens the
+footer's switch and so cuts both the read path and the restore's pull-down until the next
+precharge. The clock driver makes the precharge enable (PRE_B), the footer's read
 enable (REV_B) and CLK_LATE, a copy of CLK delayed through a replica of the wordline turn-off
 path, on which the input latches open.
 

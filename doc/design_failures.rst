@@ -166,3 +166,48 @@ March bench stopping on its own figure
 The first error check of bench/march.py matched "error" inside the figure line
 "sequence_errors = 0" and stopped the bench. Figure lines are now exempt from the check, which
 still fails the bench on any other line that reports an error.
+
+Cut-off enable fighting its own precharge
+-----------------------------------------
+
+The first cut-off took Q_B from a node precharged by a pfet on PRE_B and pulled low by an nfet on
+Q. At the start of precharge Q was still high, so both devices were on until the restore reset
+Q, about 66 uA for 0.5 ns, and the read energy rose to 125 fJ at typical. With the footer switch
+above the diode the same fight left Q_B low, the read path stayed cut and the second read never
+tripped. Q_B now comes from a minimum inverter on Q, and FOOT is grounded in precharge by an
+nfet on REV_B, so the pull-down can reset Q as RBL rises.
+
+Cut-off switch above the diode
+------------------------------
+
+With the switch between VS and the diode, VS lost the diode's gate capacitance and rose to 0.6 V
+at the start of every read, and the access time at typical grew from 1.24 to 1.45 ns. The switch
+went under the diode, between its source (FOOT) and VSS, and the restore's pull-down returns to
+FOOT. Once the switch opens FOOT floats, so the pull-down carries no current while the pull-up
+holds Q high.
+
+Trip point of a restore that holds Q
+------------------------------------
+
+Once Q is high the footer switch is open and nothing pulls Q low, so an upward DC sweep of RBL
+starts in that state and finds no trip point. The sweep now runs down from VDD and takes Q rising
+through VDD/2. In the HSPICE compatibility mode that the benches run in, the sweep down still let
+Q jump between its two states from one point to the next (high at 1.789 V, low at 1.786 V). With
+ngspice's noopiter option it gives one clean step. The present inverter gave 0.940 V at typical
+in both directions.
+
+Read energy above the present design with the long pull-down
+------------------------------------------------------------
+
+With the pull-down at 0.42/0.5 the cut-off saved 7.5 fJ on VDDB at typical, but the inverter on
+Q, its load on Q_B and the reset device on REV_B cost about 8 fJ, and the read energy came out at
+65.0 fJ against 64.5 fJ. In series with the footer switch a 0.42/0.15 pull-down gives the same
+trip point, near 0.93 V, with 1.8 fF less on RBL. The read energy fell to 62.8 fJ, and to 66.4 fJ
+from 74.6 fJ at fs_cold, where the restore's fight while RBL falls slowly is the largest part.
+
+Model bench finding nothing on RBL
+----------------------------------
+
+On the schematic netlist the model bench stopped with "no device channel ends on the column's
+RBL". Its netlist reader split nrd='0.29 / W' into three words and took the last one for the
+device's model, so no MOSFET was recognised. A quoted parameter value is now one word.
