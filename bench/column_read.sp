@@ -3,8 +3,9 @@
 .include $ROOT/netlist/loads.spice
 .param rser=1e12 sweep=0
 
-* supplies: column alone, drivers and loads apart
+* supplies: column and its bitline supply alone, drivers and loads apart
 vcol vcol 0 {vdd}
+vbit vbit 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * 10 MHz clock, precharge while high; row 15 (1) read in the second cycle, row 14 (0) in the third
@@ -27,7 +28,7 @@ vwblb wblb 0 {vdd}
 * column under test
 xcol rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwl14 rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl wblb pre_b rev_b rbl vs q vcol vcol 0 column
++ wbl wblb pre_b rev_b rbl vs q vbit vcol 0 column
 
 * wire estimates and the other 15 columns' access gates on each selected wordline
 crbl rbl 0 {column_wire_scale*c_rbl_wire}
@@ -53,7 +54,7 @@ rforce force rbl {rser}
 
 .control
 set num_threads=1
-save rbl vs q rwl15 rwl14 vcol i(vcol)
+save rbl vs q rwl15 rwl14 vcol i(vcol) i(vbit)
 tran 20p 300n
 write column_read.raw rbl vs q rwl15 rwl14
 
@@ -65,8 +66,9 @@ meas tran vs_peak max v(vs) from=150n to=200n
 meas tran t_rwl when v(rwl15)=supply/2 rise=1
 meas tran t_q when v(q)=supply/2 rise=1
 meas tran charge integ i(vcol) from=150n to=250n
-meas tran recharge integ i(vcol) from=200.5n to=250n
-let energy_fj=-charge*supply*1e15
+meas tran bitline_charge integ i(vbit) from=150n to=250n
+meas tran recharge integ i(vbit) from=200.5n to=250n
+let energy_fj=-(charge+bitline_charge)*supply*1e15
 let q_delay_ns=(t_q-t_rwl)*1e9
 let c_rbl_ff=-recharge/(supply-v_low)*1e15
 set start = "$&t_rwl"

@@ -24,10 +24,14 @@ METERS = [
     ("precharge", "precharge", "xmpre", 3, "vddb"),
     ("keeper", "precharge", "xmkl", 3, "vddb"),
     ("header", "sense_restore", "xmh", 3, "vdd"),
-    ("pull_down", "sense_restore", "xmn", 3, "vss"),
+    ("inverter", "sense_restore", "xmip", 3, "vdd"),
+    ("pull_down", "sense_restore", "xmn", 3, "foot"),
     ("q_load_up", "sense_restore", "xmp", 1, "q"),
     ("q_load_down", "sense_restore", "xmn", 1, "q"),
 ]
+
+# Nets that a device's current flows into
+SINKS = ("vss", "foot")
 
 # Where each cell sits in the column
 INSTANCES = {"precharge": "xpre", "sense_restore": "xsense"}
@@ -40,8 +44,8 @@ SHARE = 1 / 16
 def meter_lines(text):
     """The cell netlist with ammeters, and the branch vector of each meter.
 
-    A meter on a supply runs from the supply into the device and one on VSS from the device
-    into VSS, so each current is positive in the device's normal direction. One meter joins Q
+    A meter on a supply runs from the supply into the device and one on VSS or FOOT from the
+    device into that net, so each current is positive in the device's normal direction. One meter joins Q
     to the node that the restore's two drains now share, so its current is the restore's
     output current.
     """
@@ -72,7 +76,7 @@ def meter_lines(text):
                     vectors["q_load"] = f"v.xcol.{INSTANCES[cell]}.vmeter_q#branch"
             else:
                 node = f"{net}_{name}_meter"
-                ends = (node, words[position]) if net == "vss" else (words[position], node)
+                ends = (node, words[position]) if net in SINKS else (words[position], node)
                 lines.insert(index + 1, f"vmeter_{name} {ends[0]} {ends[1]} 0")
                 vectors[name] = f"v.xcol.{INSTANCES[cell]}.vmeter_{name}#branch"
             words[position] = node
@@ -128,6 +132,7 @@ def parts(time, vectors, vdd):
     # Split the column supply: the restore, Q's load, the cells
     column = supplied("i(vcolumn)", "vdd_column")
     restore = drawn("vdd_column", vectors["header"])
+    inverter = drawn("vdd_column", vectors["inverter"])
     supply = integrate(time, vectors["vdd_column"], start, end) / (end - start)
     charge = cumulative(time, vectors["q_load"], start, end)
     q_load = supply * float(np.max(charge) - np.min(charge))
@@ -159,7 +164,8 @@ def parts(time, vectors, vdd):
         ("q_load_fj", q_load),
         ("restore_through_fj", through),
         ("restore_rest_fj", restore - q_load - through),
-        ("cells_fj", column - restore),
+        ("inverter_fj", inverter),
+        ("cells_fj", column - restore - inverter),
         ("pre_b_share_fj", pre_b),
         ("rev_b_share_fj", rev_b),
         ("bitline_fj", bitline),
