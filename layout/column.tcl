@@ -195,42 +195,58 @@ save bitcell
 
 # ---------------------------------------------------------------- periphery
 # The precharge and restore sit right under row 0, so RBL stays short, and
-# the footer under them at the end of VS. Both groups are drawn in their own
-# local y and shifted by dy.
+# the footer under them at the end of VS. The restore's inverter and the
+# footer's switch fill the corner left of the footer. Both groups are drawn in
+# their own local y and shifted by dy.
 set dyLogic 2.75
 set dyFooter -3.0
 
 # ---------------------------------------------------------------- footer
 # Diode-connected nfet_01v8_lvt, four fingers of 2 um, drains and gates on VS
+# and sources on FOOT. The switch sits at the diode's lower left, its drain
+# joined on li to the diode's first source.
 load footer
 set dy $dyFooter
 set footer_top -0.9
 set footer_bottom -2.9
-set footer_contacts {2.595 3.375 4.155 4.935 5.715}
-set footer_gates {2.985 3.765 4.545 5.325}
+set footer_contacts {2.795 3.575 4.355 5.135 5.915}
+set footer_gates {3.185 3.965 4.745 5.525}
 set footer_rows {-1.045 -1.385 -1.725 -2.065 -2.405 -2.745}
 
-rect ndiff 2.45 $footer_bottom 5.86 $footer_top
+rect ndiff 2.65 $footer_bottom 6.06 $footer_top
 foreach x $footer_gates {
     rect poly [expr {$x - 0.25}] -3.03 [expr {$x + 0.25}] -0.41
     rect nfetlvt [expr {$x - 0.25}] $footer_bottom [expr {$x + 0.25}] $footer_top
 }
-rect poly 2.735 -0.74 5.575 -0.41
+rect poly 2.935 -0.74 5.775 -0.41
 foreach x $footer_contacts {
     foreach y $footer_rows {
         cut ndc $x $y
     }
 }
-foreach x {3.375 4.935} {
+foreach x {3.575 5.135} {
     cut pc $x -0.575
     rect li [expr {$x - 0.085}] -2.91 [expr {$x + 0.085}] -0.41
 }
-foreach x {2.595 4.155 5.715} {
+foreach x {2.795 4.355 5.915} {
     rect li [expr {$x - 0.085}] -2.91 [expr {$x + 0.085}] -0.88
 }
-tap p 2.595 -3.42
+tap p 2.795 -3.42
+
+# switch on Q_B: VSS on the left, FOOT on the right, gate picked up below
+rect ndiff 1.64 -2.72 2.36 -2.3
+rect poly 1.925 -2.975 2.075 -2.17
+rect poly 1.2 -2.975 2.075 -2.825
+polycontact 1.365 -2.9
+lipad 1.365 -2.9
+foreach x {1.785 2.215} {
+    cut ndc $x -2.51
+    rect li [expr {$x - 0.085}] -2.675 [expr {$x + 0.085}] -2.345
+}
+rect li 2.13 -2.595 2.88 -2.425
 set dy 0
-set yFooterVss [expr {-2.745 + $dyFooter}]
+set yFooterFoot [expr {-2.745 + $dyFooter}]
+set yFooterVss [expr {-3.42 + $dyFooter}]
 save footer
 
 # ---------------------------------------------------------------- precharge
@@ -285,32 +301,60 @@ set dy 0
 save precharge
 
 # ---------------------------------------------------------------- sense_restore
-# Header and lvt pull-up in one strip, the nfet beside it on the same gate
+# Header and lvt pull-up in one strip, the well tap above the header. The
+# nfet strip beside it holds the reset on the header's gate and the pull-down
+# on the pull-up's gate, with FOOT between them. The inverter hangs from the
+# Q line, its pfet in the keeper's well.
 load sense_restore
 set dy $dyLogic
 set xS 2.3
 set xN 3.8
 rect pdiff [expr {$xS - 0.42}] -4.885 [expr {$xS + 0.42}] -4.08
 rect pdiff [expr {$xS - 0.25}] -5.89 [expr {$xS + 0.25}] -4.885
-rect ndiff [expr {$xN - 0.21}] -5.965 [expr {$xN + 0.21}] -4.705
-rect poly [expr {$xS - 0.55}] -4.61 3.21 -4.46
+rect poly [expr {$xS - 0.55}] -4.61 [expr {$xN + 0.34}] -4.46
 rect poly 2.88 -4.56 3.21 -4.29
 cut pc 3.045 -4.425
 rect poly [expr {$xS - 0.38}] -5.51 3.46 -5.16
 rect pfetlvt [expr {$xS - 0.25}] -5.51 [expr {$xS + 0.25}] -5.16
-rect poly 3.46 -5.585 [expr {$xN + 0.34}] -5.085
+rect poly 3.46 -5.41 [expr {$xN + 0.34}] -5.26
 cut pc 3.075 -5.335
 cut pdc $xS -4.225
 cut pdc $xS -5.745
-cut ndc $xN -4.85
-cut ndc $xN -5.82
 lipad $xS -4.225
+rect nsd [expr {$xS - 0.42}] -4.08 [expr {$xS + 0.42}] -3.67
+cut nsc $xS -3.875
+lipad $xS -3.875
+rect li [expr {$xS - 0.085}] -4.31 [expr {$xS + 0.085}] -3.79
 rect li 2.96 -4.59 3.13 -3.495
 rect li 2.91 -5.42 3.24 -5.25
 rect li 2.99 -5.42 3.16 -4.76
 rect li 1.30 -5.905 [expr {$xN + 0.165}] -5.66
-rect li [expr {$xN - 0.085}] -5.015 [expr {$xN + 0.085}] -4.215
-tap p 4.5 -5.8
+
+# nfet strip: VSS with its substrate tap, REV_B, FOOT, RBL, Q
+rect ndiff [expr {$xN - 0.21}] -5.695 [expr {$xN + 0.21}] -4.08
+rect psd [expr {$xN - 0.21}] -4.08 [expr {$xN + 0.21}] -3.67
+cut psc $xN -3.875
+foreach y {-3.875 -4.225 -5.1 -5.55} {
+    lipad $xN $y
+}
+foreach y {-4.225 -5.1 -5.55} {
+    cut ndc $xN $y
+}
+rect li [expr {$xN - 0.085}] -4.31 [expr {$xN + 0.085}] -3.79
+rect li [expr {$xN - 0.165}] -5.66 [expr {$xN + 0.165}] -5.55
+
+# inverter: pfet Q_B and VDD, nfet Q_B and VSS, one gate from the Q line
+rect pdiff 1.33 -6.60 2.05 -6.18
+rect ndiff 1.64 -7.54 2.36 -7.12
+polycontact 1.69 -5.86
+lipad 1.69 -5.86
+rect poly 1.615 -6.87 1.765 -5.86
+rect poly 1.615 -6.87 2.075 -6.72
+rect poly 1.925 -7.67 2.075 -6.72
+foreach {type x y} {pdc 1.475 -6.39 pdc 1.905 -6.39 ndc 1.785 -7.33 ndc 2.215 -7.33} {
+    cut $type $x $y
+    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
 pin h pdiff $xS -4.885
 set dy 0
 save sense_restore
@@ -333,10 +377,13 @@ foreach {cell name} {precharge xpre footer xfoot sense_restore xsense} {
     identify $name
 }
 
-# wells of the precharge and restore, joined to the array's well
+# Wells of the precharge and restore, joined to the array's well. The
+# keeper's own well stops at x = 1.3 so that the inverter's nfet and the
+# switch still clear it when keeper_count grows.
 rect nwell 0.3 [expr {-5.89 - 0.18 + $dyLogic}] 3.0 -0.5
 rect nwell 1.67 -0.5 3.0 -0.3
-rect nwell 0.3 [expr {$yKeeperVdd + $dyLogic - 0.41}] 2.0 -0.5
+rect nwell 0.3 [expr {-6.60 - 0.18 + $dyLogic}] 2.23 -3.0
+rect nwell 0.3 [expr {$yKeeperVdd + $dyLogic - 0.41}] 1.3 -0.5
 
 # the rest of the periphery routing is drawn in the local y of the logic
 set dy $dyLogic
@@ -362,15 +409,27 @@ mcon_at $xK -4.845
 mcon_at 3.075 -4.845
 via_at $xRBL -4.845
 
-# VSS to the restore nfet and its tap
-mcon_at $xN -4.30
-via_at $xVSSR -4.30
-rect li 4.415 -5.885 4.585 -4.215
-rect li $xN -4.385 4.585 -4.215
+# VSS to the nfet strip
+mcon_at $xN -4.225
+via_at $xVSSR -4.225
+
+# FOOT from the nfet strip down to the diode's middle source
+rect li [expr {$xN - 0.165}] -5.185 4.44 -5.015
+rect li 4.27 -6.65 4.44 -5.015
 
 # Q on met1 beside the restore
 set xQ 3.2
 mcon_at $xQ -5.78
+
+# VDD to the inverter's pfet
+mcon_at 1.905 -6.39
+rect m1 1.745 -6.55 2.77 -6.23
+via_at $xVDD -6.39
+set yVddEnd -6.39
+
+# Q_B from the inverter to the footer switch's gate
+rect li 1.36 -8.735 1.53 -6.225
+rect li 1.36 -7.495 1.87 -7.165
 
 # well taps along the keeper, each strapped to the VDD track
 set yTap [expr {$yKeeperTop - 1.0}]
@@ -379,16 +438,14 @@ while {$yTap > $yKeeperVdd + 1.0} {
     mcon_at 1.6 $yTap
     rect m1 1.6 [expr {$yTap - 0.16}] $xVDD [expr {$yTap + 0.16}]
     via_at $xVDD $yTap
+    set yVddEnd [expr {min($yVddEnd, $yTap)}]
     set yTap [expr {$yTap - 8.0}]
 }
-# keeper source on VDDB, the well tap beside it on VDD
-tap n 1.55 $yKeeperVdd
+
+# keeper source on VDDB
 rect m1 0.69 [expr {$yKeeperVdd - 0.16}] [expr {$xVDDB + 0.16}] [expr {$yKeeperVdd + 0.16}]
 cut mcon $xK $yKeeperVdd
 via_at $xVDDB $yKeeperVdd
-rect m1 1.39 [expr {$yKeeperVdd - 0.16}] 2.77 [expr {$yKeeperVdd + 0.16}]
-cut mcon 1.55 $yKeeperVdd
-via_at $xVDD $yKeeperVdd
 
 # VDDB track between the keeper and precharge sources, below the end of WBL
 rect m2 [expr {$xVDDB - 0.13}] [expr {$yKeeperVdd - 0.16}] [expr {$xVDDB + 0.13}] -4.065
@@ -396,27 +453,39 @@ set dy 0
 
 # VS: footer drains and gates to the VS track
 set yFooterVs [expr {-0.575 + $dyFooter}]
-rect m1 3.215 [expr {$yFooterVs - 0.16}] 5.095 [expr {$yFooterVs + 0.16}]
-cut mcon 3.375 $yFooterVs
-cut mcon 4.935 $yFooterVs
+rect m1 3.415 [expr {$yFooterVs - 0.16}] 5.295 [expr {$yFooterVs + 0.16}]
+cut mcon 3.575 $yFooterVs
+cut mcon 5.135 $yFooterVs
 via_at $xVS $yFooterVs
 
-# VSS under the footer, joining both VSS tracks
-rect m1 0.19 [expr {$yFooterVss - 0.16}] 5.875 [expr {$yFooterVss + 0.16}]
-foreach x {2.595 4.155 5.715} {
-    cut mcon $x $yFooterVss
+# FOOT: the diode's sources joined under the footer
+rect m1 2.635 [expr {$yFooterFoot - 0.16}] 6.075 [expr {$yFooterFoot + 0.16}]
+foreach x {2.795 4.355 5.915} {
+    cut mcon $x $yFooterFoot
 }
-mcon_at 2.595 [expr {-3.42 + $dyFooter}]
-rect m1 2.435 [expr {-3.42 + $dyFooter}] 2.755 $yFooterVss
+
+# VSS: inverter nfet and switch sources, down to the bar on the footer's tap
+mcon_at 2.215 -4.58
+mcon_at 1.785 -5.51
+rect m1 2.055 $yFooterVss 2.375 -4.42
+rect m1 1.625 -5.67 2.375 -5.35
+
+# VSS on the footer's tap, joining both VSS tracks
+rect m1 0.19 [expr {$yFooterVss - 0.16}] 3.73 [expr {$yFooterVss + 0.16}]
+mcon_at 2.795 $yFooterVss
 via_at $xL $yFooterVss
 via_at $xVSSR $yFooterVss
 
 # tracks into the periphery
 rect m2 [expr {$xL - 0.13}] [expr {$yFooterVss - 0.16}] [expr {$xL + 0.13}] 0
-rect m2 [expr {$xVDD - 0.13}] [expr {$yKeeperVdd + $dyLogic - 0.16}] [expr {$xVDD + 0.13}] 0
+rect m2 [expr {$xVDD - 0.13}] [expr {$yVddEnd + $dyLogic - 0.16}] [expr {$xVDD + 0.13}] 0
 rect m2 [expr {$xVSSR - 0.13}] [expr {$yFooterVss - 0.16}] [expr {$xVSSR + 0.13}] 0
 rect m2 [expr {$xRBL - 0.07}] [expr {-4.845 + $dyLogic}] [expr {$xRBL + 0.07}] 0
 rect m2 [expr {$xVS - 0.07}] $yFooterVs [expr {$xVS + 0.07}] 0
+
+# inner nets named for the benches' probes
+pin q_b li 1.445 -4.9
+pin foot m1 3.95 $yFooterFoot
 
 # ports
 for {set i 0} {$i < $rows} {incr i} {
