@@ -22,7 +22,29 @@ a strip, the two pull-ups sit in the well in the middle, and the read stack runs
 contact on one edge to the RBL contact on the other.
 
 The precharge and keeper strip and the sense-restore sit right under row 0, so RBL is short
-there. The footer is placed below them, at the end of VS.
+there. The footer is placed below them, at the end of VS. The restore's reset and pull-down
+share one nfet strip beside the header and pull-up, with FOOT between their gates, and the
+inverter that makes Q_B hangs from the Q line under the restore. The footer switch sits at the
+diode's lower left, next to the inverter, so Q_B is short.
+
+| Device | Cell | W/L (um) | Placed |
+|---|---|---|---|
+| MF, diode on VS | footer | 8/0.5 lvt, 4 fingers | x = 2.65 to 6.06 um, under the restore |
+| MS, switch on Q_B | footer | 0.42/0.15 | lower left of the diode |
+| MH, header on REV_B | sense_restore | 0.84/0.15 | strip at x = 2.3 um, well tap above it |
+| MP, pull-up on RBL | sense_restore | 0.5/0.35 lvt | same strip, under the header |
+| MNR, reset on REV_B | sense_restore | 0.42/0.15 | nfet strip at x = 3.8 um, on the header's gate |
+| MN, pull-down on RBL | sense_restore | 0.42/0.15 | same strip, on the pull-up's gate |
+| MIP and MIN, inverter on Q | sense_restore | 0.42/0.15 each | under the Q line, the pfet in the keeper's well |
+
+FOOT runs on li from the nfet strip to the diode's middle source and from the switch to its
+first source, and a met1 bar under the diode joins its three sources. VSS crosses under the
+diode on the bar that holds its substrate tap. The inner nets q_b and foot are labelled in the
+column (q_b on the li from the inverter to the switch's gate, foot on that met1 bar), so you
+can probe them in the extracted column by the same names as in the schematic.
+
+The periphery's well tap is butted to the header's source, and the nfet strip's substrate tap
+to the reset's source. The diode keeps its substrate tap under its first source.
 
 ## Wires
 
@@ -45,7 +67,8 @@ signal tracks are at minimum width and RBL has the widest gaps.
 
 The keeper device's length and the number of such devices in series are the first two
 settings of the script (keeper_length and keeper_count). Each keeper device has its gate on
-its own drain.
+its own drain. The keeper's own well stops at x = 1.3 um, clear of the inverter's nfet and the
+footer switch, so you can raise keeper_count to 3 and the column still draws clean.
 
 ## Checks
 
@@ -53,7 +76,9 @@ its own drain.
 latch-up spacing included), LVS against netlist/column.spice, and extraction with capacitance
 only. Its one row holds both evaluated bitline levels of the sense bench at least 150 mV from
 the restore's trip point at the typical, slow_cold and fast_hot corners. Its planted fault
-leaves the footer's gate contacts out of the script and must fail LVS.
+leaves the footer's gate contacts out of the script and must fail LVS. The two precharge
+faults of signoff/lisrf.toml change cells/precharge.sch and the script alike, so the drawn
+column still matches and carries the fault into every bench.
 
 In signoff/lisrf.toml the column has its layout key, so every bench that holds the column
 simulates the extracted netlist. The column's own wire estimates (RBL, VS, WBL, WBLB) are set
@@ -62,21 +87,30 @@ estimates stay, because those wires cross the array.
 
 ## Results
 
-Every figure comes from the extracted column of commit bf71f7e (keeper of 0.42 um by 0.3 um
-with its gate on its own drain). Areas are from the script, wiring from
-build/extracted/column.spice, the rest from `signoff sim signoff/lisrf.toml`.
+Every figure comes from the extracted column as drawn at commit dc5e4c0. Areas are from the
+script and wiring from build/extracted/column.spice, where a net's figure counts every
+capacitor that touches it. The sense margins at the three corners are from `signoff run
+signoff/column.toml`, which ended in SIGNOFF PASS in 107 s with two cores, and the rest from
+`signoff sim signoff/lisrf.toml`.
 
 | Figure | Value |
 |---|---|
 | Bitcell area (pitch) | 10.93 um² (6.43 um by 1.70 um) |
 | Column area (Magic's bounding box) | 219.97 um² (6.43 um by 34.21 um) |
-| Wiring capacitance of the column | 86.5 fF |
-| Wiring capacitance on RBL | 6.20 fF |
-| Wiring capacitance on VS | 9.52 fF |
-| read_energy, typical | 68.6 fJ |
-| read_access, slow_cold | 3.94 ns |
-| noise_margin, fast_hot | 915 mV |
-| sense_margin, slow_cold, 3 mismatch samples | 443 to 461 mV |
+| Wiring capacitance of the column | 88.4 fF |
+| Wiring capacitance on RBL | 6.16 fF |
+| Wiring capacitance on VS | 9.59 fF |
+| Wiring capacitance on FOOT and Q_B | 1.70 fF and 0.60 fF |
+| sense_margin, typical, slow_cold, fast_hot | 344, 311 and 363 mV |
+| sense_margin, slow_cold, 3 mismatch samples | 264 to 295 mV |
+| read_energy, typical | 71.1 fJ |
+| read_access, slow_cold | 4.04 ns |
+| noise_margin, fast_hot | 1046 mV |
 
-Signoff's own area figure (220.77 um²) also counts the implant layers that Magic adds to the
-GDS.
+The column keeps its height, because the inverter and the switch fill the corner left of the
+diode, which moved 0.2 um to the right. Signoff's own area figure (220.77 um²) also counts
+the implant layers that Magic adds to the GDS.
+
+The sense margin is smaller than with the restore before the cut-off, because RBL now stops
+about 0.35 V under the trip point. The schematic column gives 338 mV at slow_cold, 26 mV more
+than the drawn column.
