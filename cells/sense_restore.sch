@@ -13,13 +13,13 @@ C {iopin.sym} -300 0 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MH
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -30,13 +30,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MH_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l_MH_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP
 L=0.35
-W=0.5
+W=0.42
 nf=1
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -113,8 +113,8 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l_MNR_D sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 980 0 0 1 {name=l_MNR_G sig_type=std_logic lab=REV_B}
 C {lab_pin.sym} 1020 30 0 0 {name=l_MNR_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l_MNR_B sig_type=std_logic lab=VSS}
-T {header 0.84/0.15: on only while REV_B is low, cuts the lvt pull-up's leakage} -40 60 0 0 0.2 0.2 {}
-T {pull-up lvt 0.5/0.35: small, to keep gate load on RBL and crowbar current low} 160 60 0 0 0.2 0.2 {}
+T {header 0.42/0.15: on only while REV_B is low, cuts the lvt pull-up's leakage. Minimum, since the pull-up limits the current and the header's gate is a REV_B load} -40 60 0 0 0.2 0.2 {}
+T {pull-up lvt 0.42/0.35: minimum, to keep gate load on RBL and the crowbar current while RBL passes the trip point low} 160 60 0 0 0.2 0.2 {}
 T {pull-down 0.42/0.15 to FOOT: in series with the footer switch it gives a trip point near 0.93 V at typical, as 0.42/0.5 gave alone, with less gate on RBL. Once the switch opens FOOT floats, so Q is held high through the read with no current} 360 100 0 0 0.2 0.2 {}
 T {inverter 0.42/0.15: Q_B for the footer switch, minimum to keep the load on Q small} 560 60 0 0 0.2 0.2 {}
 T {reset 0.42/0.15 on REV_B: grounds FOOT in precharge, so the pull-down can reset Q as RBL rises} 960 60 0 0 0.2 0.2 {}

@@ -5,7 +5,10 @@ The LISRF architecture was read against the LISRF specification for faults in no
 supply and temperature, and across mode changes, and its budgets were recomputed by hand. The
 findings below are the cases that could be shown to fail. Each names the bench, row or fault
 that now covers it. A second reading of the architecture added findings 12 and 13, and a review
-of the first circuit on the schematic, outside CI, added findings 14 to 19.
+of the first circuit on the schematic, outside CI, added findings 14 to 19. A third reading, after
+the specification was signed off on the extracted column, added findings 20 to 23 for the
+bitline supply, the drawn macro and the second read port. Findings 21 to 23 concern parts that
+are not built yet, so their last column names the part that will cover them.
 
 Nothing in the reading itself was simulated. The "covered by" column names what runs in the
 sign-off configuration, and the README's table of results gives the figure of each run.
@@ -163,3 +166,40 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - The energy row beyond typical holds the 1.62 V corners (slow_cold, fs_cold, sf_hot) to
        80 fJ. The fast_hot figure is recorded by the crossing runs and limited by no row.
      - energy bench, row read_energy_low_supply
+   * - 20
+     - Raising the clamp for the stretch energy ratio would put V_low at the threshold of the
+       restore's nfet pull-down while the lvt pull-up holds Q high for the rest of the
+       evaluation, about 40 to 80 fJ more a read. A ratio taken on the bitline supply alone would
+       report a gain while read_energy failed.
+     - serious
+     - The baseline bench prints energy_ratio on VDDB beside both whole-column energies and
+       their ratio, and every design attempt was judged on the whole-column energy at typical
+       and the 1.62 V energy row. The chosen restore opens its pull-down path once Q has risen.
+       On the schematic column its pull-down then passes 0.04 fJ over a held read at typical and
+       at most 2.1 fJ at the five sign-off corners and fs_hot (the energy_parts bench).
+     - energy bench (rows read_energy, read_energy_low_supply, model_energy), baseline bench
+       (column_energy_ratio beside energy_ratio), energy_parts bench outside CI
+   * - 21
+     - In the second read port a discharge of one read bitline couples into the other while it
+       holds a precharged 1, and VS as the separating track would carry the coupling into the
+       other port's stacks. A wire estimate to ground cannot show it.
+     - serious
+     - The two read bitlines are separated by a VSS or VDD track. Until the variant's column is
+       extracted, its benches carry coupling capacitors sized from the drawn LISRF column.
+     - the second read port's noise and sense rows, not built yet (signoff/pending)
+   * - 22
+     - A macro row on a single first read at typical, slow and fast would miss the slow later
+       reads at fs_cold, where both earlier read failures appeared.
+     - serious
+     - The macro's row writes the far-corner cell through the real clock route and reads it four
+       times, worst of four, at slow_cold and fs_cold. The variant's access and sense rows run
+       at every corner.
+     - the drawn macro's configuration and the second read port's rows, not built yet
+   * - 23
+     - The drawn macro, more leaf configurations and the second port would take CI from about 50
+       to an estimated 75 to 100 minutes.
+     - serious
+     - One analog configuration for every drawn leaf, short decks for the macro and the
+       variant's every-corner function, full patterns as make targets, and each configuration's
+       time measured before it lands.
+     - the CI run's time, recorded in the README for every run

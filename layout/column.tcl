@@ -309,19 +309,19 @@ load sense_restore
 set dy $dyLogic
 set xS 2.3
 set xN 3.8
-rect pdiff [expr {$xS - 0.42}] -4.885 [expr {$xS + 0.42}] -4.08
-rect pdiff [expr {$xS - 0.25}] -5.89 [expr {$xS + 0.25}] -4.885
+rect pdiff [expr {$xS - 0.21}] -4.885 [expr {$xS + 0.21}] -4.08
+rect pdiff [expr {$xS - 0.21}] -5.89 [expr {$xS + 0.21}] -4.885
 rect poly [expr {$xS - 0.55}] -4.61 [expr {$xN + 0.34}] -4.46
 rect poly 2.88 -4.56 3.21 -4.29
 cut pc 3.045 -4.425
 rect poly [expr {$xS - 0.38}] -5.51 3.46 -5.16
-rect pfetlvt [expr {$xS - 0.25}] -5.51 [expr {$xS + 0.25}] -5.16
+rect pfetlvt [expr {$xS - 0.21}] -5.51 [expr {$xS + 0.21}] -5.16
 rect poly 3.46 -5.41 [expr {$xN + 0.34}] -5.26
 cut pc 3.075 -5.335
 cut pdc $xS -4.225
 cut pdc $xS -5.745
 lipad $xS -4.225
-rect nsd [expr {$xS - 0.42}] -4.08 [expr {$xS + 0.42}] -3.67
+rect nsd [expr {$xS - 0.21}] -4.08 [expr {$xS + 0.21}] -3.67
 cut nsc $xS -3.875
 lipad $xS -3.875
 rect li [expr {$xS - 0.085}] -4.31 [expr {$xS + 0.085}] -3.79
