@@ -7,14 +7,14 @@ E {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VS}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MF
-L=0.5
-W=8
-nf=4
+L=9
+W=3
+nf=1
 mult=1
-ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -23,4 +23,4 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MF_D sig_type=std_logic lab=VS}
 C {lab_pin.sym} -20 0 0 1 {name=l_MF_G sig_type=std_logic lab=VS}
 C {lab_pin.sym} 20 30 0 0 {name=l_MF_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l_MF_B sig_type=std_logic lab=VSS}
-T {diode 8/0.5 in 4 fingers: clamps V_low near 0.32 V at typical and keeps the stack's overdrive at slow_cold and fs_cold. W = 1 stalled the read at slow_cold} -40 60 0 0 0.2 0.2 {}
+T {diode 3/9: clamps V_low near 0.45 V at typical and 0.39 V at sf_hot, 0.1 V under the threshold of the restore pull-down. The long gate holds VS between reads, so VS rises less in a read and the stack keeps its overdrive at slow_cold and fs_cold. Two 8/0.5 diodes in series stalled every later read at slow_cold, and 2/0.5 read in 8.6 ns at fs_cold} -40 60 0 0 0.2 0.2 {}
