@@ -58,8 +58,26 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_MN_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 380 0 0 1 {name=l_MN_G sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 420 30 0 0 {name=l_MN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 0 {name=l_MN_S sig_type=std_logic lab=s}
 C {lab_pin.sym} 420 0 0 0 {name=l_MN_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MS
+L=4
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l_MS_D sig_type=std_logic lab=s}
+C {lab_pin.sym} 580 0 0 1 {name=l_MS_G sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l_MS_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l_MS_B sig_type=std_logic lab=VSS}
 T {header 0.84/0.15: on only while REV_B is low, cuts the lvt pull-up's leakage} -40 60 0 0 0.2 0.2 {}
 T {pull-up lvt 0.5/0.35: small, to keep gate load on RBL and crowbar current low} 160 60 0 0 0.2 0.2 {}
-T {pull-down 0.42/0.5: weak, for a trip point near 0.94 V at typical} 360 60 0 0 0.2 0.2 {}
+T {pull-down 0.42/0.5: the only gate on RBL, as small as the trip point allows} 360 60 0 0 0.2 0.2 {}
+T {series 0.42/4, gate on VDD: lifts the trip point to 1.12 V at typical without more gate on RBL, so the slowest mismatch samples still read within 10 ns at fs_cold with V_low raised. A second 0.42/0.5 on RBL cost 4 fJ a read on VDDB} 560 60 0 0 0.2 0.2 {}
