@@ -166,3 +166,44 @@ March bench stopping on its own figure
 The first error check of bench/march.py matched "error" inside the figure line
 "sequence_errors = 0" and stopped the bench. Figure lines are now exempt from the check, which
 still fails the bench on any other line that reports an error.
+
+Stacked footer diodes stalling the read
+---------------------------------------
+
+To cut the bitline swing, the footer was first made two 8/0.5 diodes in series. V_low rose to
+0.77 V at typical, the restore's pull-down then drew 4.6 uA from Q through every held read
+(497 fJ a read), and at slow_cold and fs_cold RBL stopped at 1.31 V and 1.38 V in every read
+after the first. A single diode carries about one threshold, two carry twice that and twice its
+fall with temperature, so the cold levels reached the stack's threshold. The footer is a single
+lvt diode again.
+
+Narrow footer slowing the cold reads
+------------------------------------
+
+A 2/0.5 footer raised V_low by only 0.04 V and read in 7.1 ns at slow_cold and 8.6 ns at
+fs_cold, with 100 fJ at fs_cold. The narrow device is weak while the read current flows, so VS
+rose further during the read, and the slower RBL fall lengthened the restore's crowbar current.
+The footer is now long instead of narrow: a 3/9 diode holds V_low near 0.45 V at typical, and
+its gate holds VS between reads, so the read charge lifts VS less. Larger footers of the same
+kind (4/14, 8/8) let VS climb over ten or more reads, which the five-read access bench and the
+energy bench's second read do not see.
+
+The clamp is limited by the restore's pull-down, whose gate sits at V_low through the rest of a
+held read of a 1. At sf_hot its threshold is 0.49 V and V_low settles at 0.387 V with 22 nA
+through it, at fast_hot 0.52 V against 0.401 V with 19 nA.
+
+Stacked restore pull-down loading RBL
+-------------------------------------
+
+A second 0.42/0.5 pull-down in series, both gates on RBL, lifted the trip point to 1.04 V at
+typical but added its gate to RBL and cost 4.1 fJ a read on the bitline supply.
+
+Raised clamp too slow under mismatch
+------------------------------------
+
+With the 3/9 footer and the old restore, two of 30 mismatch samples at fs_cold read in 11.4 and
+11.6 ns, against 8.4 ns for the 8/0.5 footer. VS settles near 0.5 V at cold between reads, which
+leaves a slow sample's stack little overdrive. An always-on 0.42/4 nfet (gate on VDD) was put
+under the 0.42/0.5 pull-down. It lifts the trip point to 1.12 V at typical and 0.92 V at
+slow_cold, so RBL has less to fall, and it adds no gate to RBL. The worst of 30 samples is now
+8.4 ns at fs_cold and 7.9 ns at slow_cold.
