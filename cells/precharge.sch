@@ -15,8 +15,8 @@ L=0.15
 W=0.42
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
+ad=0.0609
+pd=0.71
 as=0.1218
 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -32,10 +32,10 @@ L=0.15
 W=0.42
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
+ad=0.0609
+pd=0.71
+as=0.0609
+ps=0.71
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -50,8 +50,8 @@ L=0.3
 W=0.42
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
+ad=0.0609
+pd=0.71
 as=0.1218
 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -66,3 +66,4 @@ T {diode-connected: off until RBL droops} 360 60 0 0 0.2 0.2 {}
 T {precharge 0.42/0.15: RBL is about 14 fF, restored well inside the high phase} -40 100 0 0 0.2 0.2 {}
 T {keeper 0.42/0.3 as a diode: L = 5 with its gate on VSS fought every read at fs_cold (14.8 ns, 176 fJ), and a longer L dumps its channel charge onto RBL} 360 100 0 0 0.2 0.2 {}
 T {sources on VDDB, the metered bitline supply; bodies on VDD, so the devices share the array's n-well} -40 140 0 0 0.2 0.2 {}
+T {RBL is shared by the precharge and the keeper switch, and kn by the switch and the keeper, in one diffusion strip: half area each} -40 180 0 0 0.2 0.2 {}

@@ -28,23 +28,6 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MH_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l_MH_B sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP
 L=0.35
-W=0.5
-nf=1
-mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 220 30 0 0 {name=l_MP_D sig_type=std_logic lab=Q}
-C {lab_pin.sym} 180 0 0 1 {name=l_MP_G sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 220 -30 0 0 {name=l_MP_S sig_type=std_logic lab=h}
-C {lab_pin.sym} 220 0 0 0 {name=l_MP_B sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN
-L=0.5
 W=0.42
 nf=1
 mult=1
@@ -54,12 +37,47 @@ as=0.1218
 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l_MP_D sig_type=std_logic lab=Q}
+C {lab_pin.sym} 180 0 0 1 {name=l_MP_G sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 220 -30 0 0 {name=l_MP_S sig_type=std_logic lab=h}
+C {lab_pin.sym} 220 0 0 0 {name=l_MP_B sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.0609
+ps=0.71
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_MN_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 380 0 0 1 {name=l_MN_G sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 420 30 0 0 {name=l_MN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 0 {name=l_MN_S sig_type=std_logic lab=n}
 C {lab_pin.sym} 420 0 0 0 {name=l_MN_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.0609
+pd=0.71
+as=0.1218
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l_MN2_D sig_type=std_logic lab=n}
+C {lab_pin.sym} 580 0 0 1 {name=l_MN2_G sig_type=std_logic lab=RBL}
+C {lab_pin.sym} 620 30 0 0 {name=l_MN2_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l_MN2_B sig_type=std_logic lab=VSS}
 T {header 0.84/0.15: on only while REV_B is low, cuts the lvt pull-up's leakage} -40 60 0 0 0.2 0.2 {}
-T {pull-up lvt 0.5/0.35: small, to keep gate load on RBL and crowbar current low} 160 60 0 0 0.2 0.2 {}
-T {pull-down 0.42/0.5: weak, for a trip point near 0.94 V at typical} 360 60 0 0 0.2 0.2 {}
+T {pull-up lvt 0.42/0.35: minimum width, its gate is a fixed load on RBL} 160 60 0 0 0.2 0.2 {}
+T {pull-down two 0.42/0.15 in series: less gate load on RBL than one 0.42/0.5, a trip point of 0.95 V at typical and 0.92 V at slow_cold, and the stack keeps the held-read current near 35 nA at sf_hot with V_low at 0.43 V} 360 60 0 0 0.2 0.2 {}
+T {n is shared by the two pull-down devices: half area each} 360 100 0 0 0.2 0.2 {}

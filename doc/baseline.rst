@@ -23,7 +23,7 @@ never used for that.
      - W/L (um)
      - Reason
    * - read access and read drive
-     - 0.42 / baseline_read_length (1.0)
+     - 0.42 / baseline_read_length (0.67)
      - lengthened until the baseline reads as fast as the LISRF column at typical
    * - precharge
      - 0.42 / 0.15
@@ -37,7 +37,7 @@ never used for that.
      - drives Q, the keeper gate and the flip-flop D pin
    * - output pull-down
      - 0.42 / 0.5
-     - the LISRF restore's pull-down, for a trip point near 0.92 V
+     - the first LISRF restore's pull-down, for a trip point near 0.92 V
 
 The column has the ports RWL[15:0], WWL[15:0], WBL, WBLB, PRE_B, RBL, Q, VDD and VSS. It has no
 REV_B and no VS.
