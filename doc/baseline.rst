@@ -23,7 +23,7 @@ never used for that.
      - W/L (um)
      - Reason
    * - read access and read drive
-     - 0.42 / baseline_read_length (0.67)
+     - 0.42 / baseline_read_length (0.55)
      - lengthened until the baseline reads as fast as the LISRF column at typical
    * - precharge
      - 0.42 / 0.15
