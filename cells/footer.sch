@@ -23,5 +23,5 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MF_D sig_type=std_logic lab=VS}
 C {lab_pin.sym} -20 0 0 1 {name=l_MF_G sig_type=std_logic lab=VS}
 C {lab_pin.sym} 20 30 0 0 {name=l_MF_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l_MF_B sig_type=std_logic lab=VSS}
-T {diode 3/12: the long channel's steep subthreshold slope holds VS higher between reads than the 8/0.5 diode, so RBL swings less (V_low about 0.45 V at typical against 0.32 V)} -40 60 0 0 0.2 0.2 {}
+T {diode 3/12: the long channel's steep subthreshold slope holds VS higher between reads than the 8/0.5 diode, so RBL swings less (V_low about 0.46 V at typical against 0.32 V)} -40 60 0 0 0.2 0.2 {}
 T {W = 2 saved another 1 fJ a read but left VS too high for a weak read stack: 5 of 30 mismatch samples at fs_cold read in over 10 ns} -40 100 0 0 0.2 0.2 {}

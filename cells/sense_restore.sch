@@ -79,5 +79,5 @@ C {lab_pin.sym} 620 30 0 0 {name=l_MN2_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l_MN2_B sig_type=std_logic lab=VSS}
 T {header 0.84/0.15: on only while REV_B is low, cuts the lvt pull-up's leakage} -40 60 0 0 0.2 0.2 {}
 T {pull-up lvt 0.42/0.35: minimum width, its gate is a fixed load on RBL} 160 60 0 0 0.2 0.2 {}
-T {pull-down two 0.42/0.15 in series: less gate load on RBL than one 0.42/0.5, a trip point of 0.95 V at typical and 0.92 V at slow_cold, and the stack keeps the held-read current near 35 nA at sf_hot with V_low at 0.43 V} 360 60 0 0 0.2 0.2 {}
+T {pull-down two 0.42/0.15 in series: less gate load on RBL than one 0.42/0.5, trip point 0.95 V at typical and 0.92 V at slow_cold, and about 25 nA through a held read at sf_hot with V_low at 0.41 V} 360 60 0 0 0.2 0.2 {}
 T {n is shared by the two pull-down devices: half area each} 360 100 0 0 0.2 0.2 {}

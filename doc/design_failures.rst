@@ -85,6 +85,18 @@ RBL has drooped by a threshold, so it no longer fights a read near VDD but still
 leakage. On the schematic the worst of five reads at fs_cold fell to 4.58 ns and the read
 energy there to 74.6 fJ, with every sense sample above 520 mV.
 
+Weak read stacks behind a high VS
+---------------------------------
+
+A footer of W = 2 um and L = 12 um brought the energy ratio to 0.590 at typical, with every row
+met on the nominal devices. With 30 mismatch samples the worst of five reads took 15.2 ns at
+fs_cold and 11.5 ns at slow_cold, and 5 samples at fs_cold missed 10 ns. The long footer holds VS
+near 0.5 V between reads, so a read stack with a high threshold starts the next read with about
+1 uA and slows further as RBL nears VS. A higher trip point helped little, because the stacked
+restore pull-down adds 32 mV of trip-point sigma. The footer was widened to W = 3 um, which
+reads in at most 9.1 ns at fs_cold and 7.3 ns at slow_cold over the same samples, and the ratio
+rose to 0.613.
+
 Read energy over the limit on the first extracted column
 --------------------------------------------------------
 
