@@ -7,8 +7,9 @@
 * the run folder from the column netlist that it is given.
 .include rbl_devices.spice
 
-* supplies: column alone, drivers and loads apart
+* supplies: column and its bitline supply alone, drivers and loads apart
 vcol vcol 0 {vdd}
+vbit vbit 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * four reads of row 15 in consecutive cycles, then a precharge
@@ -38,7 +39,7 @@ vwblb wblb 0 {vdd}
 * column under test
 xcol rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwlidle rwl15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl wblb pre_b rev_b rbl vs q vcol vcol 0 column
++ wbl wblb pre_b rev_b rbl vs q vbit vcol 0 column
 
 * wire estimates and the other 15 columns' access gates on RWL15
 crbl rbl 0 {column_wire_scale*c_rbl_wire}
@@ -61,7 +62,7 @@ rforce force rbl {rser}
 .ic v(xcol.x4.q)=0 v(xcol.x4.qb)={vdd} v(xcol.x3.q)=0 v(xcol.x3.qb)={vdd} v(xcol.x2.q)=0 v(xcol.x2.qb)={vdd}
 .ic v(xcol.x1.q)=0 v(xcol.x1.qb)={vdd} v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}
 
-.save v(clk) v(rwl15) v(rbl) v(vs) v(q) i(vcol) v(vcol)
+.save v(clk) v(rwl15) v(rbl) v(vs) v(q) i(vcol) i(vbit) v(vcol)
 
 .control
 set num_threads=1

@@ -74,7 +74,7 @@ with the figures of the model bench at that corner.
    * - C_RBL
      - fF
      - read bitline capacitance
-     - bench/model_column.sp: the charge that the column supply delivers in the precharge
+     - bench/model_column.sp: the charge that the bitline supply (VDDB) delivers in the precharge
        after the fourth read, less its standing leakage, over the RBL swing
    * - V_TRIP
      - V

@@ -250,7 +250,7 @@ def column_read(time, signals, vdd, v_trip, read=READ):
     """Restore delay, mean net bitline current and bitline capacitance of one read of a 1.
 
     signals holds clock, wordline, bitline, data, supply_current (branch current of the
-    column's supply) and net_current (current leaving the bitline through device channels).
+    column's bitline supply, which feeds only the precharge and keeper) and net_current (current leaving the bitline through device channels).
     """
     time = check_time(time)
     fall, rise = clock_phase(time, signals["clock"], vdd, read)
@@ -332,7 +332,7 @@ def characterise(header, netlist, folder, vdd):
     column = column_read(plot.scale, {
         "clock": plot.vector("clk"), "wordline": plot.vector("rwl15"),
         "bitline": plot.vector("rbl"), "data": plot.vector("q"),
-        "supply_current": plot.vector("i(vcol)"), "net_current": net}, vdd, v_trip)
+        "supply_current": plot.vector("i(vbit)"), "net_current": net}, vdd, v_trip)
     progress(f"read {READ}: RBL at {column['v_start']:.4g} V when RWL15 rose, "
              f"{column['v_low']:.4g} V at the end, {column['t_evaluate'] * 1e9:.4g} ns "
              f"to the trip point")

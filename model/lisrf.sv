@@ -6,12 +6,12 @@ module lisrf #(
   // commit 68cbe7d: signoff sim signoff/lisrf.toml model --corner typical
   parameter real VDD = 1.8,          // V
   parameter real T_WL = 0.515,       // ns, CLK falling to RWL15 at VDD/2
-  parameter real C_RBL = 13.68,      // fF, precharge charge over the RBL swing
-  parameter real V_TRIP = 0.944,     // V, sense-restore trip point
-  parameter real I_READ = 24.14,     // uA, mean net RBL current from VDD down to V_TRIP
-  parameter real T_RESTORE = 0.205,  // ns, RBL at V_TRIP to Q at VDD/2
-  parameter real E_READ = 68.59,     // fJ per column per read of a 1
-  parameter real T_QHOLD = 1.33,     // ns, CLK rising to Q falling, from the access circuit
+  parameter real C_RBL = 13.90,      // fF, precharge charge over the RBL swing
+  parameter real V_TRIP = 0.891,     // V, sense-restore trip point
+  parameter real I_READ = 22.53,     // uA, mean net RBL current from VDD down to V_TRIP
+  parameter real T_RESTORE = 0.280,  // ns, RBL at V_TRIP to Q at VDD/2
+  parameter real E_READ = 68.76,     // fJ per column per read of a 1
+  parameter real T_QHOLD = 1.24,     // ns, CLK rising to Q falling, from the access circuit
   parameter real T_SETUP = 2.0,      // ns, inputs stable before CLK falls
   parameter real T_HOLD = 3.0        // ns, inputs stable after CLK falls
 ) (

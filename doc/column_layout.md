@@ -31,8 +31,8 @@ diode's lower left, next to the inverter, so Q_B is short.
 |---|---|---|---|
 | MF, diode on VS | footer | 8/0.5 lvt, 4 fingers | x = 2.65 to 6.06 um, under the restore |
 | MS, switch on Q_B | footer | 0.42/0.15 | lower left of the diode |
-| MH, header on REV_B | sense_restore | 0.84/0.15 | strip at x = 2.3 um, well tap above it |
-| MP, pull-up on RBL | sense_restore | 0.5/0.35 lvt | same strip, under the header |
+| MH, header on REV_B | sense_restore | 0.42/0.15 | strip at x = 2.3 um, well tap above it |
+| MP, pull-up on RBL | sense_restore | 0.42/0.35 lvt | same strip, under the header |
 | MNR, reset on REV_B | sense_restore | 0.42/0.15 | nfet strip at x = 3.8 um, on the header's gate |
 | MN, pull-down on RBL | sense_restore | 0.42/0.15 | same strip, on the pull-up's gate |
 | MIP and MIN, inverter on Q | sense_restore | 0.42/0.15 each | under the Q line, the pfet in the keeper's well |
