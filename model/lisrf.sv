@@ -3,7 +3,7 @@
 
 module lisrf #(
   // Typical corner (tt, 1.8 V, 27 C), from the model bench on the extracted column at
-  // commit 68cbe7d: signoff sim signoff/lisrf.toml model --corner typical
+  // commit d3f97f8: signoff sim signoff/lisrf.toml model --corner typical
   parameter real VDD = 1.8,          // V
   parameter real T_WL = 0.515,       // ns, CLK falling to RWL15 at VDD/2
   parameter real C_RBL = 13.90,      // fF, precharge charge over the RBL swing
