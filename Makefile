@@ -105,6 +105,11 @@ $(BUILD)/crossings/%.log:
 	{ echo "$$command"; $$command 2>&1; echo "exit $$?"; } > $@.part; \
 	mv $@.part $@; grep -v '^Not a sign-off' $@; tail -n 1 $@ | grep -q '^exit 0$$'
 
+# read energy in parts on the schematic column, with the column wire estimates, outside CI
+.PHONY: energy-parts
+energy-parts: cells netlists
+	signoff sim $(CROSSINGS) energy_parts --schematic --at column_wire_scale=1 --corner $(CORNER) --out $(BUILD)/sim/energy_parts-$(CORNER)
+
 # access with 30 fixed-seed mismatch samples, one corner at a time
 MISMATCH_CORNERS ?= slow_cold fs_cold
 MISMATCH_SAMPLES ?= 30

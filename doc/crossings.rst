@@ -57,6 +57,69 @@ The mismatch run of the access bench is::
 It runs 30 fixed-seed samples at slow_cold and then at fs_cold, with the output in
 build/mismatch/.
 
+Read energy and standby after the cut-off
+-----------------------------------------
+
+The read path now stops once Q has risen (doc/energy.rst). The energy bench was run again at
+every crossing on the extracted column as drawn at commit bcafb18, with `make crossings
+CROSSING_BENCHES=energy JOBS=2`, and the standby bench at fast_cold with `signoff sim
+crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - fs_hot
+     - sf_cold
+     - slow_cold_low_rc
+     - fast_hot_high_rc
+   * - energy_fj
+     - 55.9
+     - 83.9
+     - 66.2
+     - 76.6
+     - 50.3
+     - 51.7
+     - 104.3
+   * - bitline_fj
+     - 25.6
+     - 38.3
+     - 26.1
+     - 25.4
+     - 23.9
+     - 23.6
+     - 40.7
+   * - energy_fj before the cut-off (commit 407e6bd)
+     - 57.8
+     - 82.3
+     - 66.3
+     - 81.9
+     - 48.3
+     - 52.8
+     - 101.4
+
+The read at fs_hot now costs 76.6 fJ and meets the 80 fJ of the other 1.62 V corners. It was
+the highest of the 1.62 V corners because fs pairs slow nfets with fast pfets. The slow read
+stack lets RBL pass the restore's trip point slowly while the fast lvt pull-up conducts, which
+is a long crowbar in the restore, and at 85 C the bitcells' fast pfets leak about 12 fJ over a
+period (the energy_parts bench on the schematic column gives 13.4 fJ of crowbar and 12.1 fJ of
+leakage there). The cut-off and the smaller pull-up shorten the crowbar, and the smaller
+swing saves on VDDB. The leakage is the bitcells' own and stays. At sf_cold the read costs
+2.0 fJ more than before, still far below 80 fJ. At the two 1.98 V corners it rose by 1.6 and
+2.9 fJ, and as before no row limits the read energy at 1.98 V, so `make crossings` still ends
+with an error on those two runs.
+
+At fast_cold the standby transient now finishes. Its operating point had stayed in ngspice's
+gmin stepping, because the kit's nfet bins at ff and -20 C have a negative DIBL coefficient
+(design failure "Standby operating point at fast_cold"), and a 1e15 ohm shunt on every node
+mends it. The full array then draws 5.9 nA. `signoff sim` refuses that figure,
+printed as 0.0059 uA, as one that seems to lack its unit prefix, as it refused 0.0028 uA
+at sf_cold. The printed figure is read against the 8 uA limit instead, and the refusal is listed
+in signoff/pending.
+
 Results at the crossings, extracted column
 ------------------------------------------
 
@@ -324,11 +387,14 @@ The access bench reads row 15, which holds 1, in five consecutive cycles and tak
 read. The configuration's row read_access_mismatch gives it 30 fixed-seed samples at slow_cold
 and at fs_cold. The run on the extracted column was `make mismatch JOBS=4` on commit ad7988e,
 whose uncommitted changes touched only the pattern benches, not the access bench. The earlier
-run on the schematic column was `make mismatch JOBS=2` on commit 3a0afdd.
+run on the schematic column was `make mismatch JOBS=2` on commit 3a0afdd. The column with the
+read-path cut-off, as drawn, was run with `make mismatch JOBS=4` on commit 5f8b247.
 
 =========== =========== ======= ======= ======= ======= =======
 Corner      Column      Nominal Best    Worst   Mean    Sigma
 =========== =========== ======= ======= ======= ======= =======
+slow_cold   cut-off     4.22 ns 3.04 ns 6.95 ns 4.63 ns 1.07 ns
+fs_cold     cut-off     4.50 ns 2.68 ns 8.95 ns 5.13 ns 1.65 ns
 slow_cold   extracted   4.23 ns 2.85 ns 6.68 ns 4.62 ns 0.99 ns
 fs_cold     extracted   4.65 ns 2.75 ns 7.89 ns 5.20 ns 1.38 ns
 slow_cold   schematic   4.19 ns 2.53 ns 7.12 ns         1.07 ns
@@ -336,6 +402,7 @@ fs_cold     schematic   4.58 ns 2.37 ns 8.40 ns         1.48 ns
 =========== =========== ======= ======= ======= ======= =======
 
 Every sample read in each of its five cycles, within the 10 ns that the specification sets for
-read access, and precharge never overlapped the read wordline. In the schematic run the slowest
+read access, and precharge never overlapped the read wordline. The cut-off column is extracted
+too. Its worst sample at fs_cold is 1.06 ns slower than before, and 1.05 ns inside the limit. In the schematic run the slowest
 sample's VS settled 60 mV lower than in the fastest while RBL fell at a third of the rate, so the
 spread comes from the read stack itself, not from the footer or the keeper.

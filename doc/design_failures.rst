@@ -211,3 +211,63 @@ Model bench finding nothing on RBL
 On the schematic netlist the model bench stopped with "no device channel ends on the column's
 RBL". Its netlist reader split nrd='0.29 / W' into three words and took the last one for the
 device's model, so no MOSFET was recognised. A quoted parameter value is now one word.
+
+Read energy above the starting design on the extracted column
+-------------------------------------------------------------
+
+The cut-off as first drawn read a 1 for 71.1 fJ at typical on the extracted column, against
+68.7 fJ before it, although the schematic had given 62.8 fJ against 64.6 fJ. The extracted
+wiring on Q, Q_B and FOOT added 5.7 fJ on VDD that the schematic does not estimate. The header
+went from 0.84/0.15 to 0.42/0.15, which also takes a gate off REV_B, and the lvt pull-up from
+0.5/0.35 to 0.42/0.35. The extracted read then cost 68.8 fJ.
+
+Two footer diodes in series
+---------------------------
+
+A stack of two 8/0.5 lvt diodes raised V_low to 0.77 V at typical. Every read after the first at
+slow_cold and fs_cold stopped with RBL at 1.31 and 1.38 V, and the restore's pull-down, held on
+by V_low, cost 497 fJ a read at typical. A single diode was kept.
+
+Narrow footer
+-------------
+
+A 2/0.5 lvt footer raised V_low by only 0.04 V, because it loses its strength while the read
+current flows. VS then rose under the read, reads took 7.1 ns at slow_cold and 8.6 ns at
+fs_cold, and the restore's longer crowbar cost 100 fJ at fs_cold. Short or narrow footers of the
+same kind cost 70 to 205 fJ in the second attempt. A long footer gate was used instead, which
+holds VS like a reservoir.
+
+Long footer with a slow settling
+--------------------------------
+
+Footers of 4/14 and 8/8 hold so much charge on VS that V_low keeps climbing over ten reads or
+more, while the access bench takes the worst of five reads and the energy bench the second of
+three. The benches would then not see the steady read, so these footers were not used.
+
+Raised clamp under mismatch
+---------------------------
+
+With a 3/9 lvt footer and the restore unchanged, two of 30 mismatch samples at fs_cold took 11.4
+and 11.6 ns to read. A weak read stack starts each read with VS still charged from the last one,
+at about 1 uA. An always-on 0.42/4 nfet under the pull-down raised the trip point from 0.94 to
+1.12 V at typical and brought the worst sample to 8.4 ns. The ratio stayed at 0.649, and that
+attempt was not kept. A 2/12 footer in the second attempt failed the same way (15.2 ns at
+fs_cold), and a 3/12 footer met it at 9.1 ns with a ratio of 0.613.
+
+Short pull-down at the hot corners
+----------------------------------
+
+In the second attempt, a single 0.42/0.15 pull-down lowered the trip point and passed 57 to
+112 nA through a held read at sf_hot and fast_hot, with V_low raised by the long footer. Two
+0.42/0.15 devices in series fixed both. The cut-off that was kept needs neither, because its
+pull-down path opens once Q has risen.
+
+Standby operating point at fast_cold
+------------------------------------
+
+At ff, 1.98 V and -20 C the standby bench's operating point stayed in ngspice's gmin stepping for
+more than 15 minutes. The kit's nfet bins there have a negative DIBL coefficient (ngspice warns
+that Eta0 is negative about 2,000 times in that run, and not once at fast_hot).
+Every node of the bench is now tied to ground through 1e15 ohm, about 10 pA in all. The
+operating point converges, the run takes about 15 minutes at that corner and 2.5 minutes at
+fast_hot, and the fast_hot figure did not move (0.998 uA).

@@ -1,0 +1,254 @@
+Read energy
+===========
+
+A read of a stored 1 costs energy on three supplies. The bitline supply VDDB feeds only the
+precharge device and the keeper, so it carries the recharge of RBL after the read. The column's
+VDD feeds the bitcells, the sense-restore stage and its Q_B inverter. The clock driver charges
+PRE_B and REV_B for all 16 columns, and a column is given one sixteenth of that charge. The
+energy bench (bench/energy.sp) drives RWL15 from the real read decoder and PRE_B and REV_B from
+the real clock driver, and meters each supply over one period from the second falling clock edge.
+
+============ ==========================================================================
+Figure       Meaning
+============ ==========================================================================
+energy_fj    VDD and VDDB of the column, plus one sixteenth of the PRE_B and REV_B charge
+bitline_fj   VDDB alone: the RBL recharge and the keeper
+column_fj    VDD and VDDB of the column, without the clock driver's shares
+============ ==========================================================================
+
+The rows read_energy (at most 80 fJ at typical), read_energy_low_supply (80 fJ at slow_cold,
+fs_cold and sf_hot) and model_energy hold energy_fj. The stretch row energy_ratio holds the
+bitline energy against the keeper-domino baseline (see doc/baseline.rst).
+
+The column as drawn at commit bcafb18 reads a 1 for 68.8 fJ at typical on the extracted column,
+with 31.7 fJ of it on VDDB (`signoff sim signoff/lisrf.toml energy --corner typical`). Before
+the read-path cut-off it was 68.7 fJ, with 39.2 fJ on VDDB (commit 4a5b0a7, the column redrawn
+with VDDB and nothing else changed). The aim of 55 fJ at typical is missed by 13.8 fJ. That aim
+gates nothing.
+
+Where the energy goes
+---------------------
+
+The energy_parts bench splits a read of a 1 into parts that you can act on. It runs the energy
+bench's circuit on the schematic column, where every device can be reached, with ammeters put in
+series with the precharge and keeper sources, the restore's header, its pull-down and its
+output, and the Q_B inverter. It runs outside CI, from the crossings configuration, with ``make energy-parts CORNER=typical``,
+which is::
+
+    signoff sim crossings/lisrf.toml energy_parts --schematic --at column_wire_scale=1 --corner typical
+
+``--at column_wire_scale=1`` puts back the RBL and VS wire estimates that the extracted column
+otherwise carries. Figures are in fJ, at typical, on the schematic column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Part
+     - before the cut-off (commit 0042a53)
+     - as drawn (commit bcafb18)
+     - measured as
+   * - RBL recharge
+     - 38.05
+     - 29.11
+     - VDDB through the precharge device
+   * - keeper
+     - 0.33
+     - 0.36
+     - VDDB through the keeper's diode device
+   * - Q and its load
+     - 5.57
+     - 8.86
+     - the charge that the restore drives into Q (keeper switch gate, Q_B inverter,
+       flip-flop D pin), times VDD
+   * - restore through-current while Q is held high
+     - 0.32
+     - -0.12
+     - the pull-down's charge from Q rising to the end of evaluation, times VDD
+   * - rest of the restore
+     - 9.45
+     - 6.56
+     - the header's energy less the two above: the crowbar while RBL passes the trip point
+       and the restore's own drains
+   * - Q_B inverter
+     - none
+     - 4.14
+     - VDD through the inverter's pfet
+   * - bitcells' leakage
+     - 0.08
+     - 0.05
+     - the rest of the column's VDD
+   * - PRE_B share
+     - 4.61
+     - 4.60
+     - one sixteenth of the PRE_B charge
+   * - REV_B share
+     - 6.14
+     - 6.32
+     - one sixteenth of the REV_B charge
+   * - energy_fj
+     - 64.55
+     - 59.88
+     - the sum, equal to the energy bench on the same column
+
+The RBL recharge is the largest part. Q and its load are the next, and the cut-off made them
+larger, because Q now also drives the Q_B inverter. The restore's crowbar grows where RBL falls
+slowly: at fs_cold the rest of the restore is 18.8 fJ of a 60.6 fJ read, and before the cut-off
+it was 27.4 fJ of 74.6 fJ. The bitcells leak 12.1 fJ over a period at fs_hot and 11.7 fJ at
+fast_hot, against 0.05 fJ at typical.
+
+Extracted column against the schematic
+--------------------------------------
+
+The extracted column cannot be split by device, but its supplies can. At typical:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Supply
+     - schematic, before the cut-off
+     - extracted, before the cut-off
+     - schematic, as drawn
+     - extracted, as drawn
+   * - VDDB (bitline_fj)
+     - 38.38
+     - 39.20
+     - 29.47
+     - 31.66
+   * - VDD of the column
+     - 15.42
+     - 17.73
+     - 19.49
+     - 25.16
+   * - PRE_B and REV_B shares
+     - 10.75
+     - 11.74
+     - 10.92
+     - 11.94
+   * - energy_fj
+     - 64.55
+     - 68.67
+     - 59.88
+     - 68.76
+
+The extraction adds 0.8 fJ on VDDB before the cut-off and 2.2 fJ after it. After the cut RBL
+and VS share charge through the open stack, and VS carries 9.6 fF of extracted wiring against
+the 5 fF estimate, so RBL ends lower on the extracted column: the column_read bench gives a
+V_low of 0.51 V there against 0.57 V on the schematic. The extraction adds 2.3 fJ on VDD before
+the cut-off and 5.7 fJ after it. That is the wiring on Q, Q_B and FOOT, which the schematic does
+not estimate. The clock shares grow by about 1 fJ in both, from the wiring of PRE_B and REV_B inside
+the column. So on the extracted column the cut-off moved about 7.5 fJ from VDDB to VDD and the
+clock, and the whole read costs the same as before.
+
+Bitline energy against the baseline
+-----------------------------------
+
+The baseline bench (doc/baseline.rst) meters the bitline supply of each column and the rest of
+each column apart. It prints energy_ratio, the LISRF column's VDDB energy over the baseline's
+precharge and keeper energy at equal access time, and beside it both whole-column energies and
+their ratio (column_energy_ratio), so that a ratio gained by moving energy out of VDDB shows.
+
+=================================== ================= ================== ======================
+Design                              energy_ratio      column_energy_ratio access_mismatch_pct
+=================================== ================= ================== ======================
+before the cut-off, extracted       0.712 (39.4/55.4) 0.751 (57.2/76.2)  +1.4
+as drawn, extracted                 0.580 (32.5/56.0) 0.748 (57.9/77.4)  +0.7
+=================================== ================= ================== ======================
+
+Both rows are from `signoff sim signoff/lisrf.toml baseline --corner typical`, the first at
+commit 4a5b0a7 and the second at commit bcafb18. The stretch row is met on the bitline supply.
+On the whole column the ratio is unchanged, because the energy that the cut-off saves on VDDB
+is spent on VDD by the inverter, the larger Q load and the wiring of Q_B and FOOT.
+
+Design attempts
+---------------
+
+Three changes were tried, each on the schematic column with the wire estimates on, each in a
+branch of its own that is kept in the history. Every row of the judging run comes from these
+commands, at the corner named::
+
+    signoff sim signoff/lisrf.toml BENCH --schematic --corner CORNER --at column_wire_scale=1 -j 2
+
+with the sense bench at 30 samples at slow_cold and fs_cold. The generated standby bench names
+the extracted column's nodes, so standby was taken from a copy of the deck with the cells'
+nodes named as in the schematic. An attempt that raised energy_fj at typical above the starting
+64.55 fJ, or missed any row, was recorded and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 8 8 9 8 11 12 7 7
+
+   * - Attempt
+     - energy_fj, bitline_fj
+     - energy_ratio
+     - access slow_cold, fs_cold (ns)
+     - noise fast_hot (mV)
+     - sense slow_cold, fs_cold (mV)
+     - energy slow_cold, fs_cold, sf_hot (fJ)
+     - access, 30 samples, slow_cold, fs_cold (ns)
+     - standby fast_hot (uA)
+     - kept
+   * - starting design (commit bb1d6b1)
+     - 64.55, 38.38
+     - 0.697
+     - 4.19, 4.58
+     - 920
+     - 432, 524
+     - 49.4, 74.6, 50.5
+     - 6.68, 7.89 (extracted)
+     - 0.998
+     - 
+   * - 1, higher clamp: footer 3/9 lvt, an always-on 0.42/4 under the restore's pull-down
+       (commit 6b72259)
+     - 59.97, 35.61
+     - 0.649
+     - 3.86, 3.69
+     - 876
+     - 442, 489
+     - 43.5, 48.1, 48.7
+     - 7.85, 8.42
+     - 0.997
+     - no, ratio missed
+   * - 2, higher trip point and lighter bitline: footer 3/12 lvt, two 0.42/0.15 pull-downs in
+       series, lvt pull-up 0.42/0.35 (commit 8e6d962)
+     - 55.07, 33.99
+     - 0.613
+     - 3.59, 3.77
+     - 1212
+     - 470, 503
+     - 41.6, 44.9, 43.7
+     - 7.27, 9.12
+     - 0.998
+     - no, ratio missed
+   * - 2, with a 2/12 footer (commit eab521e)
+     - 54.25, 32.65
+     - 0.590
+     - 4.75, 5.32
+     - 1288
+     - 386, 487
+     - 39.9, 44.0, 45.3
+     - 11.5, 15.2
+     - 0.998
+     - no, access under mismatch missed
+   * - 3, cut-off: footer switch on Q_B under the diode, pull-down 0.42/0.15 to FOOT, reset on
+       REV_B (commit 8326a0c)
+     - 62.82, 29.14
+     - 0.543
+     - 4.17, 4.58
+     - 1054
+     - 203, 206
+     - 47.1, 66.4, 49.7
+     - 6.68, 8.13
+     - 0.998
+     - yes
+   * - 3 as drawn: header 0.42/0.15, lvt pull-up 0.42/0.35 (commit bcafb18)
+     - 59.88, 29.47
+     - 0.552
+     - 4.31, 4.69
+     - 1067
+     - 203, 211
+     - 45.0, 60.5, 48.5
+     - 6.95, 8.95 (extracted)
+     - 0.989
+     - drawn

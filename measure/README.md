@@ -55,21 +55,29 @@ A cycle in which the data output does not rise is a read of 0 and is skipped. A 
 
 ## Baseline comparison
 
-`baseline.py` compares the LISRF column with the keeper-domino baseline column of the baseline bench. Both columns read a stored 1 in every cycle, each on its own supply. The energy of each column is its supply energy over one period from the `--index`-th falling clock edge, and the access time of each is the worst read in the file, from the falling clock edge to its data output rising, both at VDD/2.
+`baseline.py` compares the LISRF column with the keeper-domino baseline column of the baseline bench. Both columns read a stored 1 in every cycle. Each column has its bitline supply (precharge and keeper) and the rest of the column on sources of their own. The energies are supply energies over one period from the `--index`-th falling clock edge, and the access time of each column is the worst read in the file, from the falling clock edge to its data output rising, both at VDD/2.
 
 ```
 python3 measure/baseline.py baseline.raw --clock clk --index 3 --period 100e-9 \
-    --lisrf i(vlisrf) vdd_lisrf q_lisrf --baseline i(vbaseline) vdd_baseline q_baseline
+    --lisrf i(vlisrf_bitline) vdd_lisrf_bitline q_lisrf --lisrf-column i(vlisrf) vdd_lisrf \
+    --baseline i(vbaseline_bitline) vdd_baseline_bitline q_baseline \
+    --baseline-column i(vbaseline) vdd_baseline
 ```
 
 | figure | measured as |
 |---|---|
-| `energy_ratio` | LISRF column energy over the baseline column energy |
-| `lisrf_energy_fj`, `baseline_energy_fj` | each column's supply energy in the window |
+| `energy_ratio` | LISRF bitline energy over the baseline's bitline energy |
+| `lisrf_bitline_fj`, `baseline_bitline_fj` | each column's bitline supply energy in the window |
+| `column_energy_ratio` | LISRF whole-column energy over the baseline's |
+| `lisrf_energy_fj`, `baseline_energy_fj` | each column's two supplies together in the window |
 | `lisrf_access_ns`, `baseline_access_ns` | worst clock fall to data rise of each column |
 | `access_mismatch_pct` | baseline access time less the LISRF one, in percent of the LISRF one |
 
-The script fails when a data output does not rise in the low clock phase that opens the window, because the window then holds no read of a 1, and when a supply delivers no energy.
+The script fails when a data output does not rise in the low clock phase that opens the window, because the window then holds no read of a 1, and when either supply of a column delivers no energy.
+
+## Read energy in parts
+
+`energy_parts.py` is a command bench of the crossings configuration, run on the schematic column only (`signoff sim crossings/lisrf.toml energy_parts --schematic`). It copies the cell netlist with 0 V ammeters in series with the precharge and keeper sources, the restore's header, its pull-down, its output and the Q_B inverter's source, runs the energy bench's deck on that copy, and splits energy_fj over the same window into `rbl_recharge_fj`, `keeper_fj`, `q_load_fj`, `restore_through_fj` (the pull-down while Q is held high), `restore_rest_fj`, `inverter_fj`, `cells_fj` and the PRE_B and REV_B shares. It also prints `v_low` and `held_pull_down_na`. It refuses an extracted column, whose devices cannot be told apart, and fails when Q does not rise in the window.
 
 ## Timed model
 
