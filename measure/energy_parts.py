@@ -25,13 +25,13 @@ METERS = [
     ("keeper", "precharge", "xmkl", 3, "vddb"),
     ("header", "sense_restore", "xmh", 3, "vdd"),
     ("inverter", "sense_restore", "xmip", 3, "vdd"),
-    ("pull_down", "sense_restore", "xmn", 3, "foot"),
+    ("pull_down", "sense_restore", "xmn", 3, "down"),
     ("q_load_up", "sense_restore", "xmp", 1, "q"),
     ("q_load_down", "sense_restore", "xmn", 1, "q"),
 ]
 
 # Nets that a device's current flows into
-SINKS = ("vss", "foot")
+SINKS = ("vss", "down")
 
 # Where each cell sits in the column
 INSTANCES = {"precharge": "xpre", "sense_restore": "xsense"}
@@ -44,10 +44,10 @@ SHARE = 1 / 16
 def meter_lines(text):
     """The cell netlist with ammeters, and the branch vector of each meter.
 
-    A meter on a supply runs from the supply into the device and one on VSS or FOOT from the
-    device into that net, so each current is positive in the device's normal direction. One meter joins Q
-    to the node that the restore's two drains now share, so its current is the restore's
-    output current.
+    A meter on a supply runs from the supply into the device and one on VSS or on the
+    pull-down's source node from the device into that net, so each current is positive in the
+    device's normal direction. One meter joins Q to the node that the restore's two drains now
+    share, so its current is the restore's output current.
     """
     lines = text.splitlines()
     vectors = {}

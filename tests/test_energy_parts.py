@@ -129,7 +129,7 @@ XMKL kn kn VDDB VDD sky130_fd_pr__pfet_01v8 l=0.3 w=0.42
 .subckt sense_restore RBL REV_B Q Q_B FOOT VDD VSS
 XMH h REV_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 XMP Q RBL h VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.5
-XMN Q RBL FOOT VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+XMN Q RBL down VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 XMIP Q_B Q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42
 .ends
 """
@@ -142,9 +142,9 @@ def test_meters_go_in_series():
     assert "vmeter_precharge VDDB vddb_precharge_meter 0" in lines
     assert "vmeter_keeper VDDB vddb_keeper_meter 0" in lines
     assert "vmeter_header VDD vdd_header_meter 0" in lines
-    assert "vmeter_pull_down foot_pull_down_meter FOOT 0" in lines
+    assert "vmeter_pull_down down_pull_down_meter down 0" in lines
     assert "vmeter_q q_sense_restore_meter Q 0" in lines
-    assert any(line.startswith("XMN q_sense_restore_meter RBL foot_pull_down_meter VSS")
+    assert any(line.startswith("XMN q_sense_restore_meter RBL down_pull_down_meter VSS")
                for line in lines)
     assert any(line.startswith("XMP q_sense_restore_meter RBL h VDD") for line in lines)
     assert "XMIP Q_B Q vdd_inverter_meter VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42" in lines
