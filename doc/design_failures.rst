@@ -271,3 +271,17 @@ that Eta0 is negative about 2,000 times in that run, and not once at fast_hot).
 Every node of the bench is now tied to ground through 1e15 ohm, about 10 pA in all. The
 operating point converges, the run takes about 15 minutes at that corner and 2.5 minutes at
 fast_hot, and the fast_hot figure did not move (0.998 uA).
+
+Sense margin at sf_hot under mismatch
+-------------------------------------
+
+The first CI run of the drawn cut-off (commit 8162375) missed sense_margin_every_corner in one
+of 150 samples: 114 mV at sf_hot, against 150 mV. With the cut-off, V_low is set by the charge
+that RBL shares with VS once the footer switch opens, and it hardly follows the trip point (0.485
+to 0.513 V over 30 samples at sf_hot on the schematic, while the trip point ranged from 0.618 to
+0.777 V). The trip point's spread comes mostly from the short pull-down (0.42/0.15), so the
+samples with a strong pull-down had the least margin. A pull-down of L = 0.3 fixed it but cost
+3.9 fJ a read at typical, and a wider lvt pull-up did not help. An nfet of 0.42/1 with its gate
+on VDD, in series under the pull-down, lifts the trip point and damps the pull-down's threshold
+mismatch without any gate on RBL. On the schematic the worst of 30 samples at sf_hot went from
+106.7 to 204.9 mV, and the read energy at typical did not move (59.81 fJ against 59.88 fJ).
