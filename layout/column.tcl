@@ -302,9 +302,10 @@ save precharge
 
 # ---------------------------------------------------------------- sense_restore
 # Header and lvt pull-up in one strip, the well tap above the header. The
-# nfet strip beside it holds the reset on the header's gate and the pull-down
-# on the pull-up's gate, with FOOT between them. The inverter hangs from the
-# Q line, its pfet in the keeper's well.
+# nfet strip beside it holds the reset on the header's gate, from VSS to FOOT.
+# The pull-down and the always-on device under it share a second nfet strip
+# right of the FOOT line, which leaves the column's height as it was. The
+# inverter hangs from the Q line, its pfet in the keeper's well.
 load sense_restore
 set dy $dyLogic
 set xS 2.3
@@ -316,7 +317,6 @@ rect poly 2.88 -4.56 3.21 -4.29
 cut pc 3.045 -4.425
 rect poly [expr {$xS - 0.38}] -5.51 3.46 -5.16
 rect pfetlvt [expr {$xS - 0.21}] -5.51 [expr {$xS + 0.21}] -5.16
-rect poly 3.46 -5.41 [expr {$xN + 0.34}] -5.26
 cut pc 3.075 -5.335
 cut pdc $xS -4.225
 cut pdc $xS -5.745
@@ -328,20 +328,38 @@ rect li [expr {$xS - 0.085}] -4.31 [expr {$xS + 0.085}] -3.79
 rect li 2.96 -4.59 3.13 -3.495
 rect li 2.91 -5.42 3.24 -5.25
 rect li 2.99 -5.42 3.16 -4.76
-rect li 1.30 -5.905 [expr {$xN + 0.165}] -5.66
+rect li 1.30 -5.905 3.36 -5.66
 
-# nfet strip: VSS with its substrate tap, REV_B, FOOT, RBL, Q
-rect ndiff [expr {$xN - 0.21}] -5.695 [expr {$xN + 0.21}] -4.08
+# reset strip: VSS with its substrate tap, REV_B, FOOT
+rect ndiff [expr {$xN - 0.21}] -5.245 [expr {$xN + 0.21}] -4.08
 rect psd [expr {$xN - 0.21}] -4.08 [expr {$xN + 0.21}] -3.67
 cut psc $xN -3.875
-foreach y {-3.875 -4.225 -5.1 -5.55} {
+foreach y {-3.875 -4.225 -5.1} {
     lipad $xN $y
 }
-foreach y {-4.225 -5.1 -5.55} {
+foreach y {-4.225 -5.1} {
     cut ndc $xN $y
 }
 rect li [expr {$xN - 0.085}] -4.31 [expr {$xN + 0.085}] -3.79
-rect li [expr {$xN - 0.165}] -5.66 [expr {$xN + 0.165}] -5.55
+
+# pull-down strip: FOOT, VDD gate 1 um long, down, RBL, Q
+set xM 4.9
+set xVddTie 5.65
+set xRblTie 5.405
+rect ndiff [expr {$xM - 0.21}] -5.925 [expr {$xM + 0.21}] -3.995
+rect poly [expr {$xM - 0.34}] -5.28 [expr {$xM + 0.34}] -4.28
+rect poly [expr {$xM + 0.34}] -4.55 [expr {$xVddTie + 0.165}] -4.28
+cut pc $xVddTie -4.415
+rect li [expr {$xVddTie - 0.085}] -4.58 [expr {$xVddTie + 0.085}] -4.25
+rect poly [expr {$xM - 0.34}] -5.64 [expr {$xRblTie + 0.165}] -5.49
+rect poly [expr {$xRblTie - 0.165}] -5.76 [expr {$xRblTie + 0.165}] -5.49
+cut pc $xRblTie -5.625
+rect li [expr {$xRblTie - 0.085}] -5.79 [expr {$xRblTie + 0.085}] -4.76
+foreach y {-4.14 -5.78} {
+    cut ndc $xM $y
+    lipad $xM $y
+}
+pin down ndiff $xM -5.385
 
 # inverter: pfet Q_B and VDD, nfet Q_B and VSS, one gate from the Q line
 rect pdiff 1.33 -6.60 2.05 -6.18
@@ -403,23 +421,32 @@ rect m1 1.36 -4.385 2.77 -4.065
 cut mcon $xS -4.225
 via_at $xVDD -4.225
 
-# RBL from its track to the precharge drain and the restore gate
+# RBL from its track to the precharge drain and both restore gates
 rect m1 $xK -4.915 $xRBL -4.775
 mcon_at $xK -4.845
 mcon_at 3.075 -4.845
+mcon_at $xRblTie -4.845
 via_at $xRBL -4.845
 
-# VSS to the nfet strip
+# VSS to the reset strip
 mcon_at $xN -4.225
 via_at $xVSSR -4.225
 
-# FOOT from the nfet strip down to the diode's middle source
+# FOOT from both strips down to the diode's middle source
 rect li [expr {$xN - 0.165}] -5.185 4.44 -5.015
-rect li 4.27 -6.65 4.44 -5.015
+rect li 4.27 -4.225 $xM -4.055
+rect li 4.27 -6.65 4.44 -4.055
 
-# Q on met1 beside the restore
+# Q on met1 from the pull-up across the FOOT line to the pull-down
 set xQ 3.2
 mcon_at $xQ -5.78
+cut mcon $xM -5.78
+rect m1 $xQ -5.895 [expr {$xM + 0.145}] -5.665
+
+# VDD to the always-on gate, on li from the header's well tap over both strips
+rect li [expr {$xS - 0.085}] -3.79 [expr {$xS + 0.085}] -3.135
+rect li [expr {$xS - 0.085}] -3.305 [expr {$xVddTie + 0.085}] -3.135
+rect li [expr {$xVddTie - 0.085}] -4.25 [expr {$xVddTie + 0.085}] -3.135
 
 # VDD to the inverter's pfet
 mcon_at 1.905 -6.39
