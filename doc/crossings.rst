@@ -61,9 +61,11 @@ Read energy and standby after the cut-off
 -----------------------------------------
 
 The read path now stops once Q has risen (doc/energy.rst). The energy bench was run again at
-every crossing on the extracted column as drawn at commit bcafb18, with `make crossings
-CROSSING_BENCHES=energy JOBS=2`, and the standby bench at fast_cold with `signoff sim
-crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247.
+every crossing on the extracted column, with `make crossings CROSSING_BENCHES=energy`: at
+commit bcafb18 (JOBS=2), and again on the column as drawn at commit edf8d81, with the always-on
+nfet under the restore's pull-down (JOBS=3). The standby bench was run at fast_cold with
+`signoff sim crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247, before
+that nfet; it was not run again at fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +78,23 @@ crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247.
      - sf_cold
      - slow_cold_low_rc
      - fast_hot_high_rc
-   * - energy_fj
+   * - energy_fj (commit edf8d81)
+     - 57.2
+     - 86.4
+     - 67.8
+     - 77.1
+     - 51.9
+     - 53.1
+     - 108.8
+   * - bitline_fj (commit edf8d81)
+     - 26.5
+     - 39.5
+     - 27.0
+     - 26.3
+     - 24.8
+     - 24.4
+     - 42.1
+   * - energy_fj (commit bcafb18)
      - 55.9
      - 83.9
      - 66.2
@@ -84,7 +102,7 @@ crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247.
      - 50.3
      - 51.7
      - 104.3
-   * - bitline_fj
+   * - bitline_fj (commit bcafb18)
      - 25.6
      - 38.3
      - 26.1
@@ -101,16 +119,17 @@ crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247.
      - 52.8
      - 101.4
 
-The read at fs_hot now costs 76.6 fJ and meets the 80 fJ of the other 1.62 V corners. It was
+The read at fs_hot now costs 77.1 fJ and meets the 80 fJ of the other 1.62 V corners. It was
 the highest of the 1.62 V corners because fs pairs slow nfets with fast pfets. The slow read
 stack lets RBL pass the restore's trip point slowly while the fast lvt pull-up conducts, which
 is a long crowbar in the restore, and at 85 C the bitcells' fast pfets leak about 12 fJ over a
 period (the energy_parts bench on the schematic column gives 13.4 fJ of crowbar and 12.1 fJ of
 leakage there). The cut-off and the smaller pull-up shorten the crowbar, and the smaller
-swing saves on VDDB. The leakage is the bitcells' own and stays. At sf_cold the read costs
-2.0 fJ more than before, still far below 80 fJ. At the two 1.98 V corners it rose by 1.6 and
-2.9 fJ, and as before no row limits the read energy at 1.98 V, so `make crossings` still ends
-with an error on those two runs.
+swing saves on VDDB. The leakage is the bitcells' own and stays. The always-on nfet added 0.5
+to 4.5 fJ at the crossings, the most at the two 1.98 V corners, as it added 2.0 fJ at typical
+(doc/energy.rst). At sf_cold the read costs 3.6 fJ more than before the cut-off, still far
+below 80 fJ. At the two 1.98 V corners it rose by 4.1 and 7.4 fJ, and as before no row limits
+the read energy at 1.98 V, so `make crossings` still ends with an error on those two runs.
 
 At fast_cold the standby transient now finishes. Its operating point had stayed in ngspice's
 gmin stepping, because the kit's nfet bins at ff and -20 C have a negative DIBL coefficient

@@ -176,7 +176,10 @@ sign-off configuration, and the README's table of results gives the figure of ea
        their ratio, and every design attempt was judged on the whole-column energy at typical
        and the 1.62 V energy row. The chosen restore opens its pull-down path once Q has risen.
        On the schematic column its pull-down then passes 0.04 fJ over a held read at typical and
-       at most 2.1 fJ at the five sign-off corners and fs_hot (the energy_parts bench).
+       at most 2.1 fJ at the five sign-off corners and fs_hot (the energy_parts bench, commit
+       bcafb18). With the always-on nfet under the pull-down (commit edf8d81) the restore's
+       through-current over a held read is -0.05 fJ at typical; the other corners were not run
+       again on the schematic.
      - energy bench (rows read_energy, read_energy_low_supply, model_energy), baseline bench
        (column_energy_ratio beside energy_ratio), energy_parts bench outside CI
    * - 21

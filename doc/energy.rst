@@ -20,11 +20,13 @@ The rows read_energy (at most 80 fJ at typical), read_energy_low_supply (80 fJ a
 fs_cold and sf_hot) and model_energy hold energy_fj. The stretch row energy_ratio holds the
 bitline energy against the keeper-domino baseline (see doc/baseline.rst).
 
-The column as drawn at commit bcafb18 reads a 1 for 68.8 fJ at typical on the extracted column,
-with 31.7 fJ of it on VDDB (`signoff sim signoff/lisrf.toml energy --corner typical`). Before
-the read-path cut-off it was 68.7 fJ, with 39.2 fJ on VDDB (commit 4a5b0a7, the column redrawn
-with VDDB and nothing else changed). The aim of 55 fJ at typical is missed by 13.8 fJ. That aim
-gates nothing.
+The column as drawn at commit edf8d81 reads a 1 for 70.8 fJ at typical on the extracted column,
+with 32.7 fJ of it on VDDB (`signoff sim signoff/lisrf.toml energy --corner typical`). At commit
+bcafb18, before the always-on nfet under the restore's pull-down (design failure "Sense margin
+at sf_hot under mismatch"), it was 68.8 fJ with 31.7 fJ on VDDB, and before the read-path
+cut-off it was 68.7 fJ with 39.2 fJ on VDDB (commit 4a5b0a7, the column redrawn with VDDB and
+nothing else changed). The aim of 55 fJ at typical is missed by 15.8 fJ. That aim gates
+nothing.
 
 Where the energy goes
 ---------------------
@@ -42,58 +44,72 @@ otherwise carries. Figures are in fJ, at typical, on the schematic column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 32 13 13 13 29
 
    * - Part
      - before the cut-off (commit 0042a53)
-     - as drawn (commit bcafb18)
+     - cut-off (commit bcafb18)
+     - as drawn (commit edf8d81)
      - measured as
    * - RBL recharge
      - 38.05
      - 29.11
+     - 29.68
      - VDDB through the precharge device
    * - keeper
      - 0.33
      - 0.36
+     - 0.32
      - VDDB through the keeper's diode device
    * - Q and its load
      - 5.57
      - 8.86
+     - 8.89
      - the charge that the restore drives into Q (keeper switch gate, Q_B inverter,
        flip-flop D pin), times VDD
    * - restore through-current while Q is held high
      - 0.32
      - -0.12
+     - -0.05
      - the pull-down's charge from Q rising to the end of evaluation, times VDD
    * - rest of the restore
      - 9.45
      - 6.56
+     - 5.93
      - the header's energy less the two above: the crowbar while RBL passes the trip point
        and the restore's own drains
    * - Q_B inverter
      - none
      - 4.14
+     - 4.06
      - VDD through the inverter's pfet
    * - bitcells' leakage
      - 0.08
+     - 0.05
      - 0.05
      - the rest of the column's VDD
    * - PRE_B share
      - 4.61
      - 4.60
+     - 4.60
      - one sixteenth of the PRE_B charge
    * - REV_B share
      - 6.14
+     - 6.32
      - 6.32
      - one sixteenth of the REV_B charge
    * - energy_fj
      - 64.55
      - 59.88
+     - 59.81
      - the sum, equal to the energy bench on the same column
+
+The parts of commit edf8d81 are from `make energy-parts CORNER=typical` on that commit. The
+always-on nfet moved no part by more than 0.7 fJ on the schematic column.
 
 The RBL recharge is the largest part. Q and its load are the next, and the cut-off made them
 larger, because Q now also drives the Q_B inverter. The restore's crowbar grows where RBL falls
-slowly: at fs_cold the rest of the restore is 18.8 fJ of a 60.6 fJ read, and before the cut-off
+slowly: at fs_cold the rest of the restore was 18.8 fJ of a 60.6 fJ read at commit bcafb18, and before the cut-off
 it was 27.4 fJ of 74.6 fJ. The bitcells leak 12.1 fJ over a period at fs_hot and 11.7 fJ at
 fast_hot, against 0.05 fJ at typical.
 
@@ -104,33 +120,43 @@ The extracted column cannot be split by device, but its supplies can. At typical
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - Supply
      - schematic, before the cut-off
      - extracted, before the cut-off
-     - schematic, as drawn
-     - extracted, as drawn
+     - schematic, cut-off (bcafb18)
+     - extracted, cut-off (bcafb18)
+     - schematic, as drawn (edf8d81)
+     - extracted, as drawn (edf8d81)
    * - VDDB (bitline_fj)
      - 38.38
      - 39.20
      - 29.47
      - 31.66
+     - 29.99
+     - 32.68
    * - VDD of the column
      - 15.42
      - 17.73
      - 19.49
      - 25.16
+     - 18.90
+     - 26.13
    * - PRE_B and REV_B shares
      - 10.75
      - 11.74
      - 10.92
      - 11.94
+     - 10.92
+     - 11.97
    * - energy_fj
      - 64.55
      - 68.67
      - 59.88
      - 68.76
+     - 59.81
+     - 70.79
 
 The extraction adds 0.8 fJ on VDDB before the cut-off and 2.2 fJ after it. After the cut RBL
 and VS share charge through the open stack, and VS carries 9.6 fF of extracted wiring against
@@ -140,6 +166,21 @@ the cut-off and 5.7 fJ after it. That is the wiring on Q, Q_B and FOOT, which th
 not estimate. The clock shares grow by about 1 fJ in both, from the wiring of PRE_B and REV_B inside
 the column. So on the extracted column the cut-off moved about 7.5 fJ from VDDB to VDD and the
 clock, and the whole read costs the same as before.
+
+The always-on nfet under the pull-down costs nothing on the schematic column but 2.0 fJ on the
+extracted one, 1.0 fJ on VDDB and 1.0 fJ on VDD. Two things were read to find where. First, the
+coupling capacitances of the two extracted columns: to reach the pull-down's second strip, Q and
+RBL now run side by side for longer, and the coupling of Q to RBL grew from 0.13 to 0.21 fF, of
+Q to VS from 0.07 to 0.22 fF and of RBL to VDD from 0.32 to 0.43 fF. RBL rises by 1.3 V while
+Q falls by 1.8 V at the start of the precharge, so the larger coupling draws more charge from
+VDDB then. Second, copies of the energy deck at typical were run with each extracted column and
+with RBL, Q, Q_B, FOOT and VS saved: on the new column RBL ends the read 14 mV lower, and most
+of the extra VDD energy is spent at the precharge edge, while FOOT is reset and Q falls. In the
+same deck with the always-on nfet's length edited to 0.5 um in the extracted netlist (not
+drawn), the read cost 0.9 fJ less, 0.7 fJ of it on VDD, most likely the charge that the long
+gate's channel takes from VDD each time FOOT is reset.
+The 1 um length was kept, because it is the length whose sense margin under mismatch was run
+(design failure "Sense margin at sf_hot under mismatch").
 
 Bitline energy against the baseline
 -----------------------------------
@@ -153,13 +194,16 @@ their ratio (column_energy_ratio), so that a ratio gained by moving energy out o
 Design                              energy_ratio      column_energy_ratio access_mismatch_pct
 =================================== ================= ================== ======================
 before the cut-off, extracted       0.712 (39.4/55.4) 0.751 (57.2/76.2)  +1.4
-as drawn, extracted                 0.580 (32.5/56.0) 0.748 (57.9/77.4)  +0.7
+cut-off, extracted                  0.580 (32.5/56.0) 0.748 (57.9/77.4)  +0.7
+as drawn, extracted                 0.599 (33.5/56.0) 0.773 (59.8/77.4)  -0.1
 =================================== ================= ================== ======================
 
-Both rows are from `signoff sim signoff/lisrf.toml baseline --corner typical`, the first at
-commit 4a5b0a7 and the second at commit bcafb18. The stretch row is met on the bitline supply.
-On the whole column the ratio is unchanged, because the energy that the cut-off saves on VDDB
-is spent on VDD by the inverter, the larger Q load and the wiring of Q_B and FOOT.
+The rows are from `signoff sim signoff/lisrf.toml baseline --corner typical`, at commits
+4a5b0a7, bcafb18 and edf8d81. The stretch row is met on the bitline supply, with 0.001 to
+spare on the column as drawn. On the whole column the ratio is no better than before the
+cut-off, because the energy that the cut-off saves on VDDB is spent on VDD by the inverter, the
+larger Q load and the wiring of Q_B and FOOT, and the always-on nfet adds 2 fJ on the drawn
+column.
 
 Design attempts
 ---------------

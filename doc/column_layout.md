@@ -22,8 +22,10 @@ a strip, the two pull-ups sit in the well in the middle, and the read stack runs
 contact on one edge to the RBL contact on the other.
 
 The precharge and keeper strip and the sense-restore sit right under row 0, so RBL is short
-there. The footer is placed below them, at the end of VS. The restore's reset and pull-down
-share one nfet strip beside the header and pull-up, with FOOT between their gates, and the
+there. The footer is placed below them, at the end of VS. The restore's reset has an nfet
+strip of its own beside the header and pull-up, from VSS to FOOT. The pull-down and the
+always-on nfet under it share a second nfet strip, right of the FOOT line: Q at the bottom,
+the pull-down's gate, the inner net down, the always-on gate of 1 um, and FOOT at the top. The
 inverter that makes Q_B hangs from the Q line under the restore. The footer switch sits at the
 diode's lower left, next to the inverter, so Q_B is short.
 
@@ -34,17 +36,20 @@ diode's lower left, next to the inverter, so Q_B is short.
 | MH, header on REV_B | sense_restore | 0.42/0.15 | strip at x = 2.3 um, well tap above it |
 | MP, pull-up on RBL | sense_restore | 0.42/0.35 lvt | same strip, under the header |
 | MNR, reset on REV_B | sense_restore | 0.42/0.15 | nfet strip at x = 3.8 um, on the header's gate |
-| MN, pull-down on RBL | sense_restore | 0.42/0.15 | same strip, on the pull-up's gate |
+| MN, pull-down on RBL | sense_restore | 0.42/0.15 | second nfet strip at x = 4.9 um, gate tied to RBL by poly at x = 5.4 um |
+| MND, always-on under MN | sense_restore | 0.42/1 | same strip, gate tied to VDD by poly at x = 5.65 um |
 | MIP and MIN, inverter on Q | sense_restore | 0.42/0.15 each | under the Q line, the pfet in the keeper's well |
 
-FOOT runs on li from the nfet strip to the diode's middle source and from the switch to its
+FOOT runs on li from both nfet strips to the diode's middle source and from the switch to its
 first source, and a met1 bar under the diode joins its three sources. VSS crosses under the
 diode on the bar that holds its substrate tap. The inner nets q_b and foot are labelled in the
 column (q_b on the li from the inverter to the switch's gate, foot on that met1 bar), so you
 can probe them in the extracted column by the same names as in the schematic.
 
-The periphery's well tap is butted to the header's source, and the nfet strip's substrate tap
-to the reset's source. The diode keeps its substrate tap under its first source.
+The periphery's well tap is butted to the header's source, and the reset strip's substrate tap
+to the reset's source. The always-on gate takes VDD on li from the header's well tap, over both
+strips. Q runs on met1 from the pull-up across the FOOT line to the pull-down's drain. The diode
+keeps its substrate tap under its first source.
 
 ## Wires
 
@@ -60,6 +65,10 @@ and REV_B cross the column on met1 under row 0. The vertical tracks are on met2.
 | WBLB | 4.04 | 0.14 |
 | VS | 4.60 | 0.14 |
 | RBL | 5.65 | 0.14 |
+
+The bitline supply VDDB has a short met2 track of its own at x = 1.05 um under the array,
+below the end of WBL, from the keeper's source to the precharge device's source, with its pin
+on that track.
 
 RBL lands straight on its contacts and has VS on its left and the next column's VSS track on
 its right, never a write bitline. Every fF of wiring on RBL costs about 3 fJ a read, so the
