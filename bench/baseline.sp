@@ -19,8 +19,10 @@ xclock_buffer clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
 
 * Drive both columns with the same timing: precharge ends at the falling clock edge and starts
 * 1 ns after the rising edge, once RWL15 is off; RWL15 is on from 1 ns after the falling edge.
+* As from the clock driver, the LISRF restore is enabled just after precharge ends and reset
+* together with the start of precharge.
 vprecharge pre_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 50.9n 100n)
-vrestore rev_src 0 pulse({vdd} 0 50.2n 0.1n 0.1n 49.7n 100n)
+vrestore rev_src 0 pulse({vdd} 0 50.2n 0.1n 0.1n 50.7n 100n)
 vwordline rwl_src 0 pulse(0 {vdd} 51n 0.1n 0.1n 49.2n 100n)
 
 * LISRF drivers

@@ -13,7 +13,7 @@ T {M19 and M20 load the replica wordline like a write wordline: 32 pass gates of
 T {The detector M21/M22 has a weak pfet, so R_DET rises only once R_WL is well below mid-rail. With the two buffers after it, this covers the wire delay of the real wordlines.} 0 -330 0 0 0.25 0.25 {}
 T {CLK_LATE driver p 3.0 n 1.5: about 90 fF of latch gates plus wire} 2050 -70 0 0 0.2 0.2 {}
 T {Precharge gate: PRE_B = NAND2(CLK, CLK_LATE) drives the 16 precharge pfets and wire (about 40 fF) in one stage. A buffered NAND2 let PRE_B reach 90 % only after the read wordline passed 10 %. The 2 um pfets end precharge quickly after CLK falls.} 0 420 0 0 0.2 0.2 {}
-T {Read evaluation gate: REV_B = NAND2(RE, not CLK), buffered for 16 header pfets and wire, about 40 fF} 0 820 0 0 0.2 0.2 {}
+T {Read evaluation gate: REV_B = NAND2(RE, REV_PRE), buffered for 16 header pfets and wire, about 40 fF. REV_PRE = NAND2(CLK, CLK_LATE) is a minimum copy of the precharge gate, so REV_B rises only with precharge, once the read wordline is off, and the restore's FOOT reset no longer drains RBL and VS through the still open read stack (1 fJ on VDDB at typical). A copy, not PRE_B itself, so PRE_B keeps its load and its turn-off margin} 0 820 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -100 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -300 -60 0 0 {name=p2 lab=RE}
 C {devices/opin.sym} -300 -20 0 0 {name=p3 lab=CLK_LATE}
@@ -171,16 +171,6 @@ C {devices/lab_pin.sym} 20 670 0 0 {name=l117 lab=PRE_S}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l118 lab=CLK}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M31 W=0.84 L=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l137 lab=VDD}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l138 lab=CLK}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l139 lab=REV_CLKB}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M32 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l141 lab=REV_CLKB}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l142 lab=CLK}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l144 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M33 W=0.64 L=0.2 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 870 0 0 {name=l145 lab=VDD}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l146 lab=RE}
@@ -188,12 +178,12 @@ C {devices/lab_pin.sym} 220 930 0 0 {name=l147 lab=REV_NAND}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l148 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 320 900 0 0 {name=M34 W=0.64 L=0.2 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 340 870 0 0 {name=l149 lab=VDD}
-C {devices/lab_pin.sym} 300 900 0 0 {name=l150 lab=REV_CLKB}
+C {devices/lab_pin.sym} 300 900 0 0 {name=l150 lab=REV_PRE}
 C {devices/lab_pin.sym} 340 930 0 0 {name=l151 lab=REV_NAND}
 C {devices/lab_pin.sym} 340 900 0 0 {name=l152 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M35 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l153 lab=REV_NAND}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l154 lab=REV_CLKB}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l154 lab=REV_PRE}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l155 lab=REV_S}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l156 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=M36 W=0.84 L=0.15 nf=1 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
@@ -221,3 +211,23 @@ C {devices/lab_pin.sym} 670 970 0 0 {name=l173 lab=REV_B}
 C {devices/lab_pin.sym} 630 1000 0 0 {name=l174 lab=REV_N}
 C {devices/lab_pin.sym} 670 1030 0 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 670 1000 0 0 {name=l176 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M41 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l241 lab=VDD}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l242 lab=CLK}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l243 lab=REV_PRE}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l244 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -150 900 0 0 {name=M42 W=0.42 L=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -130 870 0 0 {name=l245 lab=VDD}
+C {devices/lab_pin.sym} -170 900 0 0 {name=l246 lab=CLK_LATE}
+C {devices/lab_pin.sym} -130 930 0 0 {name=l247 lab=REV_PRE}
+C {devices/lab_pin.sym} -130 900 0 0 {name=l248 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M43 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l249 lab=REV_PRE}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l250 lab=CLK_LATE}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l251 lab=REV_PS}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l252 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=M44 W=0.42 L=0.15 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l253 lab=REV_PS}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l254 lab=CLK}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=l255 lab=VSS}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l256 lab=VSS}

@@ -202,20 +202,26 @@ set dyLogic 2.75
 set dyFooter -3.0
 
 # ---------------------------------------------------------------- footer
-# Diode-connected nfet_01v8_lvt, four fingers of 2 um, drains and gates on VS
+# Diode-connected nfet_01v8_lvt, four fingers of 4 um, drains and gates on VS
 # and sources on FOOT. The switch sits at the diode's lower left, its drain
 # joined on li to the diode's first source.
 load footer
 set dy $dyFooter
+set footer_finger 4.0
 set footer_top -0.9
-set footer_bottom -2.9
+set footer_bottom [expr {$footer_top - $footer_finger}]
 set footer_contacts {2.795 3.575 4.355 5.135 5.915}
 set footer_gates {3.185 3.965 4.745 5.525}
-set footer_rows {-1.045 -1.385 -1.725 -2.065 -2.405 -2.745}
+set footer_rows {}
+for {set y -1.045} {$y > $footer_bottom + 0.145} {set y [expr {$y - 0.34}]} {
+    lappend footer_rows $y
+}
+set footer_last_row [lindex $footer_rows end]
+set footer_tap_y [expr {$footer_bottom - 0.52}]
 
 rect ndiff 2.65 $footer_bottom 6.06 $footer_top
 foreach x $footer_gates {
-    rect poly [expr {$x - 0.25}] -3.03 [expr {$x + 0.25}] -0.41
+    rect poly [expr {$x - 0.25}] [expr {$footer_bottom - 0.13}] [expr {$x + 0.25}] -0.41
     rect nfetlvt [expr {$x - 0.25}] $footer_bottom [expr {$x + 0.25}] $footer_top
 }
 rect poly 2.935 -0.74 5.775 -0.41
@@ -226,12 +232,12 @@ foreach x $footer_contacts {
 }
 foreach x {3.575 5.135} {
     cut pc $x -0.575
-    rect li [expr {$x - 0.085}] -2.91 [expr {$x + 0.085}] -0.41
+    rect li [expr {$x - 0.085}] [expr {$footer_bottom - 0.01}] [expr {$x + 0.085}] -0.41
 }
 foreach x {2.795 4.355 5.915} {
-    rect li [expr {$x - 0.085}] -2.91 [expr {$x + 0.085}] -0.88
+    rect li [expr {$x - 0.085}] [expr {$footer_bottom - 0.01}] [expr {$x + 0.085}] -0.88
 }
-tap p 2.795 -3.42
+tap p 2.795 $footer_tap_y
 
 # switch on Q_B: VSS on the left, FOOT on the right, gate picked up below
 rect ndiff 1.64 -2.72 2.36 -2.3
@@ -245,8 +251,8 @@ foreach x {1.785 2.215} {
 }
 rect li 2.13 -2.595 2.88 -2.425
 set dy 0
-set yFooterFoot [expr {-2.745 + $dyFooter}]
-set yFooterVss [expr {-3.42 + $dyFooter}]
+set yFooterFoot [expr {$footer_last_row + $dyFooter}]
+set yFooterVss [expr {$footer_tap_y + $dyFooter}]
 save footer
 
 # ---------------------------------------------------------------- precharge
