@@ -24,7 +24,7 @@ never used for that.
      - W/L (um)
      - Reason
    * - read access and read drive
-     - 0.42 / baseline_read_length (0.86)
+     - 0.42 / baseline_read_length (0.72)
      - lengthened until the baseline reads as fast as the LISRF column at typical
    * - precharge
      - 0.42 / 0.15
@@ -32,7 +32,8 @@ never used for that.
    * - keeper, gate on Q
      - 0.42 / 2.2
      - keeper ratio 0.20 at typical (5.1 uA against 25.6 uA of read stack, RBL at VDD/2), the
-       middle of the usual 0.1 to 0.3
+       middle of the usual 0.1 to 0.3, taken when the read devices were 0.86 um long; with the
+       shorter read devices of now the stack is stronger and the ratio a little lower (not run)
    * - output pull-up
      - 0.84 / 0.15
      - drives Q, the keeper gate and the flip-flop D pin
@@ -94,9 +95,12 @@ When the LISRF read path changes, run the bench at typical::
     signoff sim signoff/lisrf.toml baseline --corner typical -j 2
 
 and change baseline_read_length in netlist/baseline_column.spice until access_mismatch_pct is
-well inside 5%. The baseline reads in 1.72 ns at 0.78 um, 1.80 ns at 0.86 um and 1.96 ns at
-1.08 um at typical, so each 0.1 um of read length is worth about 80 to 100 ps there. The length
-is 0.86 um since the read-path cut-off, which slowed the LISRF read from 1.69 to 1.79 ns. The keeper stays as it is, so its ratio moves a little with the read length
+well inside 5%. The baseline reads in 1.67 ns at 0.70 um, 1.68 ns at 0.72 um, 1.72 ns at
+0.78 um, 1.80 ns at 0.86 um and 1.96 ns at 1.08 um at typical, so each 0.1 um of read length is
+worth about 80 to 100 ps there above 0.78 um and less below. The length was 0.86 um after the
+read-path cut-off, which slowed the LISRF read from 1.69 to 1.79 ns, and is 0.72 um since the
+footer of twice the width (commit e716acb) made it 1.68 ns again; 0.72 um gives the access times
+closest to each other of the lengths tried (0.70 to 0.80 um), +0.2 %. The keeper stays as it is, so its ratio moves a little with the read length
 (0.18 at 0.9 um, 0.22 at 1.1 um).
 
 Equal access holds at typical only. At slow_cold the LISRF read is slowed by the charge that VS

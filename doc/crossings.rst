@@ -62,10 +62,11 @@ Read energy and standby after the cut-off
 
 The read path now stops once Q has risen (doc/energy.rst). The energy bench was run again at
 every crossing on the extracted column, with `make crossings CROSSING_BENCHES=energy`: at
-commit bcafb18 (JOBS=2), and again on the column as drawn at commit edf8d81, with the always-on
-nfet under the restore's pull-down (JOBS=3). The standby bench was run at fast_cold with
-`signoff sim crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247, before
-that nfet; it was not run again at fast_cold.
+commit bcafb18 (JOBS=2), at commit edf8d81 with the always-on nfet under the restore's pull-down
+(JOBS=3), and on the column as drawn at commit e716acb, with the footer of twice the width and
+REV_B rising with precharge (JOBS=3). The standby bench was run at fast_cold with `signoff sim
+crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247, before those changes;
+it was not run again at fast_cold.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +79,22 @@ that nfet; it was not run again at fast_cold.
      - sf_cold
      - slow_cold_low_rc
      - fast_hot_high_rc
+   * - energy_fj (commit e716acb)
+     - 55.6
+     - 85.7
+     - 66.1
+     - 73.3
+     - 50.9
+     - 51.8
+     - 105.7
+   * - bitline_fj (commit e716acb)
+     - 27.2
+     - 39.4
+     - 27.5
+     - 27.6
+     - 24.7
+     - 24.9
+     - 42.6
    * - energy_fj (commit edf8d81)
      - 57.2
      - 86.4
@@ -119,7 +136,7 @@ that nfet; it was not run again at fast_cold.
      - 52.8
      - 101.4
 
-The read at fs_hot now costs 77.1 fJ and meets the 80 fJ of the other 1.62 V corners. It was
+The read at fs_hot now costs 73.3 fJ and meets the 80 fJ of the other 1.62 V corners. It was
 the highest of the 1.62 V corners because fs pairs slow nfets with fast pfets. The slow read
 stack lets RBL pass the restore's trip point slowly while the fast lvt pull-up conducts, which
 is a long crowbar in the restore, and at 85 C the bitcells' fast pfets leak about 12 fJ over a
@@ -127,9 +144,11 @@ period (the energy_parts bench on the schematic column gives 13.4 fJ of crowbar 
 leakage there). The cut-off and the smaller pull-up shorten the crowbar, and the smaller
 swing saves on VDDB. The leakage is the bitcells' own and stays. The always-on nfet added 0.5
 to 4.5 fJ at the crossings, the most at the two 1.98 V corners, as it added 2.0 fJ at typical
-(doc/energy.rst). At sf_cold the read costs 3.6 fJ more than before the cut-off, still far
-below 80 fJ. At the two 1.98 V corners it rose by 4.1 and 7.4 fJ, and as before no row limits
-the read energy at 1.98 V, so `make crossings` still ends with an error on those two runs.
+(doc/energy.rst), and the next step took 0.7 to 3.8 fJ off again, the most at fs_hot and
+fast_hot_high_rc (which parts fell there was not run). At sf_cold the read costs 2.6 fJ more than
+before the cut-off, still far below 80 fJ. At the two 1.98 V corners it rose by 3.4 and 4.3 fJ,
+and as before no row limits the read energy at 1.98 V, so `make crossings` still ends with an
+error on those two runs.
 
 At fast_cold the standby transient now finishes. Its operating point had stayed in ngspice's
 gmin stepping, because the kit's nfet bins at ff and -20 C have a negative DIBL coefficient

@@ -7,8 +7,10 @@ share a cycle. Each read bitline (RBL) is a 16-input dynamic OR with reduced-swi
 the read stacks of a column return to a shared read-source node (VS), which a diode-connected
 nfet_01v8_lvt footer holds above ground while the read current flows. RBL therefore falls
 towards VS, and a high-skewed sense-restore inverter gives Q its full swing. Once Q has risen, a
-switch under the footer diode opens, so RBL stops a little below the trip point. A read of a
-stored 1 costs 68.6 fJ per column at typical, against the 80 fJ that the specification allows.
+switch under the footer diode opens, so RBL stops a little below the trip point. The precharge
+and keeper draw from a bitline supply of their own, VDDB, so that the bitline's energy can be
+metered apart. A read of a stored 1 costs 68.3 fJ per column at typical on the extracted column,
+32.8 fJ of it on VDDB, against the 80 fJ that the specification allows.
 
 The macro is built at transistor level. The bit column is drawn and extracted, and the
 periphery (input latches, clock driver, decoders and write drivers) is simulated from its
@@ -205,8 +207,8 @@ holds. The table is typed out from the run's own table by ``make datasheet``.
 
 .. include:: datasheet_rows.rst
 
-energy_ratio is a stretch row, which is printed and gates nothing. It is missed (see Baseline
-below).
+energy_ratio is a stretch row, which is printed and gates nothing. It is missed by 0.005 (see
+Baseline below).
 
 Access time and read energy at every corner
 -------------------------------------------
@@ -253,10 +255,10 @@ Area
      - 10.93 um² (6.43 um by 1.70 um)
      - drawn column, layout/column.tcl
    * - column (16 bitcells, precharge, footer, sense-restore)
-     - 219.97 um² (6.43 um by 34.21 um)
+     - 232.83 um² (6.43 um by 36.21 um)
      - drawn column, Magic's bounding box
    * - 16 columns abutted
-     - 3,519 um² (102.9 um by 34.21 um)
+     - 3,726 um² (102.9 um by 36.21 um)
      - column pitch times 16
    * - periphery
      - not drawn
@@ -275,9 +277,12 @@ Baseline
 
 The keeper-domino baseline (doc/baseline.rst) is a conventional column built from the LISRF
 bitcell, with its read sources on ground, lengthened read devices that give it the LISRF access
-time at typical, and a keeper at a ratio of 0.2. At typical it reads in 1.72 ns against the LISRF
-column's 1.69 ns in the same bench, and the LISRF column uses 0.750 of its energy (57.1 fJ
-against 76.2 fJ), measured on the whole column supplies. The stretch goal of 0.6 is missed.
+time at typical, and a keeper at a ratio of 0.2. Its precharge and keeper draw from a bitline
+supply of their own, as in the LISRF column. At typical it reads in 1.68 ns, as the LISRF
+column does in the same bench (+0.2 %). The LISRF column's bitline supply uses 0.605 of the
+baseline's precharge and keeper energy (33.2 fJ against 54.9 fJ), so the stretch goal of 0.6 is
+missed by 0.005. On the whole column supplies the ratio is 0.776 (58.4 fJ against 75.3 fJ): the
+read-path cut-off that saves energy on VDDB spends most of it on VDD (doc/energy.rst).
 
 Self-test controller
 --------------------
@@ -292,11 +297,15 @@ doc/flow.rst the controller's OpenROAD flow with sky130_fd_sc_hd.
 Open items
 ----------
 
-* energy_ratio (stretch) is 0.750 against 0.6 at typical.
-* At fs_hot (fs, 1.62 V, 85 C), a crossing of the specification's ranges outside the sign-off
-  corners, a read costs 81.9 fJ on the extracted column (doc/crossings.rst).
-* The standby transient of the full array at fast_cold (ff, 1.98 V, -20 C) does not finish within
-  its time-out. Its cause is not known.
+* energy_ratio (stretch) is 0.605 against 0.6 at typical (doc/energy.rst).
+* The read energy at typical is 68.3 fJ against an aim of 55 fJ, which gates nothing
+  (doc/energy.rst).
+* At the crossings fast_cold and sf_cold (-20 C, outside the sign-off corners) the full array's
+  standby current is a few nA, which ``signoff sim`` refuses as a figure that seems to lack its
+  unit prefix; the printed figure is read against the limit instead (doc/crossings.rst).
+* The generated array, address, critical and standby benches run on the extracted column only,
+  because ``signoff sim --schematic`` does not rename their flat cell nodes.
+* The second read port is not built yet.
 * The periphery is not drawn, so the full-array and periphery rows come from the schematic, and
   the macro's area is not known.
 * No Liberty view is made. The macro is judged by its transistor benches and the model.

@@ -285,3 +285,25 @@ samples with a strong pull-down had the least margin. A pull-down of L = 0.3 fix
 on VDD, in series under the pull-down, lifts the trip point and damps the pull-down's threshold
 mismatch without any gate on RBL. On the schematic the worst of 30 samples at sf_hot went from
 106.7 to 204.9 mV, and the read energy at typical did not move (59.81 fJ against 59.88 fJ).
+
+Slow read under mismatch at fs_cold
+-----------------------------------
+
+After the always-on nfet under the pull-down, the access bench with 30 mismatch samples (`make
+mismatch JOBS=4`, commit edf8d81) gave 13.3 ns at fs_cold in one sample, against the 10 ns of
+read access, and 9.4 ns at slow_cold. The first read of that sample took 1.6 ns; the four after
+it took 13.3 ns. The footer diode drains VS only down to about 0.39 V between reads at -20 C, so
+each later read starts with VS there, the weak read stack's source rises to 0.51 V, and RBL fell at
+0.04 V/ns. The always-on nfet was not the cause: in the same sample, with that nfet made a near
+short in the netlist, the read took 14.5 ns. The earlier mismatch run (commit 5f8b247) had drawn no
+sample that weak.
+
+A footer of twice the width (16/0.5) holds VS lower and took the sample to 8.5 ns, but alone it
+added 0.7 fJ on VDDB at typical. A shorter footer is weaker, not stronger: at L = 0.25 the same
+sample took 22 ns, because the kit's lvt nfet has a higher threshold at short L. The VDDB cost was
+found at the precharge edge: REV_B rose with CLK, about 0.3 ns before the read wordline was off,
+so the restore's FOOT reset drained RBL and VS through the open read stack, 46 mV of RBL swing
+every read. REV_B now comes from a copy of the precharge gate and rises with precharge. Together
+the two changes keep VDDB where it was and save 2.5 fJ on VDD at typical. The first try took REV_B
+from PRE_B itself, which cut the precharge margin at fast_hot from 41 to 30 ps, so a minimum copy
+of the NAND gate drives it instead (43 ps).

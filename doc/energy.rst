@@ -20,13 +20,22 @@ The rows read_energy (at most 80 fJ at typical), read_energy_low_supply (80 fJ a
 fs_cold and sf_hot) and model_energy hold energy_fj. The stretch row energy_ratio holds the
 bitline energy against the keeper-domino baseline (see doc/baseline.rst).
 
-The column as drawn at commit edf8d81 reads a 1 for 70.8 fJ at typical on the extracted column,
-with 32.7 fJ of it on VDDB (`signoff sim signoff/lisrf.toml energy --corner typical`). At commit
-bcafb18, before the always-on nfet under the restore's pull-down (design failure "Sense margin
-at sf_hot under mismatch"), it was 68.8 fJ with 31.7 fJ on VDDB, and before the read-path
-cut-off it was 68.7 fJ with 39.2 fJ on VDDB (commit 4a5b0a7, the column redrawn with VDDB and
-nothing else changed). The aim of 55 fJ at typical is missed by 15.8 fJ. That aim gates
-nothing.
+The column as drawn at commit e716acb reads a 1 for 68.3 fJ at typical on the extracted column,
+with 32.8 fJ of it on VDDB (`signoff sim signoff/lisrf.toml energy --corner typical`). The
+steps after the design attempts, each on the extracted column at typical:
+
+============================================================ ========= ===========
+Column                                                       energy_fj bitline_fj
+============================================================ ========= ===========
+before the read-path cut-off, redrawn with VDDB (4a5b0a7)    68.7      39.2
+cut-off, the third attempt as drawn (bcafb18)                68.8      31.7
+always-on nfet under the restore's pull-down (edf8d81)       70.8      32.7
+footer 16/0.5 and REV_B with precharge (e716acb)             68.3      32.8
+============================================================ ========= ===========
+
+The last two steps mend rows that the column had missed under mismatch (design failures "Sense
+margin at sf_hot under mismatch" and "Slow read under mismatch at fs_cold"). The aim of 55 fJ
+at typical is missed by 13.3 fJ. That aim gates nothing.
 
 Where the energy goes
 ---------------------
@@ -49,44 +58,44 @@ otherwise carries. Figures are in fJ, at typical, on the schematic column.
    * - Part
      - before the cut-off (commit 0042a53)
      - cut-off (commit bcafb18)
-     - as drawn (commit edf8d81)
+     - as drawn (commit e716acb)
      - measured as
    * - RBL recharge
      - 38.05
      - 29.11
-     - 29.68
+     - 30.34
      - VDDB through the precharge device
    * - keeper
      - 0.33
      - 0.36
-     - 0.32
+     - 0.33
      - VDDB through the keeper's diode device
    * - Q and its load
      - 5.57
      - 8.86
-     - 8.89
+     - 8.90
      - the charge that the restore drives into Q (keeper switch gate, Q_B inverter,
        flip-flop D pin), times VDD
    * - restore through-current while Q is held high
      - 0.32
      - -0.12
-     - -0.05
+     - -0.09
      - the pull-down's charge from Q rising to the end of evaluation, times VDD
    * - rest of the restore
      - 9.45
      - 6.56
-     - 5.93
+     - 4.06
      - the header's energy less the two above: the crowbar while RBL passes the trip point
        and the restore's own drains
    * - Q_B inverter
      - none
      - 4.14
-     - 4.06
+     - 4.52
      - VDD through the inverter's pfet
    * - bitcells' leakage
      - 0.08
      - 0.05
-     - 0.05
+     - 0.07
      - the rest of the column's VDD
    * - PRE_B share
      - 4.61
@@ -96,16 +105,18 @@ otherwise carries. Figures are in fJ, at typical, on the schematic column.
    * - REV_B share
      - 6.14
      - 6.32
-     - 6.32
+     - 6.33
      - one sixteenth of the REV_B charge
    * - energy_fj
      - 64.55
      - 59.88
-     - 59.81
+     - 59.07
      - the sum, equal to the energy bench on the same column
 
-The parts of commit edf8d81 are from `make energy-parts CORNER=typical` on that commit. The
-always-on nfet moved no part by more than 0.7 fJ on the schematic column.
+The parts of commit e716acb are from `make energy-parts CORNER=typical` on that commit. The
+always-on nfet (commit edf8d81) moved no part by more than 0.7 fJ on the schematic column. The
+wider footer holds RBL 30 mV lower (V_low 0.49 V against 0.52 V) and adds 0.7 fJ to the RBL
+recharge, and REV_B rising with precharge takes 1.9 fJ off the rest of the restore.
 
 The RBL recharge is the largest part. Q and its load are the next, and the cut-off made them
 larger, because Q now also drives the Q_B inverter. The restore's crowbar grows where RBL falls
@@ -127,36 +138,36 @@ The extracted column cannot be split by device, but its supplies can. At typical
      - extracted, before the cut-off
      - schematic, cut-off (bcafb18)
      - extracted, cut-off (bcafb18)
-     - schematic, as drawn (edf8d81)
-     - extracted, as drawn (edf8d81)
+     - schematic, as drawn (e716acb)
+     - extracted, as drawn (e716acb)
    * - VDDB (bitline_fj)
      - 38.38
      - 39.20
      - 29.47
      - 31.66
-     - 29.99
-     - 32.68
+     - 30.67
+     - 32.82
    * - VDD of the column
      - 15.42
      - 17.73
      - 19.49
      - 25.16
-     - 18.90
-     - 26.13
+     - 17.46
+     - 23.56
    * - PRE_B and REV_B shares
      - 10.75
      - 11.74
      - 10.92
      - 11.94
-     - 10.92
-     - 11.97
+     - 10.94
+     - 11.94
    * - energy_fj
      - 64.55
      - 68.67
      - 59.88
      - 68.76
-     - 59.81
-     - 70.79
+     - 59.07
+     - 68.32
 
 The extraction adds 0.8 fJ on VDDB before the cut-off and 2.2 fJ after it. After the cut RBL
 and VS share charge through the open stack, and VS carries 9.6 fF of extracted wiring against
@@ -167,7 +178,7 @@ not estimate. The clock shares grow by about 1 fJ in both, from the wiring of PR
 the column. So on the extracted column the cut-off moved about 7.5 fJ from VDDB to VDD and the
 clock, and the whole read costs the same as before.
 
-The always-on nfet under the pull-down costs nothing on the schematic column but 2.0 fJ on the
+The always-on nfet under the pull-down (commit edf8d81) cost nothing on the schematic column but 2.0 fJ on the
 extracted one, 1.0 fJ on VDDB and 1.0 fJ on VDD. Two things were read to find where. First, the
 coupling capacitances of the two extracted columns: to reach the pull-down's second strip, Q and
 RBL now run side by side for longer, and the coupling of Q to RBL grew from 0.13 to 0.21 fF, of
@@ -180,7 +191,10 @@ same deck with the always-on nfet's length edited to 0.5 um in the extracted net
 drawn), the read cost 0.9 fJ less, 0.7 fJ of it on VDD, most likely the charge that the long
 gate's channel takes from VDD each time FOOT is reset.
 The 1 um length was kept, because it is the length whose sense margin under mismatch was run
-(design failure "Sense margin at sf_hot under mismatch").
+(design failure "Sense margin at sf_hot under mismatch"). The next step (commit e716acb) won
+the 2 fJ back: the footer of twice the width costs about 0.7 fJ on VDDB, and REV_B, which now
+rises with precharge instead of with CLK, no longer lets the FOOT reset drain RBL through the
+read stack while the wordline is still on. That saves about as much on VDDB and 2.5 fJ on VDD.
 
 Bitline energy against the baseline
 -----------------------------------
@@ -195,15 +209,37 @@ Design                              energy_ratio      column_energy_ratio access
 =================================== ================= ================== ======================
 before the cut-off, extracted       0.712 (39.4/55.4) 0.751 (57.2/76.2)  +1.4
 cut-off, extracted                  0.580 (32.5/56.0) 0.748 (57.9/77.4)  +0.7
-as drawn, extracted                 0.599 (33.5/56.0) 0.773 (59.8/77.4)  -0.1
+always-on nfet, extracted           0.599 (33.5/56.0) 0.773 (59.8/77.4)  -0.1
+as drawn, extracted                 0.605 (33.2/54.9) 0.776 (58.4/75.3)  +0.2
 =================================== ================= ================== ======================
 
 The rows are from `signoff sim signoff/lisrf.toml baseline --corner typical`, at commits
-4a5b0a7, bcafb18 and edf8d81. The stretch row is met on the bitline supply, with 0.001 to
-spare on the column as drawn. On the whole column the ratio is no better than before the
-cut-off, because the energy that the cut-off saves on VDDB is spent on VDD by the inverter, the
-larger Q load and the wiring of Q_B and FOOT, and the always-on nfet adds 2 fJ on the drawn
-column.
+4a5b0a7, bcafb18, edf8d81 and e716acb. On the column as drawn the stretch row is missed by
+0.005: 0.605 against 0.6. The column as drawn at commit edf8d81 met it with 0.599, but that
+column missed read access under mismatch at fs_cold (13.3 ns against 10 ns), so it is no design
+to keep.
+
+Why the last step lost the ratio, although it left the LISRF column's VDDB energy where it was
+(33.5 fJ at edf8d81, 33.2 fJ now): the wider footer also makes the LISRF read faster at typical,
+1.68 ns in this bench against 1.80 ns before. The baseline is then brought to equal access by
+shortening its read devices from 0.86 to 0.72 um (baseline_read_length in netlist/baseline_column.spice,
+tried at 0.70 to 0.80 and set where the access times are closest, +0.2 %), and its shorter
+stack puts less capacitance on its bitline, so its own energy falls from 56.0 to 54.9 fJ. The
+ratio compares the two at equal access, so a faster LISRF read raises it. At 0.78 um (+2.3 %,
+still inside the 5 % that the row allows) the ratio would have been 0.599; the length was not
+chosen for the ratio.
+
+What is left on VDDB is the RBL recharge from V_low, 0.49 V at typical on the schematic column,
+where RBL has shared its charge with VS after the cut-off, and 2.2 fJ that the extraction
+adds with the wiring of RBL and VS. The ratio could be met by a higher V_low, that is a weaker or
+narrower footer, but that is the change that the access under mismatch at fs_cold has just
+ruled out, or by less wiring on RBL: the always-on nfet's strip added 0.26 fF to RBL (6.43 fF
+against 6.17 fF), about 0.5 fJ a read, which a redraw of its gate tie might win back. The row
+stays on signoff/pending with its best figure, 0.605.
+
+On the whole column the ratio is no better than before the cut-off (0.776 against 0.751),
+because the energy that the cut-off saves on VDDB is spent on VDD by the inverter, the larger Q
+load and the wiring of Q_B and FOOT.
 
 Design attempts
 ---------------

@@ -3,15 +3,15 @@
 
 module lisrf #(
   // Typical corner (tt, 1.8 V, 27 C), from the model bench on the extracted column at
-  // commit edf8d81: signoff sim signoff/lisrf.toml model --corner typical
+  // commit e716acb: signoff sim signoff/lisrf.toml model --corner typical
   parameter real VDD = 1.8,          // V
-  parameter real T_WL = 0.515,       // ns, CLK falling to RWL15 at VDD/2
-  parameter real C_RBL = 14.23,      // fF, precharge charge over the RBL swing
+  parameter real T_WL = 0.516,       // ns, CLK falling to RWL15 at VDD/2
+  parameter real C_RBL = 14.12,      // fF, precharge charge over the RBL swing
   parameter real V_TRIP = 0.964,     // V, sense-restore trip point
-  parameter real I_READ = 23.56,     // uA, mean net RBL current from VDD down to V_TRIP
-  parameter real T_RESTORE = 0.347,  // ns, RBL at V_TRIP to Q at VDD/2
-  parameter real E_READ = 70.79,     // fJ per column per read of a 1
-  parameter real T_QHOLD = 1.35,     // ns, CLK rising to Q falling, from the access circuit
+  parameter real I_READ = 30.75,     // uA, mean net RBL current from VDD down to V_TRIP
+  parameter real T_RESTORE = 0.319,  // ns, RBL at V_TRIP to Q at VDD/2
+  parameter real E_READ = 68.32,     // fJ per column per read of a 1
+  parameter real T_QHOLD = 1.43,     // ns, CLK rising to Q falling, from the access circuit
   parameter real T_SETUP = 2.0,      // ns, inputs stable before CLK falls
   parameter real T_HOLD = 3.0        // ns, inputs stable after CLK falls
 ) (

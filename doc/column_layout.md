@@ -31,7 +31,7 @@ diode's lower left, next to the inverter, so Q_B is short.
 
 | Device | Cell | W/L (um) | Placed |
 |---|---|---|---|
-| MF, diode on VS | footer | 8/0.5 lvt, 4 fingers | x = 2.65 to 6.06 um, under the restore |
+| MF, diode on VS | footer | 16/0.5 lvt, 4 fingers of 4 um | x = 2.65 to 6.06 um, under the restore; footer_finger in the script sets the fingers' width |
 | MS, switch on Q_B | footer | 0.42/0.15 | lower left of the diode |
 | MH, header on REV_B | sense_restore | 0.42/0.15 | strip at x = 2.3 um, well tap above it |
 | MP, pull-up on RBL | sense_restore | 0.42/0.35 lvt | same strip, under the header |
