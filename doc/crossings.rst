@@ -290,8 +290,9 @@ the figure that misses:
 
 * At fs_hot (fs, 1.62 V, 85 C) a read costs 81.9 fJ, over the 80 fJ that read_energy_low_supply
   holds the other 1.62 V corners to. The fast pfets of the keeper and restore and the column's
-  leakage over the period add to a read that is itself slow. The case is listed in
-  signoff/pending.
+  leakage over the period add to a read that is itself slow. The case was listed in
+  signoff/pending until the cut-off brought it under 80 fJ (section "Read energy and standby
+  after the cut-off").
 * At fast_cold (82.3 fJ) and at ff with high passives (101.4 fJ) the supply is 1.98 V. As at
   fast_hot, the swing grows with the supply there, and no row limits these figures. `signoff
   sim` still reports them as missed against the rows of its included configuration, so `make
@@ -426,11 +427,21 @@ read. The configuration's row read_access_mismatch gives it 30 fixed-seed sample
 and at fs_cold. The run on the extracted column was `make mismatch JOBS=4` on commit ad7988e,
 whose uncommitted changes touched only the pattern benches, not the access bench. The earlier
 run on the schematic column was `make mismatch JOBS=2` on commit 3a0afdd. The column with the
-read-path cut-off, as drawn, was run with `make mismatch JOBS=4` on commit 5f8b247.
+read-path cut-off, as drawn, was run with `make mismatch JOBS=4` on commit 5f8b247, the column
+with the always-on nfet under the restore's pull-down on commit edf8d81, and the column as drawn
+now, with the footer of 16/0.5 and REV_B rising with precharge, on commit e716acb (`make mismatch
+JOBS=4` for both). A change to the netlists draws another set of samples: two runs of the same
+netlists at fs_cold gave the same 30 figures, while two that differed only in four clock-driver
+devices gave different ones at slow_cold. So the rows of different columns are not sample for
+sample the same.
 
 =========== =========== ======= ======= ======= ======= =======
 Corner      Column      Nominal Best    Worst   Mean    Sigma
 =========== =========== ======= ======= ======= ======= =======
+slow_cold   e716acb     3.30 ns 2.26 ns 4.57 ns 3.37 ns 0.60 ns
+fs_cold     e716acb     3.09 ns 1.85 ns 4.60 ns 3.20 ns 0.76 ns
+slow_cold   edf8d81     4.33 ns 3.04 ns 9.37 ns 4.81 ns 1.43 ns
+fs_cold     edf8d81     4.45 ns 2.76 ns 13.35 ns 5.32 ns 2.27 ns
 slow_cold   cut-off     4.22 ns 3.04 ns 6.95 ns 4.63 ns 1.07 ns
 fs_cold     cut-off     4.50 ns 2.68 ns 8.95 ns 5.13 ns 1.65 ns
 slow_cold   extracted   4.23 ns 2.85 ns 6.68 ns 4.62 ns 0.99 ns
@@ -439,8 +450,11 @@ slow_cold   schematic   4.19 ns 2.53 ns 7.12 ns         1.07 ns
 fs_cold     schematic   4.58 ns 2.37 ns 8.40 ns         1.48 ns
 =========== =========== ======= ======= ======= ======= =======
 
-Every sample read in each of its five cycles, within the 10 ns that the specification sets for
-read access, and precharge never overlapped the read wordline. The cut-off column is extracted
+On commit edf8d81 one sample at fs_cold read in 13.35 ns, over the 10 ns that the
+specification sets for read access (design failure "Slow read under mismatch at fs_cold"); the
+column as drawn now reads every sample within 4.6 ns. In every other run every sample read in
+each of its five cycles within 10 ns, and precharge never overlapped the read wordline in any
+run. The cut-off column is extracted
 too. Its worst sample at fs_cold is 1.06 ns slower than before, and 1.05 ns inside the limit. In the schematic run the slowest
 sample's VS settled 60 mV lower than in the fastest while RBL fell at a third of the rate, so the
 spread comes from the read stack itself, not from the footer or the keeper.

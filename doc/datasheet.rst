@@ -198,7 +198,7 @@ Results
 -------
 
 Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
-9825c5d, which ended in SIGNOFF PASS for signoff/lisrf.toml and signoff/column.toml. The source
+cba7dca, which ended in SIGNOFF PASS for signoff/lisrf.toml and signoff/column.toml. The source
 column says what the bench simulates. "Extracted column" means the column drawn in Magic and
 extracted with capacitance, inside schematic drivers and loads. "Schematic" means transistor
 netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
@@ -238,8 +238,8 @@ Output hold
 
 Q stays high for at least the output hold after CLK rises, because precharge starts only after
 the wordlines are off. The row q_hold holds the transistors to 0.5 ns at every corner, and the
-controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.01 ns at fast_hot
-and up to 1.99 ns at slow_cold.
+controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.10 ns at fast_hot
+and up to 2.14 ns at slow_cold.
 
 Area
 ----

@@ -45,26 +45,26 @@ areas and estimated wire loads). The model rows come from model/lisrf.sv in Icar
 parameters that the model bench measures on the extracted column at the same corner, and the
 flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit 9825c5d. `signoff run signoff/column.toml`
+The sign-off run is `.ci/run` on a fresh clone of commit cba7dca. `signoff run signoff/column.toml`
 ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF PASS as well, with 40 of 40
-spec items and 3 of 3 faults passed. Its report is build/signoff/lisrf/report.json. `signoff`
-labels every kind-models figure "on the schematic"; the run decks of the access, energy, noise,
-sense, baseline, column_read and model benches hold the column extracted by Magic. An earlier run
-on commit f05c8f3 gave the same figures and verdicts. The commits after 9825c5d change only the
-documents.
+spec items and 3 of 3 faults passed; the stretch row energy_ratio was printed as missed, which
+gates nothing. Its report is build/signoff/lisrf/report.json. `signoff` labels every kind-models
+figure "on the schematic"; the run decks of the access, energy, noise, sense, baseline,
+column_read and model benches hold the column extracted by Magic. The commits after cba7dca
+change only the documents and the datasheet's plots.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
 | function_full_array: bits read back, full array checkerboard | at least 256 | typical | 256 | schematic (array as transistors, columns extracted) |
 | function_every_corner: bits read back, critical row and column, checkerboard and inverse, 30 of 32 reads beside a write | at least 62 | all five | 62 at every corner | schematic (critical column extracted) |
-| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 68.6 fJ | extracted column |
-| read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 4.23 ns | extracted column |
-| noise_margin: DC on 15 unselected read wordlines | at least 300 mV | fast_hot | 915 mV | extracted column |
-| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 421 mV (30 samples from 421 to 480 mV) | extracted column |
-| standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 1.00 uA | schematic (array as transistors, columns extracted) |
-| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 23.7 uW | schematic (array as transistors, columns extracted) |
-| model_agreement: model access time against the access circuit | at most 15% | all five | 3.11% (sf_hot); 2.73 typical, 1.31 slow_cold, 2.10 fast_hot, 1.30 fs_cold | model against extracted column |
-| energy_ratio (stretch): column energy against the keeper-domino baseline at equal access | at most 0.6 | typical | 0.750, missed | LISRF extracted column, baseline schematic |
+| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 68.3 fJ (32.8 fJ of it on VDDB) | extracted column |
+| read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 3.30 ns | extracted column |
+| noise_margin: DC on 15 unselected read wordlines | at least 300 mV | fast_hot | 911 mV | extracted column |
+| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 299 mV | extracted column |
+| standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 0.99 uA | schematic (array as transistors, columns extracted) |
+| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 23.9 uW | schematic (array as transistors, columns extracted) |
+| model_agreement: model access time against the access circuit | at most 15% | all five | 5.23% (fs_cold); 0.64 typical, 4.04 slow_cold, 0.80 fast_hot, 0.46 sf_hot | model against extracted column |
+| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.605 (33.2 against 54.9 fJ), missed | LISRF extracted column, baseline schematic |
 | march_bench: failures of the controller's self-checking bench around the model | 0 | one run | 0 (24 of 26 injected faults detected, 2 listed misses) | model and controller in Icarus |
 | reset_test: controller outputs X or Z after reset | 0 | one run | 0 | controller and its Yosys netlist in Icarus |
 | flow_violations: routing, antenna, slew, capacitance and fanout violations | 0 | slow and fast Liberty | 0 | routed controller |
@@ -75,20 +75,20 @@ The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 68.6 fJ | model, from the energy bench's circuit on the extracted column |
-| sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 421 mV (slow_cold); worst elsewhere 504 (fs_cold), 560 (sf_hot), 604 (typical), 792 (fast_hot) | extracted column |
-| read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 4.65 ns (fs_cold) | extracted column |
-| read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 52.8, 78.9 and 53.9 fJ | extracted column |
+| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 68.3 fJ | model, from the energy bench's circuit on the extracted column |
+| sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 282 mV (sf_hot); worst elsewhere 299 (slow_cold), 347 (fs_cold), 382 (typical), 476 (fast_hot) | extracted column |
+| read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 3.30 ns (slow_cold) | extracted column |
+| read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 51.8, 60.0 and 55.5 fJ | extracted column |
 | rbl_capacitance: precharge charge over the swing | at most 18 fF | typical | 14.0 fF | extracted column |
-| baseline_equal_access: baseline against LISRF access | within 5% | typical | +1.5% | LISRF extracted column, baseline schematic |
+| baseline_equal_access: baseline against LISRF access | within 5% | typical | +0.2% | LISRF extracted column, baseline schematic |
 | distinct_words: 16 different words written, then read beside 15 writes | at least 256 bits | typical | 256 | schematic (columns extracted) |
 | array_q_idle, address_q_idle, critical_q_idle: Q rising in a cycle without a read | 0 | typical, and all five for critical | 0 | schematic (columns extracted) |
-| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.01 ns (fast_hot) to 1.99 ns (slow_cold) | extracted column |
+| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.14 ns (slow_cold) | extracted column |
 | precharge_overlap: PRE_B on while RWL15 is above 10% of VDD | 0 ns | all five | 0 ns | extracted column |
 | latch, write, decoder and clock function and measure rows | 0 errors, 0 missed measures | all five | 0 | schematic |
-| replica_margin_write, replica_margin_read | at least 0 ns | all five | 0.36 ns and 0.42 ns (fast_hot) | schematic |
+| replica_margin_write, replica_margin_read | at least 0 ns | all five | 0.37 ns and 0.42 ns (fast_hot) | schematic |
 | latch_close: CLK falling to CLK_LATE falling | at most 3 ns | all five | 1.31 ns (slow_cold) | schematic |
-| precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.041 ns (fast_hot) | schematic |
+| precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.043 ns (fast_hot) | schematic |
 | march_latches, march_undefined_bits: latches and X or Z constant bits in the controller's Yosys netlist | 0 | one run | 0 | Yosys netlist |
 
 The access and model benches of the same run give these figures at each corner. The access
@@ -99,21 +99,26 @@ its rows.
 
 | Corner | access_ns, transistors | access_ns, model | q_hold_ns | energy_fj |
 |---|---|---|---|---|
-| typical | 1.24 | 1.21 | 1.33 | 68.6 |
-| slow_cold | 4.23 | 4.17 | 1.99 | 52.8 |
-| fast_hot | 0.75 | 0.73 | 1.01 | 101.4 |
-| fs_cold | 4.65 | 4.59 | 1.57 | 78.9 |
-| sf_hot | 1.37 | 1.33 | 1.66 | 53.9 |
+| typical | 1.23 | 1.22 | 1.43 | 68.3 |
+| slow_cold | 3.30 | 3.43 | 2.14 | 51.8 |
+| fast_hot | 0.77 | 0.78 | 1.10 | 105.7 |
+| fs_cold | 3.09 | 3.25 | 1.72 | 60.0 |
+| sf_hot | 1.42 | 1.42 | 1.78 | 55.5 |
 
 The read energy at fast_hot is limited by no row, because the swing and the column's leakage
-over the period grow with the supply there. The worst read is at fs_cold, where VS keeps its
-charge between reads and the stack's nfets are slow. Before the keeper's weak device became a
-diode-connected pfet (doc/design_failures.rst), every read after the first took 14.8 ns there.
+over the period grow with the supply there. The slowest read is at slow_cold. At fs_cold and
+slow_cold VS keeps part of its charge between reads and the stack's nfets are slow; with the
+footer of 8/0.5, one of 30 mismatch samples read in 13.3 ns at fs_cold, and the footer of 16/0.5
+brings the worst of 30 to 4.6 ns there and 4.6 ns at slow_cold (`make mismatch JOBS=4`, commit
+e716acb; doc/crossings.rst).
 
-The keeper-domino baseline (doc/baseline.rst) reads in 1.72 ns against LISRF's 1.69 ns at
-typical, and LISRF's column uses 0.750 of its energy (57.1 fJ against 76.2 fJ), measured on the
-whole column supplies. The stretch limit of 0.6 is missed and recorded. The review of the plan
-expected a miss, with a ratio of 0.85 to 0.95.
+The keeper-domino baseline (doc/baseline.rst) reads in 1.68 ns, as LISRF does at typical
+(+0.2 %). The LISRF column's bitline supply VDDB uses 0.605 of the baseline's precharge and
+keeper energy (33.2 fJ against 54.9 fJ), so the stretch limit of 0.6 is missed by 0.005, after
+three recorded design attempts and two later fixes (doc/energy.rst). On the whole column
+supplies the ratio is 0.776 (58.4 fJ against 75.3 fJ), because the read-path cut-off that saves
+energy on VDDB spends most of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95
+on the whole column.
 
 The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
 injects into the model's outputs, each with the right failing address. The two misses are
@@ -123,17 +128,21 @@ cells (1,591.5 um² of cells on a 4,080 um² die), setup slack of 42.42 ns at th
 hold slack of 0.281 ns at the fast one.
 
 The planted faults were caught in the same run: the swapped precharge and keeper-switch gates
-(patched in the schematic and in the layout script) by read_energy at 1825 fJ, the keeper switch
-with its gate on VSS (also patched in both) by model_energy at 128.8 fJ, the March element run
+(patched in the schematic and in the layout script) by read_energy at 1765 fJ, the keeper switch
+with its gate on VSS (also patched in both) by model_energy at 94.4 fJ, the March element run
 in the wrong address order by march_bench at 66 failures, and the footer gate left unstrapped
 in the layout script by the LVS of signoff/column.toml.
 
 The crossings of the specification's ranges and the access mismatch runs are outside CI and are
-recorded in doc/crossings.rst. Two crossing cases stay open on the pending list: the read energy at
-fs_hot (81.9 fJ) and the standby transient at fast_cold, which does not finish.
+recorded in doc/crossings.rst. The read at fs_hot now costs 73.3 fJ (`make crossings
+CROSSING_BENCHES=energy JOBS=3`, commit e716acb), under the 80 fJ of the other 1.62 V corners.
+The standby transient at fast_cold now finishes, with a shunt that mends ngspice's operating point
+there, and the full array draws 5.9 nA (commit 5f8b247, before the last two changes); `signoff
+sim` refuses that figure as one that seems to lack its unit prefix, which stays on the pending
+list as a tool item.
 
-Run times in the 9825c5d run, on eight cores: the spec check of signoff/lisrf.toml 39 minutes, its
-faults check 2 minutes, and the whole CI run about 50 minutes. The model bench takes about 2
+Run times in the cba7dca run, on eight cores: the spec check of signoff/lisrf.toml 32 minutes, its
+faults check 1.4 minutes, and the whole CI run 35 minutes. The model bench takes about 2
 minutes a corner and the flow just under 2 minutes. Each bench's minutes key is set with room for a
 two-core machine.
 
@@ -191,10 +200,11 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 
 ## Open items
 
-signoff/pending lists every open item with its reason, and CI prints it. After the 9825c5d run it
-holds the missed stretch row energy_ratio (0.750 against 0.6) and the two crossing cases, the read
-energy at fs_hot and the standby transient at fast_cold. Every row of the specification is built
-and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
+signoff/pending lists every open item with its reason, and CI prints it. After the cba7dca run it
+holds the missed stretch row energy_ratio (0.605 against 0.6), two tool items (the crossing
+standby figures in nanoamperes that `signoff sim` refuses, and the pattern benches that cannot run
+on the schematic column) and the second read port, which is not built yet. Every other row of the
+specification is built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
 full-array rows come from the schematic, and the macro's area is not known.
 
 The column_read bench's one row is rbl_capacitance; its other figures are printed for design

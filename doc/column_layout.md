@@ -96,30 +96,31 @@ estimates stay, because those wires cross the array.
 
 ## Results
 
-Every figure comes from the extracted column as drawn at commit dc5e4c0. Areas are from the
-script and wiring from build/extracted/column.spice, where a net's figure counts every
-capacitor that touches it. The sense margins at the three corners are from `signoff run
-signoff/column.toml`, which ended in SIGNOFF PASS in 107 s with two cores, and the rest from
-`signoff sim signoff/lisrf.toml`.
+Every figure comes from the extracted column as drawn at commit e716acb, in the CI run on a fresh
+clone of commit cba7dca, whose layout is the same. Areas are from the script, and wiring from the
+extracted netlist of that run (build/signoff/lisrf/netlists/column.spice), where a net's figure
+counts every capacitor that touches it. The sense margins at the three corners are from `signoff
+run signoff/column.toml`, which ended in SIGNOFF PASS, and the rest from `signoff run
+signoff/lisrf.toml` in the same run.
 
 | Figure | Value |
 |---|---|
 | Bitcell area (pitch) | 10.93 um² (6.43 um by 1.70 um) |
-| Column area (Magic's bounding box) | 219.97 um² (6.43 um by 34.21 um) |
-| Wiring capacitance of the column | 88.4 fF |
-| Wiring capacitance on RBL | 6.16 fF |
-| Wiring capacitance on VS | 9.59 fF |
-| Wiring capacitance on FOOT and Q_B | 1.70 fF and 0.60 fF |
-| sense_margin, typical, slow_cold, fast_hot | 344, 311 and 363 mV |
-| sense_margin, slow_cold, 3 mismatch samples | 264 to 295 mV |
-| read_energy, typical | 71.1 fJ |
-| read_access, slow_cold | 4.04 ns |
-| noise_margin, fast_hot | 1046 mV |
+| Column area (Magic's bounding box) | 232.83 um² (6.43 um by 36.21 um) |
+| Wiring capacitance of the column | 90.5 fF |
+| Wiring capacitance on RBL | 6.43 fF |
+| Wiring capacitance on VS | 10.33 fF |
+| Wiring capacitance on FOOT and Q_B | 2.61 fF and 0.58 fF |
+| sense_margin, typical, slow_cold, fast_hot | 470, 380 and 583 mV |
+| sense_margin_every_corner, worst of 30 samples | 282 mV at sf_hot, 299 mV at slow_cold |
+| read_energy, typical | 68.3 fJ |
+| read_access, slow_cold | 3.30 ns |
+| noise_margin, fast_hot | 911 mV |
 
-The column keeps its height, because the inverter and the switch fill the corner left of the
-diode, which moved 0.2 um to the right. Signoff's own area figure (220.77 um²) also counts
-the implant layers that Magic adds to the GDS.
+The footer's fingers grew from 2 um to 4 um, so the column is 2 um taller than with the footer
+of 8/0.5 (34.21 um). Signoff's own area figure (233.63 um²) also counts the implant layers that
+Magic adds to the GDS. The always-on nfet's strip added 0.26 fF to RBL, against 6.17 fF before.
 
 The sense margin is smaller than with the restore before the cut-off, because RBL now stops
-about 0.35 V under the trip point. The schematic column gives 338 mV at slow_cold, 26 mV more
-than the drawn column.
+below the trip point by the charge it shares with VS, and that side binds. At commit dc5e4c0 the
+schematic column gave 338 mV at slow_cold, 26 mV more than the drawn column did then.
