@@ -65,8 +65,9 @@ every crossing on the extracted column, with `make crossings CROSSING_BENCHES=en
 commit bcafb18 (JOBS=2), at commit edf8d81 with the always-on nfet under the restore's pull-down
 (JOBS=3), and on the column as drawn at commit e716acb, with the footer of twice the width and
 REV_B rising with precharge (JOBS=3). The standby bench was run at fast_cold with `signoff sim
-crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247, before those changes;
-it was not run again at fast_cold.
+crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247, before those changes,
+and again at fast_cold and sf_cold on commit 30daa77, whose circuit is that of e716acb: 5.9 nA
+and 2.8 nA, the same to two figures as before.
 
 .. list-table::
    :header-rows: 1

@@ -137,8 +137,8 @@ The crossings of the specification's ranges and the access mismatch runs are out
 recorded in doc/crossings.rst. The read at fs_hot now costs 73.3 fJ (`make crossings
 CROSSING_BENCHES=energy JOBS=3`, commit e716acb), under the 80 fJ of the other 1.62 V corners.
 The standby transient at fast_cold now finishes, with a shunt that mends ngspice's operating point
-there, and the full array draws 5.9 nA (commit 5f8b247, before the last two changes); `signoff
-sim` refuses that figure as one that seems to lack its unit prefix, which stays on the pending
+there, and the full array draws 5.9 nA (`signoff sim crossings/lisrf.toml standby --corner
+fast_cold -j 1`, commit 30daa77); `signoff sim` refuses that figure as one that seems to lack its unit prefix, which stays on the pending
 list as a tool item.
 
 Run times in the cba7dca run, on eight cores: the spec check of signoff/lisrf.toml 32 minutes, its
