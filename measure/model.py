@@ -250,7 +250,8 @@ def column_read(time, signals, vdd, v_trip, read=READ):
     """Restore delay, mean net bitline current and bitline capacitance of one read of a 1.
 
     signals holds clock, wordline, bitline, data, supply_current (branch current of the
-    column's bitline supply, which feeds only the precharge and keeper) and net_current (current leaving the bitline through device channels).
+    column's bitline supply, which feeds only the precharge and keeper) and net_current
+    (current leaving the bitline through device channels).
     """
     time = check_time(time)
     fall, rise = clock_phase(time, signals["clock"], vdd, read)
