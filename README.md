@@ -51,7 +51,8 @@ spec items and 3 of 3 faults passed; the stretch row energy_ratio was printed as
 gates nothing. Its report is build/signoff/lisrf/report.json. `signoff` labels every kind-models
 figure "on the schematic"; the run decks of the access, energy, noise, sense, baseline,
 column_read and model benches hold the column extracted by Magic. The commits after cba7dca
-change only the documents and the datasheet's plots.
+change only the documents, the datasheet's plots and one docstring; a second `.ci/run` on a fresh
+clone of commit 52bf9cd passed as well, with the same verdicts and figures, in 35 minutes.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
