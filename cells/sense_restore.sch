@@ -52,8 +52,8 @@ nf=1
 mult=1
 ad=0.1218
 pd=1.42
-as=0.1218
-ps=1.42
+as=0.0609
+ps=0.71
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -118,8 +118,8 @@ L=1
 W=0.42
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
+ad=0.0609
+pd=0.71
 as=0.1218
 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -135,4 +135,5 @@ T {pull-up lvt 0.42/0.35: minimum, to keep gate load on RBL and the crowbar curr
 T {pull-down 0.42/0.15 to FOOT, through MND and the footer switch. Once the switch opens FOOT floats, so Q is held high through the read with no current} 360 100 0 0 0.2 0.2 {}
 T {inverter 0.42/0.15: Q_B for the footer switch, minimum to keep the load on Q small} 560 60 0 0 0.2 0.2 {}
 T {reset 0.42/0.15 on REV_B: grounds FOOT in precharge, so the pull-down can reset Q as RBL rises} 960 60 0 0 0.2 0.2 {}
+T {Node down is a shared diffusion, so MN's source and MND's drain areas are halved} 360 160 0 0 0.2 0.2 {}
 T {MND 0.42/1, gate on VDD: lifts the trip point and damps the short pull-down's threshold mismatch, with no gate on RBL. Without it one of 30 samples at sf_hot kept only 114 mV between V_low and the trip point} 1160 100 0 0 0.2 0.2 {}
