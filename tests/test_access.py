@@ -187,6 +187,114 @@ def test_worst_of_four_reads(tmp_path, reads):
     assert values["q_hold_ns"] == pytest.approx(1.5, rel=1e-6)
 
 
+# Runs of reads on two ports
+
+def two_ports(reads_a, reads_b, hold_a=2.0, hold_b=2.0):
+    """Clock and two data outputs, cycle k reading reads_a[k] and reads_b[k] (None for 0)."""
+    cycles = len(reads_a)
+    end = 20.0 * cycles + 9.0
+
+    # Place each port's data edges
+    def data(reads, hold):
+        edges = []
+        for fall, rise, read in zip(falls(cycles), rises(cycles), reads):
+            if read is not None:
+                edges += [fall + read, rise + hold]
+        return toggles(0.0, edges, end, RAMP)
+
+    corners = {"clk": toggles(VDD, falls(cycles) + rises(cycles), end, RAMP),
+               "qa": data(reads_a, hold_a), "qb": data(reads_b, hold_b)}
+    grid = uneven_grid([time for points in corners.values() for time, _ in points], end,
+                       count=1000)
+    return grid, {name: piecewise(grid, points) for name, points in corners.items()}
+
+
+def cases(path, *options):
+    return run_script("access.py", path, "--clock", "clk", "--vdd", VDD, *options)
+
+
+# Cycles 0 to 3 fall before 80 ns, cycles 4 to 7 before 160 ns
+FIRST = ("0", "80e-9")
+SECOND = ("80e-9", "160e-9")
+
+
+@pytest.mark.parametrize("take, expected", [("last", 3.0), ("worst", 4.0)])
+def test_case_takes_its_last_or_worst_read(tmp_path, take, expected):
+    grid, signals = two_ports([1.0, 2.0, 4.0, 3.0], [1.0, 1.0, 1.0, 1.0])
+    path = write_case(tmp_path / "run.raw", grid, signals)
+    values = measured(cases(path, "--reads", 4, "--take", take, "--case", "a_ns", "qa", *FIRST))
+    assert values["a_ns"] == pytest.approx(expected, rel=1e-6)
+    assert values["access_ns"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("slow", ["a", "b"])
+def test_worst_of_cases_in_either_order(tmp_path, slow):
+    fast, late = [1.0, 1.2, 1.4, 1.6], [2.0, 2.5, 3.0, 3.5]
+    reads_a = (late if slow == "a" else fast) + [None] * 4
+    reads_b = [None] * 4 + (fast if slow == "a" else late)
+    grid, signals = two_ports(reads_a, reads_b)
+    path = write_case(tmp_path / "swap.raw", grid, signals)
+    values = measured(cases(path, "--reads", 4, "--take", "last",
+                            "--case", "a_ns", "qa", *FIRST, "--case", "b_ns", "qb", *SECOND))
+    assert values["a_ns"] == pytest.approx(3.5 if slow == "a" else 1.6, rel=1e-6)
+    assert values["b_ns"] == pytest.approx(1.6 if slow == "a" else 3.5, rel=1e-6)
+    assert values["access_ns"] == pytest.approx(3.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("hold_a, hold_b", [(2.0, 1.5), (1.5, 2.0)])
+def test_hold_is_the_shortest_of_every_port(tmp_path, hold_a, hold_b):
+    grid, signals = two_ports([1.0] * 4, [1.0] * 4, hold_a, hold_b)
+    path = write_case(tmp_path / "hold.raw", grid, signals)
+    values = measured(cases(path, "--reads", 4, "--case", "a_ns", "qa", *FIRST,
+                            "--case", "b_ns", "qb", *FIRST))
+    assert values["q_hold_ns"] == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("wl", "quiet"), ("quiet", "wl")])
+def test_overlap_is_the_longest_of_every_wordline(tmp_path, order):
+    grid, signals = waveforms([3.0, 3.0], [2.0, 2.0], overlaps=[1.0, 2.0])
+    signals["quiet"] = np.zeros_like(grid)
+    path = write_case(tmp_path / "wordlines.raw", grid, signals)
+    options = ["--precharge", "pre_b"]
+    for wordline in order:
+        options += ["--wordline", wordline]
+    values = measured(access(path, *options))
+    assert values["overlap_ns"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", [0, 3])
+def test_case_with_a_failed_read_fails(tmp_path, missing):
+    reads = [1.0, 2.0, 3.0, 4.0]
+    reads[missing] = None
+    grid, signals = two_ports(reads + [1.0] * 4, [1.0] * 8)
+    path = write_case(tmp_path / "stalled.raw", grid, signals)
+    result = cases(path, "--reads", 4, "--take", "last", "--case", "a_ns", "qa", *FIRST)
+    assert_failed(result)
+    assert "did not rise in 1 of the 4" in result.stderr
+
+
+def test_case_shorter_than_its_reads_fails(tmp_path):
+    grid, signals = two_ports([1.0] * 4, [1.0] * 4)
+    path = write_case(tmp_path / "short.raw", grid, signals)
+    result = cases(path, "--reads", 4, "--case", "a_ns", "qa", "0", "60e-9")
+    assert_failed(result)
+    assert "falls only 3 times" in result.stderr
+
+
+@pytest.mark.parametrize("options", [
+    ("--data", "qa", "--case", "a_ns", "qa", *FIRST),
+    (),
+    ("--case", "a_ns", "qa", *FIRST, "--case", "a_ns", "qb", *FIRST),
+    ("--case", "access_ns", "qa", *FIRST),
+    ("--case", "a_ns", "qa", "80e-9", "0"),
+    ("--case", "a_ns", "qa", "start", "80e-9"),
+])
+def test_bad_cases_are_refused(tmp_path, options):
+    grid, signals = two_ports([1.0] * 4, [1.0] * 4)
+    path = write_case(tmp_path / "case.raw", grid, signals)
+    assert_failed(cases(path, *options))
+
+
 # Figures that cannot be made
 
 @pytest.mark.parametrize("missing", [0, 2, 3])

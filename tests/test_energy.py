@@ -177,6 +177,57 @@ def test_supply_voltage_comes_from_signoff(synthetic):
     assert measured(result) == pytest.approx(CORE_FALL_1, rel=1e-6)
 
 
+# Several windows in one run
+
+def cases(path, *terms):
+    return run_script("energy.py", path, "--clock", "clk", "--edge", "fall", "--period", PERIOD,
+                      "--vdd", VDD, *terms)
+
+
+CORE = ("--supply", "i(vdd)", "vpwr", "1")
+DRIVER = ("--supply", "i(vclkdrv)", "vclk", "0.0625")
+
+
+@pytest.mark.parametrize("order", ["first larger", "second larger"])
+def test_worst_case_is_the_largest_in_either_order(synthetic, order):
+    first, second = ("2", "1") if order == "first larger" else ("1", "2")
+    result = cases(synthetic, "--case", "one_fj", first, *CORE, "--case", "two_fj", second,
+                   *CORE, "--worst", "energy_fj")
+    values = measured(result, "energy_fj")
+    expected = {"1": CORE_FALL_1, "2": CORE_FALL_2}
+    assert figures(result)["one_fj"] == pytest.approx(expected[first], rel=1e-6)
+    assert figures(result)["two_fj"] == pytest.approx(expected[second], rel=1e-6)
+    assert values == pytest.approx(CORE_FALL_2, rel=1e-6)
+
+
+def test_each_supply_belongs_to_the_case_before_it(synthetic):
+    result = cases(synthetic, "--case", "core_fj", "1", *CORE, "--case", "shared_fj", "1",
+                   *CORE, *DRIVER, "--case", "half_fj", "2",
+                   "--supply", "i(vdd)", "vpwr", "0.5")
+    values = figures(result)
+    assert result.returncode == 0, result.stderr
+    assert set(values) == {"core_fj", "shared_fj", "half_fj"}
+    assert values["core_fj"] == pytest.approx(CORE_FALL_1, rel=1e-6)
+    assert values["shared_fj"] - values["core_fj"] == pytest.approx(CLOCK_DRIVER / 16, rel=1e-6)
+    assert values["half_fj"] == pytest.approx(CORE_FALL_2 / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("terms, message", [
+    ((*CORE, "--case", "one_fj", "1", *CORE), "before the first --case"),
+    (("--case", "one_fj", "1", "--case", "two_fj", "2", *CORE), "for one_fj"),
+    (("--case", "one_fj", "1", *CORE, "--index", "1"), "go without --case"),
+    (("--case", "one_fj", "x", *CORE), "not a whole number"),
+    (("--case", "one_fj", "1", *CORE, "--case", "one_fj", "2", *CORE), "given twice"),
+    (("--case", "one_fj", "1", *CORE, "--worst", "one_fj"), "given twice"),
+    (("--index", "1", *CORE, "--worst", "energy_fj"), "needs at least one --case"),
+    (("--case", "one_fj", "4", *CORE, "--worst", "energy_fj"), "3 fall crossings"),
+])
+def test_bad_cases_fail(synthetic, terms, message):
+    result = cases(synthetic, *terms)
+    assert_failed(result)
+    assert message in result.stderr
+
+
 # Figures that cannot be made
 
 @pytest.mark.parametrize("options, message", [

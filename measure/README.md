@@ -31,7 +31,17 @@ python3 measure/energy.py energy.raw --clock clk --edge fall --index 3 --period 
 | `--period SECONDS` | window length |
 | `--supply CURRENT VOLTAGE WEIGHT` | branch current of a source, the node it drives, and the share of its energy to count (0.0625 for one column of sixteen on a shared clock driver) |
 | `--name NAME` | figure name, `energy_fj` by default |
+| `--case NAME K` | a figure of its own over the window from the K-th crossing, summing the `--supply` and `--charge` options that follow it up to the next `--case` |
+| `--worst NAME` | with `--case`, also the largest of the cases under NAME |
 | `--vdd V` | supply for the clock threshold |
+
+One run can meter several cycles. With `--case`, each case names its own figure and window, and `--index` and `--name` are not given. The two-read energy bench meters each port reading alone and both reading together, and prints the worst per-port figure as `energy_fj`:
+
+```
+python3 measure/energy.py energy2r.raw --clock clk --edge fall --period 100e-9 \
+    --case energy_one_port_a_fj 2 --supply i(vcolumn) vdd_column 1 ... \
+    --case energy_both_ports_fj 4 --supply i(vcolumn) vdd_column 0.5 ... --worst energy_fj
+```
 
 ngspice reports a branch current as flowing into the source's + terminal, so a supply that delivers current shows negative values. The energy of each supply is therefore taken as the negative integral of V times I. The integral is trapezoidal over the file's own time points, and the values at both window ends are interpolated. The result is printed in femtojoules.
 
@@ -49,9 +59,17 @@ python3 measure/access.py access.raw --clock clk --data q --precharge pre_b --wo
 | `q_hold_ns` | clock rise to the next data fall, in cycles where the data is high at the rise | smallest |
 | `overlap_ns` | time with PRE_B below VDD/2 while the wordline is above 10% of VDD | longest single span |
 
-`overlap_ns` is printed only when you give both `--precharge` and `--wordline`. A value of 0 means that the two were never on together, which is a measured result. Time before the first clock edge is power-up and is not counted as overlap.
+`overlap_ns` is printed only when you give both `--precharge` and `--wordline`. Give `--wordline` once for each selected wordline, and the longest overlap of any of them is printed. A value of 0 means that the two were never on together, which is a measured result. Time before the first clock edge is power-up and is not counted as overlap.
 
 A cycle in which the data output does not rise is a read of 0 and is skipped. A data rise after the clock has risen again does not count as a read.
+
+A bench that makes several runs of reads, on one or more data outputs, gives each run as `--case NAME DATA START END` in place of `--data`. The case holds the clock falls from START to END seconds, every one of which must raise DATA, and at least `--reads` of them. Its figure is its slowest read, or its last one with `--take last`. `access_ns` is then the worst case, and `q_hold_ns` the shortest hold of every data output that a case names.
+
+```
+python3 measure/access.py access2r.raw --clock clk --reads 4 --take last \
+    --case access_a_both_ns qa 0 400e-9 --case access_a_held_ns qa 400e-9 800e-9 ... \
+    --precharge pre_b --wordline rwla15 --wordline rwlb15
+```
 
 ## Baseline comparison
 
@@ -107,6 +125,8 @@ A figure that cannot be measured is never printed as zero or estimated. The scri
 - a vector that is not in the file
 - a clock with fewer edges than `--index` asks for, or a window that runs past the end of the data
 - a file with no read (`access.py`), or no cycle with the data high at a rising clock edge
+- a case of `access.py` with fewer clock falls than `--reads`, or a fall that does not raise its data output
+- a case of `energy.py` with no supply, or a supply given before the first `--case`
 - a data output that stays high through a whole precharge phase
 - no supply voltage, when neither `--vdd` nor `SIGNOFF_VDD` is given
 
