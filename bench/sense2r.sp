@@ -93,7 +93,7 @@ set num_threads=1
 save rbla rblb qa qb vcol
 
 * both ports read the stored 1 of row 15, each the higher of its two evaluated levels
-tran 50p 160n
+tran 0.1n 160n
 meas tran supply find v(vcol) at=1n
 meas tran one_a_first find v(rbla) at=59.9n
 meas tran one_a find v(rbla) at=159.9n
@@ -110,7 +110,7 @@ alterparam one=0
 alterparam b15=0
 alterparam b14=1
 reset
-tran 50p 160n
+tran 0.1n 160n
 meas tran zero_a_first find v(rbla) at=59.9n
 meas tran zero_a find v(rbla) at=159.9n
 let high_a=min(zero_a_first, zero_a)
@@ -122,7 +122,7 @@ alterparam a14=1
 alterparam b15=1
 alterparam b14=0
 reset
-tran 50p 160n
+tran 0.1n 160n
 meas tran zero_b_first find v(rblb) at=59.9n
 meas tran zero_b find v(rblb) at=159.9n
 let high_b=min(zero_b_first, zero_b)
@@ -132,8 +132,9 @@ set high_b = "$&high_b"
 * Sweep down from VDD: Q rises through VDD/2 at the trip point while the pull-down is
 * enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
 * no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
-* states from one sweep point to the next. Each sweep point costs as much as a whole
-* operating point, so the sweep takes 4 mV steps and stops at 0.3 V, below every V_low.
+* states from one sweep point to the next. Each sweep point costs as much as an operating
+* point, so the sweep takes 4 mV steps and stops at 0.3 V, below every V_low. Steps of
+* 20 mV let Q jump early.
 alterparam one=1
 alterparam a14=0
 alterparam rser=1
