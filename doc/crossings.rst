@@ -154,10 +154,28 @@ error on those two runs.
 At fast_cold the standby transient now finishes. Its operating point had stayed in ngspice's
 gmin stepping, because the kit's nfet bins at ff and -20 C have a negative DIBL coefficient
 (design failure "Standby operating point at fast_cold"), and a 1e15 ohm shunt on every node
-mends it. The full array then draws 5.9 nA. `signoff sim` refuses that figure,
-printed as 0.0059 uA, as one that seems to lack its unit prefix, as it refused 0.0028 uA
-at sf_cold. The printed figure is read against the 8 uA limit instead, and the refusal is listed
-in signoff/pending.
+mends it. The full array then draws 5.9 nA at fast_cold and 2.8 nA at sf_cold, and both cold
+crossings meet the standby rows (8 uA, and 4 uA for the stretch row).
+
+`signoff sim` refuses a figure that seems to lack its unit prefix unless the bench lists it as
+printed, and its message says so. The standby bench now lists current_ua in as_printed, because
+at -20 C the array's nanoampere leakage prints below 0.01 uA. Each cold crossing was then run
+alone on one thread at commit fd73929, whose only uncommitted changes were to the baseline
+bench and its netlist:
+
+============ ============ ================= =========
+Corner       current_ua   Standby rows      Wall time
+============ ============ ================= =========
+fast_cold    0.0059041    met (8 uA, 4 uA)  20 min
+sf_cold      0.0028265    met (8 uA, 4 uA)  3.4 min
+============ ============ ================= =========
+
+The commands were::
+
+    signoff sim crossings/lisrf.toml standby --corner fast_cold -j 1 --out build/crossings/standby-fast_cold
+    signoff sim crossings/lisrf.toml standby --corner sf_cold -j 1 --out build/crossings/standby-sf_cold
+
+The figures come from the full array as transistors, with every column extracted.
 
 Results at the crossings, extracted column
 ------------------------------------------
@@ -305,9 +323,9 @@ The standby bench, run again on commit 426ac08, gave two more cases that stay op
   out, as in the earlier run on the schematic column. No current was measured there, and the
   cause of the slow transient is not known yet. The case is listed in signoff/pending.
 * At sf_cold and at ss with low passives the whole array leaks 2.8 nA, which `signoff sim`
-  refuses as a figure that seems to lack its unit prefix. The figure is real, since the array
-  leaks only nanoamperes at -20 C. The sign-off configuration keeps that check, because CI runs
-  the standby bench only at fast_hot, where it prints about 1 uA.
+  refused as a figure that seems to lack its unit prefix, because the bench did not list
+  current_ua as printed then. The bench lists it now (section "Read energy and standby after
+  the cut-off").
 
 Results at the crossings, schematic column
 ------------------------------------------
@@ -414,7 +432,7 @@ standby bench:
 * At sf_cold the bench printed 0.0028 uA, which `signoff sim` refused as a figure that seems to
   lack its unit prefix. The figure is real, since the whole array leaks only nanoamperes at
   -20 C. Run again with current_ua listed as printed, the same 0.0028 uA met both standby rows.
-  The sign-off configuration does not keep that setting.
+  The sign-off configuration keeps that setting since commit fd73929.
 
 The tightest figures are the read energy at the 1.62 V fs corners (78.7 fJ at fs_hot, 74.6 fJ at
 fs_cold, against 80 fJ) and the precharge margin at fast_cold (41 ps, against 50 ps at

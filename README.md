@@ -138,9 +138,11 @@ The crossings of the specification's ranges and the access mismatch runs are out
 recorded in doc/crossings.rst. The read at fs_hot now costs 73.3 fJ (`make crossings
 CROSSING_BENCHES=energy JOBS=3`, commit e716acb), under the 80 fJ of the other 1.62 V corners.
 The standby transient at fast_cold now finishes, with a shunt that mends ngspice's operating point
-there, and the full array draws 5.9 nA (`signoff sim crossings/lisrf.toml standby --corner
-fast_cold -j 1`, commit 30daa77); `signoff sim` refuses that figure as one that seems to lack its unit prefix, which stays on the pending
-list as a tool item.
+there. The full array draws 5.9 nA at fast_cold and 2.8 nA at sf_cold, which meet both standby
+rows (`signoff sim crossings/lisrf.toml standby --corner fast_cold -j 1`, and the same at
+sf_cold, commit fd73929). These figures print below 0.01 uA, so the standby bench lists
+current_ua as printed, without which `signoff sim` refuses them as seeming to lack their unit
+prefix.
 
 Run times in the cba7dca run, on eight cores: the spec check of signoff/lisrf.toml 32 minutes, its
 faults check 1.4 minutes, and the whole CI run 35 minutes. The model bench takes about 2
@@ -202,9 +204,9 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 ## Open items
 
 signoff/pending lists every open item with its reason, and CI prints it. After the cba7dca run it
-holds the missed stretch row energy_ratio (0.605 against 0.6), two tool items (the crossing
-standby figures in nanoamperes that `signoff sim` refuses, and the pattern benches that cannot run
-on the schematic column) and the second read port, which is not built yet. Every other row of the
+holds the missed stretch row energy_ratio (0.605 against 0.6), one tool item (the pattern
+benches that cannot run on the schematic column) and the second read port, which is not built
+yet. Every other row of the
 specification is built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
 full-array rows come from the schematic, and the macro's area is not known.
 
