@@ -3,7 +3,7 @@
 * Read device length of the baseline bitcells. The grounded stack reads faster than the LISRF
 * stack, which returns to VS above ground, so this length alone slows the baseline to the LISRF
 * column's access time at typical. Retune it here when the LISRF read path changes.
-.param baseline_read_length=0.72
+.param baseline_read_length=0.68
 
 .subckt baseline_column RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
