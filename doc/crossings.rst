@@ -454,20 +454,20 @@ netlists at fs_cold gave the same 30 figures, while two that differed only in fo
 devices gave different ones at slow_cold. So the rows of different columns are not sample for
 sample the same.
 
-=========== =========== ======= ======= ======= ======= =======
-Corner      Column      Nominal Best    Worst   Mean    Sigma
-=========== =========== ======= ======= ======= ======= =======
-slow_cold   e716acb     3.30 ns 2.26 ns 4.57 ns 3.37 ns 0.60 ns
-fs_cold     e716acb     3.09 ns 1.85 ns 4.60 ns 3.20 ns 0.76 ns
-slow_cold   edf8d81     4.33 ns 3.04 ns 9.37 ns 4.81 ns 1.43 ns
+=========== =========== ======= ======= ======== ======= =======
+Corner      Column      Nominal Best    Worst    Mean    Sigma
+=========== =========== ======= ======= ======== ======= =======
+slow_cold   e716acb     3.30 ns 2.26 ns 4.57 ns  3.37 ns 0.60 ns
+fs_cold     e716acb     3.09 ns 1.85 ns 4.60 ns  3.20 ns 0.76 ns
+slow_cold   edf8d81     4.33 ns 3.04 ns 9.37 ns  4.81 ns 1.43 ns
 fs_cold     edf8d81     4.45 ns 2.76 ns 13.35 ns 5.32 ns 2.27 ns
-slow_cold   cut-off     4.22 ns 3.04 ns 6.95 ns 4.63 ns 1.07 ns
-fs_cold     cut-off     4.50 ns 2.68 ns 8.95 ns 5.13 ns 1.65 ns
-slow_cold   extracted   4.23 ns 2.85 ns 6.68 ns 4.62 ns 0.99 ns
-fs_cold     extracted   4.65 ns 2.75 ns 7.89 ns 5.20 ns 1.38 ns
-slow_cold   schematic   4.19 ns 2.53 ns 7.12 ns         1.07 ns
-fs_cold     schematic   4.58 ns 2.37 ns 8.40 ns         1.48 ns
-=========== =========== ======= ======= ======= ======= =======
+slow_cold   cut-off     4.22 ns 3.04 ns 6.95 ns  4.63 ns 1.07 ns
+fs_cold     cut-off     4.50 ns 2.68 ns 8.95 ns  5.13 ns 1.65 ns
+slow_cold   extracted   4.23 ns 2.85 ns 6.68 ns  4.62 ns 0.99 ns
+fs_cold     extracted   4.65 ns 2.75 ns 7.89 ns  5.20 ns 1.38 ns
+slow_cold   schematic   4.19 ns 2.53 ns 7.12 ns          1.07 ns
+fs_cold     schematic   4.58 ns 2.37 ns 8.40 ns          1.48 ns
+=========== =========== ======= ======= ======== ======= =======
 
 On commit edf8d81 one sample at fs_cold read in 13.35 ns, over the 10 ns that the
 specification sets for read access (design failure "Slow read under mismatch at fs_cold"); the

@@ -284,11 +284,18 @@ Baseline
 The keeper-domino baseline (doc/baseline.rst) is a conventional column built from the LISRF
 bitcell, with its read sources on ground, lengthened read devices that give it the LISRF access
 time at typical, and a keeper at a ratio of 0.2. Its precharge and keeper draw from a bitline
-supply of their own, as in the LISRF column. At typical it reads in 1.68 ns, as the LISRF
-column does in the same bench (+0.2 %). The LISRF column's bitline supply uses 0.605 of the
-baseline's precharge and keeper energy (33.2 fJ against 54.9 fJ), so the stretch goal of 0.6 is
-missed by 0.005. On the whole column supplies the ratio is 0.776 (58.4 fJ against 75.3 fJ): the
-read-path cut-off that saves energy on VDDB spends most of it on VDD (doc/energy.rst).
+supply of their own, as in the LISRF column. In the sign-off run above it read in 1.68 ns, as
+the LISRF column did in the same bench (+0.2 %), and the LISRF column's bitline supply used
+0.605 of the baseline's precharge and keeper energy (33.2 fJ against 54.9 fJ).
+
+The bench now drives the LISRF column from the input latches, the clock driver and the read
+decoder, and the baseline from the same PRE_B and RWL15, with its read length set again to
+0.68 um for equal access. At typical both read in 1.21 ns (+0.3 %), and the ratio is 0.604
+(33.0 fJ against 54.7 fJ), so the stretch goal of 0.6 is missed by 0.004. On the whole column
+supplies the ratio is 0.760 (57.3 fJ against 75.4 fJ), because the read-path cut-off that saves
+energy on VDDB spends most of it on VDD (see "Read energy"). These figures are from ``signoff
+sim signoff/lisrf.toml baseline --corner typical -j 1`` on commit a494a66, with the LISRF column
+extracted and the baseline a schematic, and not from a sign-off run.
 
 Self-test controller
 --------------------
@@ -303,7 +310,7 @@ doc/flow.rst the controller's OpenROAD flow with sky130_fd_sc_hd.
 Open items
 ----------
 
-* energy_ratio (stretch) is 0.605 against 0.6 at typical (doc/energy.rst).
+* energy_ratio (stretch) is 0.604 against 0.6 at typical (see "Read energy").
 * The read energy at typical is 68.3 fJ against an aim of 55 fJ, which gates nothing
   (doc/energy.rst).
 * The generated array, address, critical and standby benches run on the extracted column only,

@@ -204,20 +204,30 @@ each column apart. It prints energy_ratio, the LISRF column's VDDB energy over t
 precharge and keeper energy at equal access time, and beside it both whole-column energies and
 their ratio (column_energy_ratio), so that a ratio gained by moving energy out of VDDB shows.
 
-=================================== ================= ================== ======================
+=================================== ================= =================== ===================
 Design                              energy_ratio      column_energy_ratio access_mismatch_pct
-=================================== ================= ================== ======================
-before the cut-off, extracted       0.712 (39.4/55.4) 0.751 (57.2/76.2)  +1.4
-cut-off, extracted                  0.580 (32.5/56.0) 0.748 (57.9/77.4)  +0.7
-always-on nfet, extracted           0.599 (33.5/56.0) 0.773 (59.8/77.4)  -0.1
-as drawn, extracted                 0.605 (33.2/54.9) 0.776 (58.4/75.3)  +0.2
-=================================== ================= ================== ======================
+=================================== ================= =================== ===================
+before the cut-off, extracted       0.712 (39.4/55.4) 0.751 (57.2/76.2)   +1.4
+cut-off, extracted                  0.580 (32.5/56.0) 0.748 (57.9/77.4)   +0.7
+always-on nfet, extracted           0.599 (33.5/56.0) 0.773 (59.8/77.4)   -0.1
+as drawn, extracted                 0.605 (33.2/54.9) 0.776 (58.4/75.3)   +0.2
+as drawn, real drivers, extracted   0.604 (33.0/54.7) 0.760 (57.3/75.4)   +0.3
+=================================== ================= =================== ===================
 
 The rows are from `signoff sim signoff/lisrf.toml baseline --corner typical`, at commits
-4a5b0a7, bcafb18, edf8d81 and e716acb. On the column as drawn the stretch row is missed by
-0.005: 0.605 against 0.6. The column as drawn at commit edf8d81 met it with 0.599, but that
-column missed read access under mismatch at fs_cold (13.3 ns against 10 ns), so it is no design
-to keep.
+4a5b0a7, bcafb18, edf8d81 and e716acb, and the last at commit a494a66 with ``-j 1``. Up to the
+fourth row the bench drove both columns from PWL sources timed as copies of the clock driver.
+Since commit a494a66 it drives the LISRF column from the input latches, the clock driver and the
+read decoder, as the energy bench does, and the baseline column hangs on the same PRE_B and
+RWL15. Both reads are then about 0.45 ns faster (1.213 ns against 1.679 ns for LISRF), and the
+baseline's read length was set again for equal access, from 0.72 to 0.68 um. The same command
+on commit 12edfde, whose column is the one drawn at e716acb, gave 0.6046 (33.17/54.86 fJ), with
+the whole columns at 58.40 and 75.25 fJ and access times of 1.679 and 1.683 ns. With the real
+drivers it gives 0.6040 (33.05/54.71 fJ), the whole columns at 57.35 and 75.43 fJ, and access
+times of 1.213 and 1.217 ns (Keeper-domino baseline, section "Before and after the real
+drivers"). On the column as drawn the stretch row is missed by 0.004: 0.604 against 0.6. The
+column as drawn at commit edf8d81 met it with 0.599, but that column missed read access under
+mismatch at fs_cold (13.3 ns against 10 ns), so it is no design to keep.
 
 Why the last step lost the ratio, although it left the LISRF column's VDDB energy where it was
 (33.5 fJ at edf8d81, 33.2 fJ now): the wider footer also makes the LISRF read faster at typical,
@@ -235,9 +245,11 @@ adds with the wiring of RBL and VS. The ratio could be met by a higher V_low, th
 narrower footer, but that is the change that the access under mismatch at fs_cold has just
 ruled out, or by less wiring on RBL: the always-on nfet's strip added 0.26 fF to RBL (6.43 fF
 against 6.17 fF), about 0.5 fJ a read, which a redraw of its gate tie might win back. The row
-stays on signoff/pending with its best figure, 0.605.
+stays on signoff/pending with its figure from the bench with the real drivers, 0.604 (commit
+a494a66).
 
-On the whole column the ratio is no better than before the cut-off (0.776 against 0.751),
+On the whole column the ratio is no better than before the cut-off (0.776 against 0.751, and
+0.760 with the real drivers),
 because the energy that the cut-off saves on VDDB is spent on VDD by the inverter, the larger Q
 load and the wiring of Q_B and FOOT.
 

@@ -121,6 +121,14 @@ supplies the ratio is 0.776 (58.4 fJ against 75.3 fJ), because the read-path cut
 energy on VDDB spends most of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95
 on the whole column.
 
+The baseline bench has since been changed to drive the LISRF column from the input latches, the
+clock driver and the read decoder, with the baseline on the same PRE_B and RWL15, and the
+baseline's read length was set again for equal access (0.68 um). With it both columns read in
+1.21 ns at typical (+0.3 %), and energy_ratio is 0.604 (33.0 fJ against 54.7 fJ), so the
+stretch limit is missed by 0.004, and the whole-column ratio is 0.760 (57.3 fJ against 75.4 fJ)
+(`signoff sim signoff/lisrf.toml baseline --corner typical -j 1`, commit a494a66). CI has not
+been run on that bench, so the table above still gives the cba7dca figures.
+
 The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
 injects into the model's outputs, each with the right failing address. The two misses are
 coupling faults between two bits of one word, which solid data backgrounds never expose, and
@@ -204,7 +212,8 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 ## Open items
 
 signoff/pending lists every open item with its reason, and CI prints it. After the cba7dca run it
-holds the missed stretch row energy_ratio (0.605 against 0.6), one tool item (the pattern
+holds the missed stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the
+real clock driver), one tool item (the pattern
 benches that cannot run on the schematic column) and the second read port, which is not built
 yet. Every other row of the
 specification is built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
