@@ -121,6 +121,14 @@ supplies the ratio is 0.776 (58.4 fJ against 75.3 fJ), because the read-path cut
 energy on VDDB spends most of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95
 on the whole column.
 
+The baseline bench has since been changed to drive the LISRF column from the input latches, the
+clock driver and the read decoder, with the baseline on the same PRE_B and RWL15, and the
+baseline's read length was set again for equal access (0.68 um). With it both columns read in
+1.21 ns at typical (+0.3 %), and energy_ratio is 0.604 (33.0 fJ against 54.7 fJ), so the
+stretch limit is missed by 0.004, and the whole-column ratio is 0.760 (57.3 fJ against 75.4 fJ)
+(`signoff sim signoff/lisrf.toml baseline --corner typical -j 1`, commit a494a66). CI has not
+been run on that bench, so the table above still gives the cba7dca figures.
+
 The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
 injects into the model's outputs, each with the right failing address. The two misses are
 coupling faults between two bits of one word, which solid data backgrounds never expose, and
@@ -138,9 +146,11 @@ The crossings of the specification's ranges and the access mismatch runs are out
 recorded in doc/crossings.rst. The read at fs_hot now costs 73.3 fJ (`make crossings
 CROSSING_BENCHES=energy JOBS=3`, commit e716acb), under the 80 fJ of the other 1.62 V corners.
 The standby transient at fast_cold now finishes, with a shunt that mends ngspice's operating point
-there, and the full array draws 5.9 nA (`signoff sim crossings/lisrf.toml standby --corner
-fast_cold -j 1`, commit 30daa77); `signoff sim` refuses that figure as one that seems to lack its unit prefix, which stays on the pending
-list as a tool item.
+there. The full array draws 5.9 nA at fast_cold and 2.8 nA at sf_cold, which meet both standby
+rows (`signoff sim crossings/lisrf.toml standby --corner fast_cold -j 1`, and the same at
+sf_cold, commit fd73929). These figures print below 0.01 uA, so the standby bench lists
+current_ua as printed, without which `signoff sim` refuses them as seeming to lack their unit
+prefix.
 
 Run times in the cba7dca run, on eight cores: the spec check of signoff/lisrf.toml 32 minutes, its
 faults check 1.4 minutes, and the whole CI run 35 minutes. The model bench takes about 2
@@ -202,9 +212,10 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 ## Open items
 
 signoff/pending lists every open item with its reason, and CI prints it. After the cba7dca run it
-holds the missed stretch row energy_ratio (0.605 against 0.6), two tool items (the crossing
-standby figures in nanoamperes that `signoff sim` refuses, and the pattern benches that cannot run
-on the schematic column) and the second read port, which is not built yet. Every other row of the
+holds the missed stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the
+real clock driver), one tool item (the pattern
+benches that cannot run on the schematic column) and the second read port, which is not built
+yet. Every other row of the
 specification is built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
 full-array rows come from the schematic, and the macro's area is not known.
 
