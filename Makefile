@@ -50,7 +50,11 @@ cells/baseline_bitcell.sch cells/baseline_bitcell.sym &: scripts/make_baseline_b
 GENERATED_NETLISTS := netlist/loads.spice netlist/array.spice netlist/lisrf.spice netlist/critical.spice
 GENERATED_BENCHES := bench/array.sp bench/address.sp bench/critical.sp bench/standby.sp
 
-netlists: $(GENERATED_NETLISTS) $(GENERATED_BENCHES)
+# the same for the two-read variant
+GENERATED_NETLISTS2R := netlist/periphery2r.spice netlist/array2r.spice netlist/lisrf2r.spice
+GENERATED_BENCHES2R := bench/dual_read2r.sp
+
+netlists: $(GENERATED_NETLISTS) $(GENERATED_BENCHES) $(GENERATED_NETLISTS2R) $(GENERATED_BENCHES2R)
 
 $(GENERATED_NETLISTS) &: scripts/make_netlists.py
 	$(PYTHON) scripts/make_netlists.py netlist
@@ -58,12 +62,20 @@ $(GENERATED_NETLISTS) &: scripts/make_netlists.py
 $(GENERATED_BENCHES) &: scripts/make_benches.py
 	$(PYTHON) scripts/make_benches.py bench
 
+$(GENERATED_NETLISTS2R) &: scripts/make_netlists2r.py scripts/make_netlists.py
+	$(PYTHON) scripts/make_netlists2r.py netlist
+
+$(GENERATED_BENCHES2R) &: scripts/make_benches2r.py scripts/make_benches.py scripts/make_netlists2r.py scripts/make_netlists.py
+	$(PYTHON) scripts/make_benches2r.py bench
+
 # rewrite every generated file from its script
 generate:
 	$(PYTHON) scripts/make_row_decoder.py
 	$(PYTHON) scripts/make_baseline_bitcell.py
 	$(PYTHON) scripts/make_netlists.py netlist
 	$(PYTHON) scripts/make_benches.py bench
+	$(PYTHON) scripts/make_netlists2r.py netlist
+	$(PYTHON) scripts/make_benches2r.py bench
 
 # full-array checkerboard at typical
 array: BENCH = array
