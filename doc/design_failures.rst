@@ -307,3 +307,32 @@ every read. REV_B now comes from a copy of the precharge gate and rises with pre
 the two changes keep VDDB where it was and save 2.5 fJ on VDD at typical. The first try took REV_B
 from PRE_B itself, which cut the precharge margin at fast_hot from 41 to 30 ps, so a minimum copy
 of the NAND gate drives it instead (43 ps).
+
+Unpowered periphery in the two-read variant
+-------------------------------------------
+
+The first periphery2r subcircuit had 101 ports with VDD last, and the dual-read bench read 9 of
+its 18 bits. ngspice-45 silently replaced the node VDD on that instance line by the value of the
+parameter vdd, because the node stood past the 100th position of the line and its name matched a
+.param. A plain resistor subcircuit shows the same: 100 nodes work, 101 fail, and only when such
+a parameter exists. VDD and VSS now come first in the port lists of periphery2r and array2r,
+whose instance lines are longer than 100 nodes, and the dual-read bench reads all 18 bits at
+every corner.
+
+Slow sense deck of the two-read variant
+---------------------------------------
+
+A copy of LISRF's sense deck on column2r took 170 s a run, so 90 mismatch samples would have
+taken about half an hour of CPU more than the variant's share of CI allows. Most of it was the
+trip-point sweep, whose every point costs about as much as an operating point. The deck now has
+a first precharge of 10 ns, a time step of 0.1 ns and a sweep in 4 mV steps down to 0.3 V, and
+takes about 40 s a run. Against a 20 ps step and a 1 mV sweep, V_low reads 1.6 mV low and the
+trip point 1.5 mV high at typical. Coarser settings were tried and dropped: a 0.5 ns step read
+V_low 37 mV low, and a 20 mV sweep step let Q jump at 1.17 V against a trip point of 0.96 V.
+
+Slow clock bench of the two-read variant
+----------------------------------------
+
+With a 50 ps step limit the variant's clock bench took 332 s at fast_hot, most of it in the flat
+phases. A limit of 0.25 ns moved its timing figures by 20 ps or less (precharge margin at
+fast_hot 0.169 against 0.161 ns) and takes about 95 s a corner.

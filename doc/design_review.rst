@@ -7,8 +7,9 @@ findings below are the cases that could be shown to fail. Each names the bench, 
 that now covers it. A second reading of the architecture added findings 12 and 13, and a review
 of the first circuit on the schematic, outside CI, added findings 14 to 19. A third reading, after
 the specification was signed off on the extracted column, added findings 20 to 23 for the
-bitline supply, the drawn macro and the second read port. Findings 21 to 23 concern parts that
-are not built yet, so their last column names the part that will cover them.
+bitline supply, the drawn macro and the second read port. A fourth reading, of the landed
+design and of the second port's rewritten plan, added findings 24 to 29. Where a finding concerns
+a part that is not built yet (the drawn macro), its last column names the part that will cover it.
 
 Nothing in the reading itself was simulated. The "covered by" column names what runs in the
 sign-off configuration, and the README's table of results gives the figure of each run.
@@ -189,7 +190,9 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - serious
      - The two read bitlines are separated by a VSS or VDD track. Until the variant's column is
        extracted, its benches carry coupling capacitors sized from the drawn LISRF column.
-     - the second read port's noise and sense rows, not built yet (signoff/pending)
+     - the variant's rows noise_margin_2r (port B discharging while port A holds its 1) and
+       sense_margin_2r (each high level read beside the other port discharging), with the
+       couplings of netlist/loads2r.spice in every variant bench
    * - 22
      - A macro row on a single first read at typical, slow and fast would miss the slow later
        reads at fs_cold, where both earlier read failures appeared.
@@ -197,7 +200,8 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - The macro's row writes the far-corner cell through the real clock route and reads it four
        times, worst of four, at slow_cold and fs_cold. The variant's access and sense rows run
        at every corner.
-     - the drawn macro's configuration and the second read port's rows, not built yet
+     - the drawn macro's configuration, not built yet; the variant's access_every_corner_2r at
+       every corner on the fourth of four reads, and its sense rows as finding 29 sets them
    * - 23
      - The drawn macro, more leaf configurations and the second port would take CI from about 50
        to an estimated 75 to 100 minutes.
@@ -206,3 +210,54 @@ sign-off configuration, and the README's table of results gives the figure of ea
        variant's every-corner function, full patterns as make targets, and each configuration's
        time measured before it lands.
      - the CI run's time, recorded in the README for every run
+   * - 24
+     - The pending list blamed the sign-off command for refusing the standby figures of 5.9 and
+       2.8 nA at fast_cold and sf_cold. The command refuses a figure that seems to lack its unit
+       prefix unless the bench lists it as printed, and says so, so the cold standby stood
+       unchecked.
+     - moderate
+     - The standby bench lists current_ua as printed. The two cold crossings were run again and
+       read 5.9 nA and 2.8 nA (doc/crossings.rst), and the row left the pending list.
+     - standby bench at fast_cold and sf_cold in the crossings configuration, outside CI
+   * - 25
+     - The baseline bench drove the LISRF column's PRE_B and REV_B from pulses that copied the
+       clock driver by hand, so a missed copy would compare the baseline with a read that the
+       macro never makes.
+     - moderate
+     - The baseline bench drives the LISRF column through the input latches, the clock driver and
+       the read decoder, as the energy bench does. Both reads became about 0.45 ns faster and the
+       baseline's read length was set again to 0.68 um for equal access (doc/baseline.rst).
+     - rows energy_ratio and baseline_equal_access
+   * - 26
+     - With one bitline supply for both ports, C_RBL taken as its charge over the swing counts both
+       bitlines, and the model's middle term doubles. The other port holding a 1 loads the
+       falling bitline through the direct coupling and is the slower access, which no row took.
+     - serious
+     - column2r has VDDBA and VDDBB, joined at the array. The access bench meters each port's
+       bitline supply in its own condition and takes the fourth read of each port in both
+       cases, the worse one as the figure.
+     - rows access_every_corner_2r and rbl_capacitance_2r; the model's agreement row comes with
+       the variant's model (signoff/pending)
+   * - 27
+     - Both ports' precharge devices on LISRF's PRE_B gate turn precharge off 50 to 180 ps later at
+       fast_hot, where LISRF has 43 ps of margin, and no variant row ran the clock bench.
+     - moderate
+     - clock_driver2r has a PRE_B gate of twice the widths, and the clock bench runs on the
+       variant with its PRE_B, REV_BA, REV_BB and 31-latch CLK_LATE loads.
+     - rows precharge_off_margin_2r and the variant's other clock rows at all five corners
+   * - 28
+     - Coupling capacitors added beside the RBL wire estimate would count the neighbour
+       capacitance twice and take RBL to about 18 fF, where the energy row has no margin left.
+     - moderate
+     - The couplings replace the neighbour part of the estimate. The rest of the RBL estimate is
+       3.9 fF to ground (netlist/loads2r.spice).
+     - rows rbl_capacitance_2r and energy_per_port
+   * - 29
+     - 30 samples at five corners of a sense deck a third larger than LISRF's would alone take 16
+       to 21 minutes of CI.
+     - serious
+     - One sense run covers both ports. 30 samples run at slow_cold, fs_cold and sf_hot, and
+       typical and fast_hot run nominal. The deck's first precharge, time step and trip sweep
+       were shortened to about 40 s a run (the margin reads about 1.6 mV high at typical against
+       a 20 ps step and 1 mV sweep).
+     - rows sense_margin_2r and sense_margin_2r_nominal, and the CI time in the README

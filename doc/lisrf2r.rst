@@ -1,0 +1,86 @@
+Two-read variant
+================
+
+lisrf2r is LISRF with a second read port on the same reduced-swing bitline scheme. It has one
+write port and two read ports, A and B, each with a read bitline, a read-source node, a footer
+and a sense-restore of its own in every column. Both ports may read any words in one cycle, the
+same word included, beside a write of a third word. A read of the word that is being written in
+the same cycle is undefined on either port, as it is in LISRF.
+
+The variant is built from LISRF's leaf cells. Only the bitcell and the clock driver change, and
+each has a file of its own (cells/bitcell2r.sch, cells/clock_driver2r.sch). LISRF's cells,
+netlists, benches and rows are not touched by it, and it is signed off in its own configuration,
+signoff/lisrf2r.toml, at LISRF's five corners.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - 10 MHz. High: both ports precharge and every wordline is off. Low: evaluation
+   * - REA, RAA[3:0]
+     - input
+     - Read enable and address of port A
+   * - REB, RAB[3:0]
+     - input
+     - Read enable and address of port B
+   * - WE, WA[3:0], D[15:0]
+     - input
+     - Write enable, write address and write data
+   * - QA[15:0], QB[15:0]
+     - output
+     - Read data of ports A and B, with LISRF's timing
+   * - VDD, VSS
+     - supply
+     - 1.8 V, from 1.62 to 1.98 V
+
+The inputs follow LISRF's timing: launch them on the rising edge of CLK and keep them stable
+from 2 ns before the falling edge until 3 ns after it. All 31 inputs pass latches on CLK_LATE.
+
+Circuit
+-------
+
+The bitcell (bitcell2r) is the LISRF bitcell with a second read stack, an RWLB access device in
+series with a read device gated by the storage node, from RBLB to VSB. Both read devices hang
+on the same storage node, so the write must flip it against two read gates. The stacks keep
+LISRF's 0.42/0.15 um devices, and the RBLB drain and VSB source are shared with the mirrored
+neighbour like port A's.
+
+The column (netlist/column2r.spice) holds 16 of these cells and, for each port, a precharge with
+its keeper on a bitline supply of its own (VDDBA, VDDBB), a footer with its own switch and FOOT,
+and a sense_restore. A read on one port therefore never cuts or resets the other port's read
+path, and each port's bitline energy can be metered apart. VDDBA and VDDBB are joined to VDD at
+the array.
+
+The clock driver (clock_driver2r) is LISRF's with three changes. PRE_B drives the precharge
+devices of both ports, so its NAND2 has twice the device widths. REV_BB is made from REB and the
+minimum copy of the precharge gate by a copy of REV_BA's gate and buffer, so both ports see the
+same timing. The CLK_LATE buffer is widened for 31 latches instead of 26.
+
+The top cell (netlist/lisrf2r.spice) places a second read decoder, a copy of the row_decoder,
+on RAB and REB, beside LISRF's read and write decoders.
+
+Wire estimates
+--------------
+
+The variant's column is not drawn yet, so its benches simulate the schematic column with wire
+estimates (netlist/loads2r.spice) as capacitors in the level above the column. RBLA and RBLB run
+side by side through the column, separated by a VSS track, and each has its own VS on its other
+side. Each bitline carries a coupling capacitor to its VS, one to the VSS track, and one
+directly to the other bitline, each as large as the largest RBL neighbour of the drawn LISRF
+column (RBL to VS, 1.76 fF in the column's extraction at commit 229a21f). These couplings take
+the place of the neighbour part of the RBL wire estimate. The rest of the estimate, 3.9 fF to
+ground, is the drawn column's RBL wiring without its two neighbours plus a third wordline
+crossing.
+
+Note that the direct coupling between the bitlines loads a falling bitline most when the other
+port holds its precharged level, so the access row takes the worse of the other port reading a
+1 and reading a 0, and the noise row and the high level of the sense row are taken with the
+other port discharging in the same cycle.
