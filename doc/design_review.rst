@@ -258,6 +258,7 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - serious
      - One sense run covers both ports. 30 samples run at slow_cold, fs_cold and sf_hot, and
        typical and fast_hot run nominal. The deck's first precharge, time step and trip sweep
-       were shortened to about 40 s a run (the margin reads about 1.6 mV high at typical against
-       a 20 ps step and 1 mV sweep).
+       were shortened to about 40 s a run. Against a 20 ps step and a 1 mV sweep, V_low reads
+       1.6 mV low and the trip point 1.5 mV high at typical, so the low-side margin reads about
+       3 mV high.
      - rows sense_margin_2r and sense_margin_2r_nominal, and the CI time in the README
