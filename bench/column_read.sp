@@ -55,7 +55,7 @@ rforce force rbl {rser}
 .control
 set num_threads=1
 save rbl vs q rwl15 rwl14 vcol i(vcol) i(vbit)
-tran 20p 300n
+tran 0.1n 300n
 write column_read.raw rbl vs q rwl15 rwl14
 
 * levels, speed and energy of the read of row 15

@@ -74,7 +74,7 @@ save v(clk) i(vread) i(vwrite)
 + v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
-tran 50p 2000n
+tran 0.2n 2000n
 
 let half = vdd / 2
 let low = 0.1 * vdd

@@ -60,7 +60,7 @@ set num_threads=1
 save rbl q vcol
 
 * read of 1, the higher of the two evaluated levels
-tran 20p 200n
+tran 0.1n 200n
 meas tran supply find v(vcol) at=1n
 meas tran rbl_one_first find v(rbl) at=99.9n
 meas tran rbl_one find v(rbl) at=199.9n
@@ -73,7 +73,7 @@ end
 * read of 0, the lower of the two
 alterparam one=0
 reset
-tran 20p 200n
+tran 0.1n 200n
 meas tran rbl_zero_first find v(rbl) at=99.9n
 meas tran rbl_zero find v(rbl) at=199.9n
 set high = "$&rbl_zero"
@@ -85,13 +85,14 @@ end
 * Sweep down from VDD: Q rises through VDD/2 at the trip point while the pull-down is
 * enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
 * no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
-* states from one sweep point to the next.
+* states from one sweep point to the next. Each sweep point costs about as much as an
+* operating point, so the sweep takes 2 mV steps and stops at 0.3 V, below every V_low.
 alterparam one=1
 alterparam rser=1
 alterparam sweep=1
 reset
 option noopiter
-dc vforce $volts 0 -0.001
+dc vforce $volts 0.3 -0.002
 let half=$volts/2
 meas dc q_half when v(q)=half rise=1
 set trip = "$&q_half"
