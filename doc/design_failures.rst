@@ -336,3 +336,17 @@ Slow clock bench of the two-read variant
 With a 50 ps step limit the variant's clock bench took 332 s at fast_hot, most of it in the flat
 phases. A limit of 0.25 ns moved its timing figures by 20 ps or less (precharge margin at
 fast_hot 0.169 against 0.161 ns) and takes about 95 s a corner.
+
+Bench time-outs in the sign-off
+-------------------------------
+
+The first CI run with the variant (commit 4d54a0c) ended in an error on signoff/lisrf.toml after
+89 minutes of its spec check, with no row missed: 48 of the 150 sense runs, the column_read run,
+all five decoder runs and the clock run at fast_hot had not finished within their minutes keys.
+On this machine, alone, one sense run took 201 s at slow_cold and the decoder bench 6.4 minutes
+at typical, and eight runs at once took about twice as long each, while the keys had been set on
+faster runs. The sense deck's trip sweep now takes 2 mV steps down to 0.3 V with a time step of
+0.1 ns (72 s a run, margin 375.27 against 375.53 mV at slow_cold), the decoder deck's time step
+is 0.2 ns (2.3 minutes, still no function error or missed measure), and the column_read deck's is
+0.1 ns (rbl_capacitance 13.96 fF). Every bench's minutes key was set again with room for eight
+runs at once.

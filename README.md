@@ -30,6 +30,22 @@ that is still selected. Reading a stored 1 discharges RBL and drives Q high.
 A read and a write of two different words can share a cycle, which is how a line buffer uses the
 file. A read of the word that is being written in the same cycle is undefined.
 
+lisrf2r is a variant with a second read port on the same bitline scheme, beside LISRF and built
+from its leaf cells (doc/lisrf2r.rst). Its bitcell has a second read stack on RWLB, RBLB and VSB,
+and each port of its column has a precharge and keeper on a bitline supply of its own, a footer
+with its own switch and a sense-restore. Both ports may read any words in one cycle, the same
+word included, beside a write of a third word. The variant is signed off in its own
+configuration, signoff/lisrf2r.toml, and LISRF's cells, netlists and rows do not depend on it.
+
+```
+ CLK --> clock_driver2r --CLK_LATE--> input_latch x31 <-- RAA REA RAB REB WA WE D[15:0]
+            |  PRE_B, REV_BA, REV_BB
+            |   read decoder A   read decoder B   write decoder    write_driver x16
+            |     RWLA[15:0]       RWLB[15:0]       WWL[15:0]        WBL WBLB
+            +--> column2r x16: 16 bitcell2r --RBLA--> precharge, footer, sense_restore --> QA[i]
+                                            --RBLB--> precharge, footer, sense_restore --> QB[i]
+```
+
 ## Results
 
 The datasheet, doc/datasheet.rst, is the user guide to the macro, with its timing, every row of
@@ -157,6 +173,35 @@ faults check 1.4 minutes, and the whole CI run 35 minutes. The model bench takes
 minutes a corner and the flow just under 2 minutes. Each bench's minutes key is set with room for a
 two-core machine.
 
+### Two-read variant
+
+Every row of signoff/lisrf2r.toml was met on the variant's schematic column, with the estimated
+wire loads and bitline couplings of netlist/loads2r.spice, in single-bench runs made with
+`signoff sim signoff/lisrf2r.toml BENCH --corner CORNER -j 1` at the commits named below. The
+variant is not drawn, so every figure here comes from the schematic. Its model rows
+(model_agreement_2r and the model's energy per port) are not built and stay on signoff/pending.
+
+| Row | Limit | Corner | Figure | Run |
+|---|---|---|---|---|
+| dual_read_function: bits read on both ports, different words, the same word and inverse data, beside writes of a third word | at least 18 | all five | 18 at every corner | dual_read2r, commit 8e0e3f5 |
+| dual_read_q_idle: Q high on an idle port or outside a read | 0 | all five | 0 | dual_read2r, commit 8e0e3f5 |
+| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.3 fJ (port A alone; port B alone 69.9, both 62.9 a port) | energy2r, commit a37589e |
+| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.78 ns (slow_cold); 1.33 typical, 0.82 fast_hot, 3.61 fs_cold, 1.49 sf_hot | access2r, commit a37589e |
+| q_hold_2r | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.16 ns (slow_cold) | access2r, commit a37589e |
+| precharge_overlap_2r | 0 ns | all five | 0 ns | access2r, commit a37589e |
+| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.7 fF | access2r, commit a37589e |
+| noise_margin_2r: port A's 15 unselected wordlines, port B discharging | at least 300 mV | fast_hot | 919 mV | noise2r, commit a37589e |
+| sense_margin_2r: both ports, 30 mismatch samples | at least 150 mV | sf_hot (run), slow_cold and fs_cold (CI only) | 262 mV worst of 30 at sf_hot | sense2r with `--samples 30 -j 2`, commit 4d5ede7 |
+| sense_margin_2r_nominal | at least 150 mV | typical, fast_hot | 443 and 529 mV | sense2r, commit 4d5ede7 |
+| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.377 ns (write) and 0.434 ns (read), latch close at most 1.36 ns | clock2r, commit 8e0e3f5 |
+| precharge_off_margin_2r | at least 0 ns | all five | 0.161 ns (fast_hot) | clock2r, commit 8e0e3f5 |
+
+The access is slower with the other port holding its precharged 1 than with it reading a 1 (3.78
+against 3.41 ns at slow_cold), because the direct coupling then loads the falling bitline. The
+ports read alike, since they are mirrors in the netlist. The planted fault, which feeds the
+second read decoder from the first port's latched address, took dual_read_function from 18 to 13
+bits at fs_cold in a patched copy; in the sign-off it runs at all five corners.
+
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice, Magic, Netgen, KLayout,
@@ -188,22 +233,25 @@ CORNER=fast_hot` runs one bench at one corner. These targets run outside CI:
 | `make flow-picture` | runs the flow and redraws doc/controller_layout.png |
 | `make datasheet RUN=build/signoff/lisrf` | types out the datasheet's tables and plots from a sign-off run |
 
+The variant's benches run the same way with its configuration, for example `make sim
+CONFIG=signoff/lisrf2r.toml BENCH=access2r CORNER=fs_cold`.
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols, netlisted into build/cells by `make cells` |
-| netlist/ | the column and the keeper-domino baseline column (hand-written SPICE), and the array, top cell, critical-path circuit and load estimates typed out by scripts/make_netlists.py |
+| netlist/ | the column and the keeper-domino baseline column (hand-written SPICE), and the array, top cell, critical-path circuit and load estimates typed out by scripts/make_netlists.py; the variant's column2r and its load estimates (loads2r.spice), and its periphery, array and top cell typed out by scripts/make_netlists2r.py |
 | layout/ | the Magic Tcl script that draws the bit column, and the script that pictures a layout (the column or the routed controller) |
-| bench/ | ngspice benches, the model and March testbenches and the march bench's script. array, address, critical and standby are typed out by scripts/make_benches.py |
+| bench/ | ngspice benches, the model and March testbenches and the march bench's script. array, address, critical and standby are typed out by scripts/make_benches.py. The variant's benches end in 2r, and dual_read2r is typed out by scripts/make_benches2r.py |
 | model/ | the timed SystemVerilog model of the macro |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's OpenROAD flow settings, constraints and script |
 | measure/ | Python energy and timing measurements that read ngspice raw files, run as bench post commands, and the model bench |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| signoff/ | the sign-off configurations (lisrf.toml of kind models, column.toml of kind analog for the drawn column), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (lisrf.toml of kind models, column.toml of kind analog for the drawn column, lisrf2r.toml of kind models for the two-read variant), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing, mismatch and energy-parts runs, outside CI |
-| doc/ | the datasheet, the model, controller and flow guides, the read energy and its design attempts, design review, design failures, the drawn column, the baseline, the crossings and the periphery guide |
+| doc/ | the datasheet, the model, controller and flow guides, the read energy and its design attempts, design review, design failures, the drawn column, the baseline, the crossings, the periphery guide and the two-read variant |
 | scripts/ | the generators of the decoder schematic, the baseline bitcell, the regular netlists and benches, and the datasheet's tables and plots |
 
 The row decoder schematic is generated by scripts/make_row_decoder.py, and the baseline's bitcell
@@ -211,13 +259,13 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 
 ## Open items
 
-signoff/pending lists every open item with its reason, and CI prints it. After the cba7dca run it
-holds the missed stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the
-real clock driver), one tool item (the pattern
-benches that cannot run on the schematic column) and the second read port, which is not built
-yet. Every other row of the
-specification is built and met, and the datasheet lists the same items. The periphery is not drawn, so its rows and the
-full-array rows come from the schematic, and the macro's area is not known.
+signoff/pending lists every open item with its reason, and CI prints it. It holds the missed
+stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the real clock driver),
+one tool item (the pattern benches that cannot run on the schematic column) and the two-read
+variant's timed model with its two rows, which are not built yet. Every other row of the
+specification is built and met, and the datasheet lists the same items. The periphery and the
+variant's column are not drawn, so the periphery rows, the full-array rows and every row of the
+variant come from the schematic, and the macro's area is not known.
 
 The column_read bench's one row is rbl_capacitance; its other figures are printed for design
 work. The stability and start-up rows of the sign-off do not apply: the macro has no feedback
