@@ -8,14 +8,15 @@ vcol vcol 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 * two reads of row 15, each a precharge and a 50 ns evaluation
+* The first precharge lasts 10 ns only, because RBL starts from the operating point.
 * VS keeps its charge from the first read, so the second read starts with less overdrive
 * on the stack. Only the values at time 0 matter to the DC sweep of the trip point.
-vclk clkin 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0)
-vpre prein 0 pwl(0 {vdd*sweep} 1.5n {vdd*sweep} 1.6n 0 50n 0 50.1n {vdd} 101.5n {vdd} 101.6n 0
-+ 150n 0 150.1n {vdd})
-vrev revin 0 pwl(0 {vdd*(1-sweep)} 50.2n {vdd*(1-sweep)} 50.3n 0 100.2n 0 100.3n {vdd}
-+ 150.2n {vdd} 150.3n 0)
-vr15 r15in 0 pwl(0 0 51.5n 0 51.6n {vdd} 100n {vdd} 100.1n 0 151.5n 0 151.6n {vdd})
+vclk clkin 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0)
+vpre prein 0 pwl(0 {vdd*sweep} 1.5n {vdd*sweep} 1.6n 0 10n 0 10.1n {vdd} 61.5n {vdd} 61.6n 0
++ 110n 0 110.1n {vdd})
+vrev revin 0 pwl(0 {vdd*(1-sweep)} 10.2n {vdd*(1-sweep)} 10.3n 0 60.2n 0 60.3n {vdd}
++ 110.2n {vdd} 110.3n 0)
+vr15 r15in 0 pwl(0 0 11.5n 0 11.6n {vdd} 60n {vdd} 60.1n 0 111.5n 0 111.6n {vdd})
 
 * drivers
 xbclk clkin 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
@@ -60,10 +61,10 @@ set num_threads=1
 save rbl q vcol
 
 * read of 1, the higher of the two evaluated levels
-tran 0.1n 200n
+tran 0.1n 160n
 meas tran supply find v(vcol) at=1n
-meas tran rbl_one_first find v(rbl) at=99.9n
-meas tran rbl_one find v(rbl) at=199.9n
+meas tran rbl_one_first find v(rbl) at=59.9n
+meas tran rbl_one find v(rbl) at=159.9n
 set volts = "$&supply"
 set low = "$&rbl_one"
 if rbl_one_first > rbl_one
@@ -73,9 +74,9 @@ end
 * read of 0, the lower of the two
 alterparam one=0
 reset
-tran 0.1n 200n
-meas tran rbl_zero_first find v(rbl) at=99.9n
-meas tran rbl_zero find v(rbl) at=199.9n
+tran 0.1n 160n
+meas tran rbl_zero_first find v(rbl) at=59.9n
+meas tran rbl_zero find v(rbl) at=159.9n
 set high = "$&rbl_zero"
 if rbl_zero_first < rbl_zero
   set high = "$&rbl_zero_first"
@@ -86,13 +87,15 @@ end
 * enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
 * no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
 * states from one sweep point to the next. Each sweep point costs about as much as an
-* operating point, so the sweep takes 2 mV steps and stops at 0.3 V, below every V_low.
+* operating point, so the sweep takes 4 mV steps and stops at 0.5 V. A trip point below 0.5 V
+* would stand within 150 mV of V_low (about 0.5 V), and the measure then finds no crossing
+* and fails.
 alterparam one=1
 alterparam rser=1
 alterparam sweep=1
 reset
 option noopiter
-dc vforce $volts 0.3 -0.002
+dc vforce $volts 0.5 -0.004
 let half=$volts/2
 meas dc q_half when v(q)=half rise=1
 set trip = "$&q_half"

@@ -345,8 +345,10 @@ The first CI run with the variant (commit 4d54a0c) ended in an error on signoff/
 all five decoder runs and the clock run at fast_hot had not finished within their minutes keys.
 On this machine, alone, one sense run took 201 s at slow_cold and the decoder bench 6.4 minutes
 at typical, and eight runs at once took about twice as long each, while the keys had been set on
-faster runs. The sense deck's trip sweep now takes 2 mV steps down to 0.3 V with a time step of
-0.1 ns (72 s a run, margin 375.27 against 375.53 mV at slow_cold), the decoder deck's time step
+faster runs. The sense deck's first precharge now lasts 10 ns, its time step is 0.1 ns and its
+trip sweep takes 4 mV steps down to 0.5 V, which takes a run from 201 s to 52 s at slow_cold
+(nominal margin 376.92 against 375.53 mV, the trip point reading 1.6 mV high; at typical 464.96
+mV and at fast_hot 579.39 mV, commit 6f81e93 with the deck changed). The decoder deck's time step
 is 0.2 ns (2.3 minutes, still no function error or missed measure), and the column_read deck's is
 0.1 ns (rbl_capacitance 13.96 fF). Every bench's minutes key was set again with room for eight
 runs at once.
