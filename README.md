@@ -169,9 +169,17 @@ current_ua as printed, without which `signoff sim` refuses them as seeming to la
 prefix.
 
 Run times in the cba7dca run, on eight cores: the spec check of signoff/lisrf.toml 32 minutes, its
-faults check 1.4 minutes, and the whole CI run 35 minutes. The model bench takes about 2
-minutes a corner and the flow just under 2 minutes. Each bench's minutes key is set with room for a
-two-core machine.
+faults check 1.4 minutes, and the whole CI run 35 minutes. On the machine of the two-read work the
+same decks ran about twice as long. A CI run of commit 4d54a0c ended in an error on
+signoff/lisrf.toml after 89 minutes of its spec check, with no row missed: 48 of the 150 sense
+runs, the column_read run, the five decoder runs and the clock run at fast_hot had not finished
+within their minutes keys (doc/design_failures.rst). The sense, decoder and column_read decks were
+shortened and every minutes key set again from runs on that machine. The sense deck's nominal
+margin at slow_cold moved from 375.53 to 376.92 mV with it (`signoff sim signoff/lisrf.toml sense
+--corner slow_cold --samples 0 -j 1`, before and after). The LISRF table above keeps the
+cba7dca figures, which came from the earlier decks. A CI run on a fresh clone of commit 52b080c,
+with these decks and the variant, was started but had not finished when this README was written,
+so the variant's CI time and the whole run's time on this machine are not recorded yet.
 
 ### Two-read variant
 
