@@ -207,22 +207,27 @@ def critical_node(row, bit):
     return None
 
 
-def transient_pattern_bench(title, pattern, real_bits, power, node_of=array_node):
-    stop = len(pattern.cycles) * PERIOD_NS
-    lines = common(title)
-    lines.append("")
-    lines += input_sources(pattern)
-    lines += initial_state(pattern, node_of)
-    lines += [
+def pattern_run(stop, saved):
+    """The transient of a pattern bench and the start of its control block."""
+    return [
         "",
         f".tran {STEP_NS}n {stop}n 0 1n",
         ".csparam vdd={vdd}",
         "",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(f"q{bit}" for bit in range(BITS)) + " i(vdd)",
+        "save " + " ".join(saved),
         "run",
     ]
+
+
+def transient_pattern_bench(title, pattern, real_bits, power, node_of=array_node):
+    stop = len(pattern.cycles) * PERIOD_NS
+    lines = common(title)
+    lines.append("")
+    lines += input_sources(pattern)
+    lines += initial_state(pattern, node_of)
+    lines += pattern_run(stop, [f"q{bit}" for bit in range(BITS)] + ["i(vdd)"])
     if power:
         lines += [
             "",

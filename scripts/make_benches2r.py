@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-from make_benches import IDLE_FROM_NS, MASK, PERIOD_NS, SAMPLE_BEFORE_NS, STEP_NS, pwl
+from make_benches import IDLE_FROM_NS, MASK, PERIOD_NS, SAMPLE_BEFORE_NS, STEP_NS, pattern_run, pwl
 from make_netlists import ADDRESS_BITS, BITS, ROWS, names
 from make_netlists2r import COUPLING_NOTE, column_wires, row_wires
 
@@ -208,15 +208,8 @@ def dual_read_bench(pattern):
     lines.append("")
     lines += input_sources(pattern)
     lines += initial_state(pattern)
+    lines += pattern_run(stop, ["qa", "qb"])
     lines += [
-        "",
-        f".tran {STEP_NS}n {stop}n 0 1n",
-        ".csparam vdd={vdd}",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save qa qb",
-        "run",
         "",
         f"* sample Q on a uniform grid; {reads} bits are read",
         "linearize qa qb",
