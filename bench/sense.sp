@@ -1,7 +1,7 @@
 * LISRF column sense margin
 
 .include $ROOT/netlist/loads.spice
-.param rser=1e12 sweep=0 one=1
+.param rser=1e12 one=1
 
 * supplies
 vcol vcol 0 {vdd}
@@ -10,11 +10,11 @@ vdrv vdrv 0 {vdd}
 * two reads of row 15, each a precharge and a 50 ns evaluation
 * The first precharge lasts 10 ns only, because RBL starts from the operating point.
 * VS keeps its charge from the first read, so the second read starts with less overdrive
-* on the stack. Only the values at time 0 matter to the DC sweep of the trip point.
+* on the stack.
 vclk clkin 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0)
-vpre prein 0 pwl(0 {vdd*sweep} 1.5n {vdd*sweep} 1.6n 0 10n 0 10.1n {vdd} 61.5n {vdd} 61.6n 0
+vpre prein 0 pwl(0 0 10n 0 10.1n {vdd} 61.5n {vdd} 61.6n 0
 + 110n 0 110.1n {vdd})
-vrev revin 0 pwl(0 {vdd*(1-sweep)} 10.2n {vdd*(1-sweep)} 10.3n 0 60.2n 0 60.3n {vdd}
+vrev revin 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 60.2n 0 60.3n {vdd}
 + 110.2n {vdd} 110.3n 0)
 vr15 r15in 0 pwl(0 0 11.5n 0 11.6n {vdd} 60n {vdd} 60.1n 0 111.5n 0 111.6n {vdd})
 
@@ -42,7 +42,7 @@ xg15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6.3 nf=15 ad=0.9135 as=0.9135 
 xff clk q 0 0 vdrv vdrv qff sky130_fd_sc_hd__dfxtp_1
 
 * trip point source, cut off by rser during the transients
-vforce force 0 {vdd}
+vforce force 0 pwl(0 {vdd} 1u {vdd})
 rforce force rbl {rser}
 
 * read of 1 (one=1): row 15 holds 1, the rest 0; read of 0 (one=0): the reverse
@@ -82,22 +82,25 @@ if rbl_zero_first < rbl_zero
   set high = "$&rbl_zero_first"
 end
 
-* trip point: RBL forced through 1 ohm, header on
-* Sweep down from VDD: Q rises through VDD/2 at the trip point while the pull-down is
-* enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
-* no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
-* states from one sweep point to the next. Each sweep point costs about as much as an
-* operating point, so the sweep takes 4 mV steps and stops at 0.5 V. A trip point below 0.5 V
-* would stand within 150 mV of V_low (about 0.5 V), and the measure then finds no crossing
-* and fails.
+* trip point: RBL forced through 1 ohm, precharge off, header on, no row read, and RBL
+* ramped down from VDD to 0.5 V over 10 us. Q rises through VDD/2 at the trip point while
+* the pull-down is enabled; once Q is high the footer switch opens and Q is held, so the ramp
+* runs downwards only. Near the trip point the high-skewed inverter's output current is small
+* and Q lags the ramp: a 400 ns ramp read the trip point 16 mV low at slow_cold, a 10 us ramp
+* 0.3 mV low against a DC sweep in 4 mV steps, at about a quarter of the sweep's cost.
+* A trip point below 0.5 V would stand within 150 mV of V_low (about 0.5 V), and the measure
+* then finds no crossing and fails.
 alterparam one=1
 alterparam rser=1
-alterparam sweep=1
 reset
-option noopiter
-dc vforce $volts 0.5 -0.004
+alter @vclk[pwl] = [ 0 $volts 20u $volts ]
+alter @vpre[pwl] = [ 0 $volts 20u $volts ]
+alter @vrev[pwl] = [ 0 0 20u 0 ]
+alter @vr15[pwl] = [ 0 0 20u 0 ]
+alter @vforce[pwl] = [ 0 $volts 10n $volts 10010n 0.5 ]
+tran 5n 10010n 0 10n
 let half=$volts/2
-meas dc q_half when v(q)=half rise=1
+meas tran q_half find v(force) when v(q)=half rise=1
 set trip = "$&q_half"
 
 setplot const

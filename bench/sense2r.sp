@@ -2,7 +2,7 @@
 
 .include $ROOT/netlist/loads.spice
 .include $ROOT/netlist/loads2r.spice
-.param rser=1e12 sweep=0 one=1 a15=1 b15=1 a14=0 b14=0
+.param rser=1e12 one=1 a15=1 b15=1 a14=0 b14=0
 
 * supplies
 vcol vcol 0 {vdd}
@@ -11,11 +11,11 @@ vdrv vdrv 0 {vdd}
 * two reads, each a precharge and a 50 ns evaluation
 * The first precharge lasts 10 ns only, because the bitlines start from the operating point.
 * VS keeps its charge from the first read, so the second read starts with less overdrive
-* on the stack. Only the values at time 0 matter to the DC sweep of the trip points.
+* on the stack.
 vclk clkin 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd} 110n {vdd} 110.1n 0)
-vpre prein 0 pwl(0 {vdd*sweep} 1.5n {vdd*sweep} 1.6n 0 10n 0 10.1n {vdd} 61.5n {vdd} 61.6n 0
+vpre prein 0 pwl(0 0 10n 0 10.1n {vdd} 61.5n {vdd} 61.6n 0
 + 110n 0 110.1n {vdd})
-vrev revin 0 pwl(0 {vdd*(1-sweep)} 10.2n {vdd*(1-sweep)} 10.3n 0 60.2n 0 60.3n {vdd}
+vrev revin 0 pwl(0 {vdd} 10.2n {vdd} 10.3n 0 60.2n 0 60.3n {vdd}
 + 110.2n {vdd} 110.3n 0)
 
 * wordlines that the selection parameters turn on
@@ -73,7 +73,7 @@ xff_a clk qa 0 0 vdrv vdrv qff_a sky130_fd_sc_hd__dfxtp_1
 xff_b clk qb 0 0 vdrv vdrv qff_b sky130_fd_sc_hd__dfxtp_1
 
 * trip point source on both bitlines, cut off by rser during the transients
-vforce force 0 {vdd}
+vforce force 0 pwl(0 {vdd} 1u {vdd})
 rforce_a force rbla {rser}
 rforce_b force rblb {rser}
 
@@ -128,23 +128,28 @@ meas tran zero_b find v(rblb) at=159.9n
 let high_b=min(zero_b_first, zero_b)
 set high_b = "$&high_b"
 
-* trip points: both bitlines forced through 1 ohm, headers on
-* Sweep down from VDD: Q rises through VDD/2 at the trip point while the pull-down is
-* enabled. Once Q is high the footer switch opens and Q is held, so an upward sweep finds
-* no trip point. Without noopiter, ngspice in HSPICE mode lets Q jump between its two held
-* states from one sweep point to the next. Each sweep point costs as much as an operating
-* point, so the sweep takes 4 mV steps and stops at 0.3 V, below every V_low. Steps of
-* 20 mV let Q jump early.
+* trip points: both bitlines forced through 1 ohm, precharge off, headers on, no row read,
+* and the bitlines ramped down from VDD to 0.3 V, below every V_low, over 10 us. Q rises
+* through VDD/2 at the trip point while the pull-down is enabled; once Q is high the footer
+* switch opens and Q is held, so the ramp runs downwards only. Q lags the ramp where the
+* high-skewed inverter's output current is small: on LISRF's column at slow_cold a 10 us ramp
+* read the trip point 0.3 mV low against a DC sweep in 4 mV steps, a 400 ns ramp 16 mV low.
 alterparam one=1
 alterparam a14=0
 alterparam rser=1
-alterparam sweep=1
 reset
-option noopiter
-dc vforce $volts 0.3 -0.004
+alter @vclk[pwl] = [ 0 $volts 20u $volts ]
+alter @vpre[pwl] = [ 0 $volts 20u $volts ]
+alter @vrev[pwl] = [ 0 0 20u 0 ]
+alter @vrwla15[pwl] = [ 0 0 20u 0 ]
+alter @vrwlb15[pwl] = [ 0 0 20u 0 ]
+alter @vrwla14[pwl] = [ 0 0 20u 0 ]
+alter @vrwlb14[pwl] = [ 0 0 20u 0 ]
+alter @vforce[pwl] = [ 0 $volts 10n $volts 10010n 0.3 ]
+tran 5n 10010n 0 10n
 let half=$volts/2
-meas dc qa_half when v(qa)=half rise=1
-meas dc qb_half when v(qb)=half rise=1
+meas tran qa_half find v(force) when v(qa)=half rise=1
+meas tran qb_half find v(force) when v(qb)=half rise=1
 set trip_a = "$&qa_half"
 set trip_b = "$&qb_half"
 

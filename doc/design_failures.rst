@@ -352,3 +352,27 @@ mV and at fast_hot 579.39 mV, commit 6f81e93 with the deck changed). The decoder
 is 0.2 ns (2.3 minutes, still no function error or missed measure), and the column_read deck's is
 0.1 ns (rbl_capacitance 13.96 fF). Every bench's minutes key was set again with room for eight
 runs at once.
+
+The sign-off's second overrun, and a trip sweep of operating points
+---------------------------------------------------------------------
+
+The CI run of commit 0ad9a3e failed after 74 minutes, before signoff/lisrf2r.toml started: the
+spec check of signoff/lisrf.toml failed, and its faults check then refused the keeper-switch
+fault because spec:model_energy had failed without the fault too. Only the tail of that run's
+output was read, which does not name the other failed rows. Alone on this machine the model
+bench takes 3.2 minutes at typical and meets model_energy (68.3 fJ, `signoff sim
+signoff/lisrf.toml model --corner typical -j 1`); its key was 10 minutes, the sense runs of the
+interrupted CI run of 52b080c took 60 to 140 s each against 19 s alone, and the five critical
+runs 22 to 24 minutes each against a key of 25, so time-outs under load are the likely cause.
+Cause: the decks cost more CPU than eight cores give in the time. The sense deck's trip sweep
+spent 11 of a run's 19 s in 326 DC points, each a full gmin-stepping operating point because of
+noopiter, and the full-array benches solved the whole array with ngspice's default sparse
+solver at a 1 ns step limit through 100 ns cycles.
+Fix: the sense decks (LISRF and the variant) take the trip point from a 10 us downward ramp of
+the forced bitline with the controls held (0.3 mV below the DC sweep's at slow_cold, at a quarter
+of its cost; nominal margin at slow_cold 375.13 against 376.92 mV; a run 12.5 s against 52 s);
+the array, address, critical and dual-read benches use KLU and a 5 ns step limit (array at
+typical 8.9 against about 28 minutes, all 256 bits and no Q idle error, array power 23.87 uW;
+critical at typical 258 against 560 s, the same bits_correct and q_idle_errors; dual_read2r at
+slow_cold 59 s, 18 bits). The model bench's key is now 15 minutes, the array and address keys
+40, each about four times the bench's time alone.

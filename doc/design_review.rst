@@ -257,8 +257,9 @@ sign-off configuration, and the README's table of results gives the figure of ea
        to 21 minutes of CI.
      - serious
      - One sense run covers both ports. 30 samples run at slow_cold, fs_cold and sf_hot, and
-       typical and fast_hot run nominal. The deck's first precharge, time step and trip sweep
-       were shortened to about 40 s a run. Against a 20 ps step and a 1 mV sweep, V_low reads
-       1.6 mV low and the trip point 1.5 mV high at typical, so the low-side margin reads about
-       3 mV high.
+       typical and fast_hot run nominal. The deck's first precharge and time step were
+       shortened, and its trip point now comes from a 10 us downward ramp rather than a DC
+       sweep, about 23 s a run at sf_hot alone. Against a 20 ps step, V_low reads 1.6 mV low at
+       typical; on LISRF's column the ramp reads the trip point 0.3 mV below a DC sweep in 4 mV
+       steps.
      - rows sense_margin_2r and sense_margin_2r_nominal, and the CI time in the README

@@ -211,7 +211,11 @@ def pattern_run(stop, saved):
     """The transient of a pattern bench and the start of its control block."""
     return [
         "",
-        f".tran {STEP_NS}n {stop}n 0 1n",
+        "* KLU, ngspice's sparse solver for large circuits, and time steps of at most 5 ns in the",
+        "* quiet part of each cycle: on the critical bench at typical the run took 258 s against",
+        "* 560 s with the default solver and a 1 ns limit, with the same bits_correct and q_idle_errors.",
+        ".option klu",
+        f".tran {STEP_NS}n {stop}n 0 5n",
         ".csparam vdd={vdd}",
         "",
         ".control",
