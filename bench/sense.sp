@@ -82,20 +82,22 @@ if rbl_zero_first < rbl_zero
   set high = "$&rbl_zero_first"
 end
 
-* trip point: RBL forced through 1 ohm, precharge off, header on, no row read, and RBL
-* ramped down from VDD to 0.5 V over 10 us. Q rises through VDD/2 at the trip point while
-* the pull-down is enabled; once Q is high the footer switch opens and Q is held, so the ramp
-* runs downwards only. Near the trip point the high-skewed inverter's output current is small
-* and Q lags the ramp: a 400 ns ramp read the trip point 16 mV low at slow_cold, a 10 us ramp
-* 0.3 mV low against a DC sweep in 4 mV steps, at about a quarter of the sweep's cost.
-* A trip point below 0.5 V would stand within 150 mV of V_low (about 0.5 V), and the measure
-* then finds no crossing and fails.
+* trip point: RBL forced through 1 ohm, precharge off, no row read, the header off for the
+* first 5 ns and on after, and RBL ramped down from VDD to 0.5 V over 10 us. With the header
+* off at time 0 the footer is grounded and the operating point holds Q low; with the header on
+* from the start it held Q high in 6 of 150 samples, and the ramp then found no trip point.
+* Q rises through VDD/2 at the trip point while the pull-down is enabled; once Q is high the
+* footer switch opens and Q is held, so the ramp runs downwards only. Near the trip point the
+* high-skewed inverter's output current is small and Q lags the ramp: a 400 ns ramp read the
+* trip point 16 mV low at slow_cold, a 10 us ramp 0.3 mV low against a DC sweep in 4 mV
+* steps, at about a quarter of the sweep's cost. A trip point below 0.5 V would stand within
+* 150 mV of V_low (about 0.5 V), and the measure then finds no crossing and fails.
 alterparam one=1
 alterparam rser=1
 reset
 alter @vclk[pwl] = [ 0 $volts 20u $volts ]
 alter @vpre[pwl] = [ 0 $volts 20u $volts ]
-alter @vrev[pwl] = [ 0 0 20u 0 ]
+alter @vrev[pwl] = [ 0 $volts 5n $volts 5.1n 0 20u 0 ]
 alter @vr15[pwl] = [ 0 0 20u 0 ]
 alter @vforce[pwl] = [ 0 $volts 10n $volts 10010n 0.5 ]
 tran 5n 10010n 0 10n

@@ -128,7 +128,8 @@ meas tran zero_b find v(rblb) at=159.9n
 let high_b=min(zero_b_first, zero_b)
 set high_b = "$&high_b"
 
-* trip points: both bitlines forced through 1 ohm, precharge off, headers on, no row read,
+* trip points: both bitlines forced through 1 ohm, precharge off, no row read, the headers
+* off for the first 5 ns (footers grounded, so the operating point holds Q low) and on after,
 * and the bitlines ramped down from VDD to 0.3 V, below every V_low, over 10 us. Q rises
 * through VDD/2 at the trip point while the pull-down is enabled; once Q is high the footer
 * switch opens and Q is held, so the ramp runs downwards only. Q lags the ramp where the
@@ -140,7 +141,7 @@ alterparam rser=1
 reset
 alter @vclk[pwl] = [ 0 $volts 20u $volts ]
 alter @vpre[pwl] = [ 0 $volts 20u $volts ]
-alter @vrev[pwl] = [ 0 0 20u 0 ]
+alter @vrev[pwl] = [ 0 $volts 5n $volts 5.1n 0 20u 0 ]
 alter @vrwla15[pwl] = [ 0 0 20u 0 ]
 alter @vrwlb15[pwl] = [ 0 0 20u 0 ]
 alter @vrwla14[pwl] = [ 0 0 20u 0 ]

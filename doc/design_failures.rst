@@ -376,3 +376,12 @@ typical 8.9 against about 28 minutes, all 256 bits and no Q idle error, array po
 critical at typical 258 against 560 s, the same bits_correct and q_idle_errors; dual_read2r at
 slow_cold 59 s, 18 bits). The model bench's key is now 15 minutes, the array and address keys
 40, each about four times the bench's time alone.
+
+The first CI run with the ramp (commit 686c12f) failed sense_margin_every_corner: 6 of its 150
+runs (five at typical, one at sf_hot) found no trip point. Cause: with the header on from time
+0, the operating point held Q high, the state that the open footer switch keeps, so Q never
+rose during the ramp. Fix: the header is off for the first 5 ns of the ramp run, which grounds
+the footer and gives an operating point with Q low, as the read cycle does before it evaluates.
+The six runs then gave 339 to 521 mV, and two runs that had passed moved by 0.3 mV or less.
+The same run took 21 minutes for the spec check of signoff/lisrf.toml (array 13.5 minutes,
+sense runs 13.5 s on average, critical 4.3 to 5 minutes, model 3.7 to 4.3 minutes each).
