@@ -204,7 +204,7 @@ Results
 -------
 
 Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
-cba7dca, which ended in SIGNOFF PASS for signoff/lisrf.toml and signoff/column.toml. The source
+435d993, which ended in SIGNOFF PASS for signoff/column.toml and signoff/lisrf.toml. The source
 column says what the bench simulates. "Extracted column" means the column drawn in Magic and
 extracted with capacitance, inside schematic drivers and loads. "Schematic" means transistor
 netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
@@ -213,7 +213,7 @@ holds. The table is typed out from the run's own table by ``make datasheet``.
 
 .. include:: datasheet_rows.rst
 
-energy_ratio is a stretch row, which is printed and gates nothing. It is missed by 0.005 (see
+energy_ratio is a stretch row, which is printed and gates nothing. It is missed by 0.004 (see
 Baseline below).
 
 Access time and read energy at every corner
@@ -284,18 +284,14 @@ Baseline
 The keeper-domino baseline (doc/baseline.rst) is a conventional column built from the LISRF
 bitcell, with its read sources on ground, lengthened read devices that give it the LISRF access
 time at typical, and a keeper at a ratio of 0.2. Its precharge and keeper draw from a bitline
-supply of their own, as in the LISRF column. In the sign-off run above it read in 1.68 ns, as
-the LISRF column did in the same bench (+0.2 %), and the LISRF column's bitline supply used
-0.605 of the baseline's precharge and keeper energy (33.2 fJ against 54.9 fJ).
-
-The bench now drives the LISRF column from the input latches, the clock driver and the read
-decoder, and the baseline from the same PRE_B and RWL15, with its read length set again to
-0.68 um for equal access. At typical both read in 1.21 ns (+0.3 %), and the ratio is 0.604
-(33.0 fJ against 54.7 fJ), so the stretch goal of 0.6 is missed by 0.004. On the whole column
-supplies the ratio is 0.760 (57.3 fJ against 75.4 fJ), because the read-path cut-off that saves
-energy on VDDB spends most of it on VDD (see "Read energy"). These figures are from ``signoff
-sim signoff/lisrf.toml baseline --corner typical -j 1`` on commit a494a66, with the LISRF column
-extracted and the baseline a schematic, and not from a sign-off run.
+supply of their own, as in the LISRF column. The bench drives the LISRF column from the input
+latches, the clock driver and the read decoder, and the baseline from the same PRE_B and RWL15,
+with the baseline's read length set to 0.68 um for equal access. In the sign-off run above both
+read in 1.21 ns at typical (+0.3 %), and the LISRF column's bitline supply used 0.604 of the
+baseline's precharge and keeper energy (33.0 fJ against 54.7 fJ), so the stretch goal of 0.6 is
+missed by 0.004. On the whole column supplies the ratio is 0.760 (57.3 fJ against 75.4 fJ),
+because the read-path cut-off that saves energy on VDDB spends most of it on VDD (see "Read
+energy"). The LISRF column is extracted there and the baseline is a schematic.
 
 Self-test controller
 --------------------

@@ -61,14 +61,13 @@ areas and estimated wire loads). The model rows come from model/lisrf.sv in Icar
 parameters that the model bench measures on the extracted column at the same corner, and the
 flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit cba7dca. `signoff run signoff/column.toml`
-ended in SIGNOFF PASS, and `signoff run signoff/lisrf.toml` in SIGNOFF PASS as well, with 40 of 40
-spec items and 3 of 3 faults passed; the stretch row energy_ratio was printed as missed, which
-gates nothing. Its report is build/signoff/lisrf/report.json. `signoff` labels every kind-models
+The sign-off run is `.ci/run` on a fresh clone of commit 435d993. `signoff run signoff/column.toml`
+ended in SIGNOFF PASS, `signoff run signoff/lisrf.toml` in SIGNOFF PASS with 40 of 40 spec items
+and 3 of 3 faults passed, and `signoff run signoff/lisrf2r.toml` in SIGNOFF PASS with 16 of 16
+spec items and 1 of 1 fault; the stretch row energy_ratio was printed as missed, which gates
+nothing. Its reports are build/signoff/NAME/report.json. `signoff` labels every kind-models
 figure "on the schematic"; the run decks of the access, energy, noise, sense, baseline,
-column_read and model benches hold the column extracted by Magic. The commits after cba7dca
-change only the documents, the datasheet's plots and one docstring; a second `.ci/run` on a fresh
-clone of commit 52bf9cd passed as well, with the same verdicts and figures, in 35 minutes.
+column_read and model benches hold the column extracted by Magic.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -77,11 +76,11 @@ clone of commit 52bf9cd passed as well, with the same verdicts and figures, in 3
 | read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 68.3 fJ (32.8 fJ of it on VDDB) | extracted column |
 | read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 3.30 ns | extracted column |
 | noise_margin: DC on 15 unselected read wordlines | at least 300 mV | fast_hot | 911 mV | extracted column |
-| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 299 mV | extracted column |
+| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 298 mV | extracted column |
 | standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 0.99 uA | schematic (array as transistors, columns extracted) |
 | array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 23.9 uW | schematic (array as transistors, columns extracted) |
 | model_agreement: model access time against the access circuit | at most 15% | all five | 5.23% (fs_cold); 0.64 typical, 4.04 slow_cold, 0.80 fast_hot, 0.46 sf_hot | model against extracted column |
-| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.605 (33.2 against 54.9 fJ), missed | LISRF extracted column, baseline schematic |
+| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.604 (33.0 against 54.7 fJ), missed | LISRF extracted column, baseline schematic |
 | march_bench: failures of the controller's self-checking bench around the model | 0 | one run | 0 (24 of 26 injected faults detected, 2 listed misses) | model and controller in Icarus |
 | reset_test: controller outputs X or Z after reset | 0 | one run | 0 | controller and its Yosys netlist in Icarus |
 | flow_violations: routing, antenna, slew, capacitance and fanout violations | 0 | slow and fast Liberty | 0 | routed controller |
@@ -93,11 +92,11 @@ The project adds rows of its own, all met in the same run:
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
 | model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 68.3 fJ | model, from the energy bench's circuit on the extracted column |
-| sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 282 mV (sf_hot); worst elsewhere 299 (slow_cold), 347 (fs_cold), 382 (typical), 476 (fast_hot) | extracted column |
+| sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 282 mV (sf_hot); worst elsewhere 298 (slow_cold), 347 (fs_cold), 382 (typical), 467 (fast_hot) | extracted column |
 | read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 3.30 ns (slow_cold) | extracted column |
 | read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 51.8, 60.0 and 55.5 fJ | extracted column |
 | rbl_capacitance: precharge charge over the swing | at most 18 fF | typical | 14.0 fF | extracted column |
-| baseline_equal_access: baseline against LISRF access | within 5% | typical | +0.2% | LISRF extracted column, baseline schematic |
+| baseline_equal_access: baseline against LISRF access | within 5% | typical | +0.3% | LISRF extracted column, baseline schematic |
 | distinct_words: 16 different words written, then read beside 15 writes | at least 256 bits | typical | 256 | schematic (columns extracted) |
 | array_q_idle, address_q_idle, critical_q_idle: Q rising in a cycle without a read | 0 | typical, and all five for critical | 0 | schematic (columns extracted) |
 | q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.14 ns (slow_cold) | extracted column |
@@ -129,21 +128,14 @@ footer of 8/0.5, one of 30 mismatch samples read in 13.3 ns at fs_cold, and the 
 brings the worst of 30 to 4.6 ns there and 4.6 ns at slow_cold (`make mismatch JOBS=4`, commit
 e716acb; doc/crossings.rst).
 
-The keeper-domino baseline (doc/baseline.rst) reads in 1.68 ns, as LISRF does at typical
-(+0.2 %). The LISRF column's bitline supply VDDB uses 0.605 of the baseline's precharge and
-keeper energy (33.2 fJ against 54.9 fJ), so the stretch limit of 0.6 is missed by 0.005, after
-three recorded design attempts and two later fixes (doc/energy.rst). On the whole column
-supplies the ratio is 0.776 (58.4 fJ against 75.3 fJ), because the read-path cut-off that saves
-energy on VDDB spends most of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95
-on the whole column.
-
-The baseline bench has since been changed to drive the LISRF column from the input latches, the
-clock driver and the read decoder, with the baseline on the same PRE_B and RWL15, and the
-baseline's read length was set again for equal access (0.68 um). With it both columns read in
-1.21 ns at typical (+0.3 %), and energy_ratio is 0.604 (33.0 fJ against 54.7 fJ), so the
-stretch limit is missed by 0.004, and the whole-column ratio is 0.760 (57.3 fJ against 75.4 fJ)
-(`signoff sim signoff/lisrf.toml baseline --corner typical -j 1`, commit a494a66). CI has not
-been run on that bench, so the table above still gives the cba7dca figures.
+The keeper-domino baseline (doc/baseline.rst) is driven, like the LISRF column beside it, from
+the input latches, the clock driver and the read decoder, on the same PRE_B and RWL15, with its
+read length set for equal access (0.68 um). Both read in 1.21 ns at typical (+0.3 %). The LISRF
+column's bitline supply VDDB uses 0.604 of the baseline's precharge and keeper energy (33.0 fJ
+against 54.7 fJ), so the stretch limit of 0.6 is missed by 0.004, after three recorded design
+attempts and two later fixes (doc/energy.rst). On the whole column supplies the ratio is 0.760
+(57.3 fJ against 75.4 fJ), because the read-path cut-off that saves energy on VDDB spends most
+of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95 on the whole column.
 
 The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
 injects into the model's outputs, each with the right failing address. The two misses are
@@ -168,47 +160,55 @@ sf_cold, commit fd73929). These figures print below 0.01 uA, so the standby benc
 current_ua as printed, without which `signoff sim` refuses them as seeming to lack their unit
 prefix.
 
-Run times in the cba7dca run, on eight cores: the spec check of signoff/lisrf.toml 32 minutes, its
-faults check 1.4 minutes, and the whole CI run 35 minutes. On the machine of the two-read work the
-same decks ran about twice as long. A CI run of commit 4d54a0c ended in an error on
-signoff/lisrf.toml after 89 minutes of its spec check, with no row missed: 48 of the 150 sense
-runs, the column_read run, the five decoder runs and the clock run at fast_hot had not finished
-within their minutes keys (doc/design_failures.rst). The sense, decoder and column_read decks were
-shortened and every minutes key set again from runs on that machine. The sense deck's nominal
-margin at slow_cold moved from 375.53 to 376.92 mV with it (`signoff sim signoff/lisrf.toml sense
---corner slow_cold --samples 0 -j 1`, before and after). The LISRF table above keeps the
-cba7dca figures, which came from the earlier decks. A CI run on a fresh clone of commit 52b080c,
-with these decks and the variant, was started but had not finished when this README was written,
-so the variant's CI time and the whole run's time on this machine are not recorded yet.
+Run times in the 435d993 run, on eight cores: the spec check of signoff/lisrf.toml 23.4 minutes
+and its faults check 2.9 minutes, the spec check of signoff/lisrf2r.toml 12.7 minutes and its
+faults check 1.2 minutes, so the variant adds 13.9 minutes, and the whole CI run took 41
+minutes. Two earlier CI runs on this machine overran (doc/design_failures.rst): that of
+4d54a0c ended in an error after 89 minutes of the spec check of signoff/lisrf.toml, with 48 of
+150 sense runs and some decoder, clock and column_read runs past their minutes keys, and that
+of 0ad9a3e failed after 74 minutes, before the variant's configuration started. Since then the
+sense decks take their trip point from a slow ramp instead of a DC sweep of operating points,
+and the full-array and dual-read benches run with KLU and a 5 ns step limit. The sense deck's
+nominal margin at slow_cold moved from 376.92 to 375.13 mV with the ramp (`signoff sim
+signoff/lisrf.toml sense --corner slow_cold --samples 0 -j 1`, on 52b080c and on the ramp deck
+of 686c12f), and the
+worst of its 150 samples from 282.15 to 281.95 mV (sf_hot, the cba7dca run against this one).
 
 ### Two-read variant
 
-Every row of signoff/lisrf2r.toml was met on the variant's schematic column, with the estimated
-wire loads and bitline couplings of netlist/loads2r.spice, in single-bench runs made with
-`signoff sim signoff/lisrf2r.toml BENCH --corner CORNER -j 1` at the commits named below. The
-variant is not drawn, so every figure here comes from the schematic. Its model rows
-(model_agreement_2r and the model's energy per port) are not built and stay on signoff/pending.
+Every row of signoff/lisrf2r.toml was met in the sign-off run above (`.ci/run` on a fresh clone
+of commit 435d993, SIGNOFF PASS), on the variant's schematic column with the estimated wire
+loads and bitline couplings of netlist/loads2r.spice. The variant is not drawn, so every figure
+here comes from the schematic. Its model rows (model_agreement_2r and the model's energy per
+port) are not built and stay on signoff/pending.
 
-| Row | Limit | Corner | Figure | Run |
+| Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
-| dual_read_function: bits read on both ports, different words, the same word and inverse data, beside writes of a third word | at least 18 | all five | 18 at every corner | dual_read2r, commit 8e0e3f5 |
-| dual_read_q_idle: Q high on an idle port or outside a read | 0 | all five | 0 | dual_read2r, commit 8e0e3f5 |
-| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.3 fJ (port A alone; port B alone 69.9, both 62.9 a port) | energy2r, commit a37589e |
-| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.78 ns (slow_cold); 1.33 typical, 0.82 fast_hot, 3.61 fs_cold, 1.49 sf_hot | access2r, commit a37589e |
-| q_hold_2r | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.16 ns (slow_cold) | access2r, commit a37589e |
-| precharge_overlap_2r | 0 ns | all five | 0 ns | access2r, commit a37589e |
-| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.7 fF | access2r, commit a37589e |
-| noise_margin_2r: port A's 15 unselected wordlines, port B discharging | at least 300 mV | fast_hot | 919 mV | noise2r, commit a37589e |
-| sense_margin_2r: both ports, 30 mismatch samples | at least 150 mV | sf_hot (run), slow_cold and fs_cold (CI only) | 262 mV worst of 30 at sf_hot | sense2r with `--samples 30 -j 2`, commit 4d5ede7 |
-| sense_margin_2r_nominal | at least 150 mV | typical, fast_hot | 443 and 529 mV | sense2r, commit 4d5ede7 |
-| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.377 ns (write) and 0.434 ns (read), latch close at most 1.36 ns | clock2r, commit 8e0e3f5 |
-| precharge_off_margin_2r | at least 0 ns | all five | 0.161 ns (fast_hot) | clock2r, commit 8e0e3f5 |
+| dual_read_function: bits read on both ports, different words, the same word and inverse data, beside writes of a third word | at least 18 | all five | 18 at every corner | dual_read2r |
+| dual_read_q_idle: Q high on an idle port or outside a read | 0 | all five | 0 | dual_read2r |
+| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.3 fJ (port A alone; port B alone 69.9, both 62.9 a port) | energy2r |
+| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.78 ns (slow_cold); 1.33 typical, 0.82 fast_hot, 3.61 fs_cold, 1.49 sf_hot | access2r |
+| q_hold_2r | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.16 ns (slow_cold) | access2r |
+| precharge_overlap_2r | 0 ns | all five | 0 ns | access2r |
+| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.7 fF | access2r |
+| noise_margin_2r: port A's 15 unselected wordlines, port B discharging | at least 300 mV | fast_hot | 918 mV | noise2r |
+| sense_margin_2r: both ports, 30 mismatch samples a corner | at least 150 mV | slow_cold, fs_cold, sf_hot | 187 mV (fs_cold, sample 20); worst at slow_cold 280, at sf_hot 261 | sense2r |
+| sense_margin_2r_nominal | at least 150 mV | typical, fast_hot | 441 and 530 mV | sense2r |
+| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.377 ns (write) and 0.434 ns (read), latch close at most 1.36 ns | clock2r |
+| precharge_off_margin_2r | at least 0 ns | all five | 0.161 ns (fast_hot) | clock2r |
 
-The access is slower with the other port holding its precharged 1 than with it reading a 1 (3.78
-against 3.41 ns at slow_cold), because the direct coupling then loads the falling bitline. The
-ports read alike, since they are mirrors in the netlist. The planted fault, which feeds the
-second read decoder from the first port's latched address, took dual_read_function from 18 to 13
-bits at fs_cold in a patched copy; in the sign-off it runs at all five corners.
+The variant's smallest margin is the sense margin at fs_cold: one of 30 samples (sample 20)
+reads 187 mV, against 431 mV without mismatch (the nominal run of `signoff sim
+signoff/lisrf2r.toml sense2r --corner fs_cold --samples 30 -j 6` on the decks of 435d993, whose
+30 samples gave the same worst figure), where LISRF's column keeps 347 mV at the same corner.
+In that sample port B's bitline evaluates to 0.82 V only (port A's to 0.58 V), against a trip
+point of 1.006 V; which device's mismatch holds it up has not been looked into yet.
+
+The access is slower with the other port holding its precharged 1 than with it reading a 1
+(3.78 against 3.41 ns at slow_cold, access2r at commit a37589e), because the direct coupling
+then loads the falling bitline. The ports read alike, since they are mirrors in the netlist.
+The planted fault, which feeds the second read decoder from the first port's latched address,
+took dual_read_function from 18 to 13 bits at every corner in the sign-off run.
 
 ## Using it
 
