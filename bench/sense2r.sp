@@ -136,7 +136,6 @@ set high_b = "$&high_b"
 * high-skewed inverter's output current is small: on LISRF's column at slow_cold a 10 us ramp
 * read the trip point 0.3 mV low against a DC sweep in 4 mV steps, a 400 ns ramp 16 mV low.
 alterparam one=1
-alterparam a14=0
 alterparam rser=1
 reset
 alter @vclk[pwl] = [ 0 $volts 20u $volts ]
