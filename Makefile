@@ -165,6 +165,12 @@ flow-picture: flow
 model: BENCH = model
 model: sim
 
+# the two-read variant's timed model against its access circuit at one corner
+.PHONY: model2r
+model2r: CONFIG = signoff/lisrf2r.toml
+model2r: BENCH = model2r
+model2r: sim
+
 # datasheet tables and plots from the folder of a sign-off run of signoff/lisrf.toml
 RUN ?= $(BUILD)/signoff/lisrf
 .PHONY: datasheet

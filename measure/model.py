@@ -38,7 +38,7 @@ EXPRESSION = re.compile(r"'[^']*'|\{[^}]*\}")
 
 
 def progress(message):
-    print(f"model: {message}", file=sys.stderr, flush=True)
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr, flush=True)
 
 
 # Netlist of the cells
@@ -166,13 +166,16 @@ def run_ngspice(deck, raws):
             raise MeasurementError(f"ngspice wrote no {raw} for {deck.name}, see {log}")
 
 
-def run_model(folder, parameters):
-    """Compile and run the model testbench in Icarus, and read its figures."""
+def run_model(folder, parameters, sources=("model/lisrf.sv", "bench/model_tb.sv"),
+              read_report=None):
+    """Compile and run a model testbench in Icarus, and read its figures."""
+    read_report = read_report or read_testbench_report
     defines = [f"-D{name}={value:.6g}" for name, value in parameters.items()]
-    program = Path(folder) / "model_tb.vvp"
-    log = Path(folder) / "model_tb.log"
+    testbench = Path(sources[-1]).stem
+    program = Path(folder) / f"{testbench}.vvp"
+    log = Path(folder) / f"{testbench}.log"
     compile_command = ["iverilog", "-g2012", "-o", str(program), *defines,
-                       str(ROOT / "model" / "lisrf.sv"), str(ROOT / "bench" / "model_tb.sv")]
+                       *(str(ROOT / source) for source in sources)]
     progress("iverilog " + " ".join(defines))
     for command in (compile_command, ["vvp", "-n", str(program)]):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -180,11 +183,20 @@ def run_model(folder, parameters):
             stream.write(" ".join(command) + "\n" + result.stdout + result.stderr)
         if result.returncode != 0:
             raise MeasurementError(f"{command[0]} failed, see {log}")
-    return read_testbench_report(result.stdout)
+
+        # Icarus takes an undefined macro as empty, which leaves the model's default in place
+        if command is compile_command and "undefined" in result.stdout + result.stderr:
+            raise MeasurementError(f"a macro of the testbench is not defined, see {log}")
+
+    # vvp can report a runtime error and still exit with 0
+    for line in (result.stdout + result.stderr).splitlines():
+        if "VVP ERROR" in line or line.startswith("ERROR"):
+            raise MeasurementError(f"vvp reported {line.strip()!r}, see {log}")
+    return read_report(result.stdout)
 
 
-def read_testbench_report(text):
-    """The model testbench's access and energy, refused if it counted any error."""
+def testbench_figures(text, names):
+    """The named figures of a model testbench, refused if it counted any error."""
     values = {}
     for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
@@ -193,12 +205,18 @@ def read_testbench_report(text):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise MeasurementError(f"garbled testbench line {line!r}") from None
-    for name in ("model_access_ns", "model_energy_fj", "errors"):
+    for name in (*names, "errors"):
         if name not in values:
             raise MeasurementError(f"the model testbench printed no {name}")
     if values["errors"] != 0:
         raise MeasurementError(f"the model testbench counted {values['errors']:g} errors")
-    return values["model_access_ns"], values["model_energy_fj"]
+    return [values[name] for name in names]
+
+
+def read_testbench_report(text):
+    """The model testbench's access and energy."""
+    access_ns, energy_fj = testbench_figures(text, ("model_access_ns", "model_energy_fj"))
+    return access_ns, energy_fj
 
 
 # Measurements

@@ -5,8 +5,8 @@ import pytest
 
 from commands import assert_failed, run_script
 from measure.model import (access_error_pct, column_is_flat, column_read, devices_on,
-                           prepare_deck, read_subcircuits, read_testbench_report, trip_point,
-                           wordline_delay)
+                           prepare_deck, read_subcircuits, read_testbench_report, run_model,
+                           trip_point, wordline_delay)
 from measure.rawfile import MeasurementError
 from synthetic import NANOSECOND, VDD, piecewise, toggles, uneven_grid
 
@@ -262,6 +262,13 @@ def test_testbench_report():
 def test_broken_testbench_report_fails(text, message):
     with pytest.raises(MeasurementError, match=message):
         read_testbench_report(text)
+
+
+def test_model_run_refuses_an_undefined_macro(tmp_path):
+    parameters = {"VDD": 1.8, "C_RBL": 14.1, "V_TRIP": 0.96, "I_READ": 30.7, "T_RESTORE": 0.32,
+                  "E_READ": 68.3, "T_QHOLD": 1.43}
+    with pytest.raises(MeasurementError, match="not defined"):
+        run_model(tmp_path, parameters)
 
 
 # The command without its inputs
