@@ -385,3 +385,13 @@ the footer and gives an operating point with Q low, as the read cycle does befor
 The six runs then gave 339 to 521 mV, and two runs that had passed moved by 0.3 mV or less.
 The same run took 21 minutes for the spec check of signoff/lisrf.toml (array 13.5 minutes,
 sense runs 13.5 s on average, critical 4.3 to 5 minutes, model 3.7 to 4.3 minutes each).
+
+Model testbench keeping the model's defaults
+--------------------------------------------
+
+The first test of the two-read model's testbench left one parameter macro out and expected the
+compile to fail. Icarus 13 warned that the macro was undefined, took it as empty, and the empty
+parameter override kept the model's default, so the run passed with no error. LISRF's model
+testbench passes its parameters the same way. The variant's testbench now wraps each macro in
+parentheses, which makes a missing one a syntax error, and the model run of both model benches
+refuses a compile that reports an undefined macro.

@@ -294,3 +294,293 @@ and an access time of 1.188 ns against 1.224 ns from the transistors. ``signoff 
 signoff/lisrf.toml --only faults -j 1`` at commit 68cbe7d planted it in its own copy and
 reported model_energy failed at 128.793 fJ (at most 80) at typical. That run was stopped
 during its reference run of every row on the clean copy, so it gave no verdict.
+
+Two-read variant
+----------------
+
+model/lisrf2r.sv models the two-read variant lisrf2r. It has LISRF's cycle, setup and hold, and
+one write port, and it reads two words in one cycle through its ports A and B. Its model bench
+(measure/model2r.py) is a command bench of signoff/lisrf2r.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - 10 MHz. High: precharge. Low: evaluation
+   * - REA, RAA[3:0]
+     - input
+     - read enable and read address of port A
+   * - REB, RAB[3:0]
+     - input
+     - read enable and read address of port B
+   * - WE, WA[3:0], D[15:0]
+     - input
+     - write enable, write address and write data
+   * - QA[15:0], QB[15:0]
+     - output
+     - read data of ports A and B, low outside a read
+
+Both ports may read any words in one cycle, the same word included. A port that reads the word
+being written in the same cycle returns X, and the other port still returns its own word. A
+change inside the input window spoils the cycle as in LISRF's model: a change in the hold window
+gives X on every enabled port, kept through the access time, and a change in the setup window
+makes every enable unknown, so both ports give X.
+
+Each port has its own access time, with its own parameter set:
+
+   t_access,A = T_WL_A + C_RBL_A x (VDD - V_TRIP_A) / I_READ_A + T_RESTORE_A
+
+   t_access,B = T_WL_B + C_RBL_B x (VDD - V_TRIP_B) / I_READ_B + T_RESTORE_B
+
+The model counts energy_fj column by column. A column read as 1 on one port costs E_READ_A or
+E_READ_B, and a column read as 1 on both ports costs E_READ_BOTH on each. A port that reads a 0
+in a column counts as idle there. It also counts reads_a, reads_b, ones_read_a and ones_read_b.
+
+Parameters
+~~~~~~~~~~
+
+The defaults are the typical figures of the run named in the model's source. Every figure is
+taken at the corner that signoff gives, in the variant's own access bench (bench/access2r.sp),
+with each port on its own bitline supply (VDDBA, VDDBB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 7 73
+
+   * - Parameter
+     - Unit
+     - How the model bench measures it
+   * - T_WL_A, T_WL_B
+     - ns
+     - CLK falling to RWLA15 or RWLB15 rising, both at VDD/2
+   * - C_RBL_A, C_RBL_B
+     - fF
+     - the charge that VDDBA or VDDBB delivers in the precharge after the read, less its
+       standing leakage, over the bitline's swing
+   * - V_TRIP_A, V_TRIP_B
+     - V
+     - bench/model2r_trip.sp: both bitlines of the column forced through 1 ohm with the
+       restores' headers on and ramped from VDD to 0.3 V over 10 us, as the variant's sense
+       bench does it; the level at which QA or QB rises through VDD/2
+   * - I_READ_A, I_READ_B
+     - uA
+     - the channel currents of every device on the bitline (read stacks out, precharge and
+       keeper in), averaged from the wordline at VDD/2 to the bitline at the trip point
+   * - T_RESTORE_A, T_RESTORE_B
+     - ns
+     - the bitline at the trip point to QA or QB rising through VDD/2
+   * - E_READ_A, E_READ_B, E_READ_BOTH
+     - fJ
+     - the energy bench's circuit (bench/energy2r.sp) and its post command's measurement, the
+       cases energy_one_port_a_fj, energy_one_port_b_fj and energy_both_ports_fj
+   * - T_QHOLD
+     - ns
+     - the access bench's q_hold_ns. The model is not judged on it
+   * - T_SETUP, T_HOLD
+     - ns
+     - not measured. They are the macro's stated setup (2 ns) and hold (3 ns)
+
+The access bench reads row 15 on each port four times in two cases: the other port reading a 1,
+so that both bitlines fall together, and the other port holding its precharged 1, so that the
+coupling capacitor between the bitlines loads the falling one. The model bench takes a full
+parameter set of each port on the fourth read of each case, works out the model's access time
+from each set, and gives the port the set that makes it slower. The transistor access time
+takes no part in the choice. At every corner run so far both ports took the set of the other
+port holding a 1, which is also the slower case on the transistors.
+
+Model bench
+~~~~~~~~~~~
+
+Build the cells first and run one corner:
+
+.. code-block:: sh
+
+   make cells netlists
+   signoff sim signoff/lisrf2r.toml model2r --corner fs_cold -j 1 --out build/sim/model2r-fs_cold
+
+``make model2r CORNER=fs_cold`` does the same. measure/model2r.py runs these steps, each
+ngspice run on one thread:
+
+#. It reads column2r from $SIGNOFF_NETLIST and lists the devices with a channel end on RBLA
+   and on RBLB.
+#. It runs bench/model2r_trip.sp for both trip points.
+#. It runs bench/access2r.sp as it stands, with the channel currents of those devices, both
+   bitlines and both bitline supplies saved into a second raw file. It measures the access
+   bench's own figures on the deck's own raw file with measure/access.py and the options of
+   the access2r post command, and each port's two parameter sets on the second raw file.
+#. It runs bench/energy2r.sp and measures it with measure/energy.py and the options of the
+   first energy2r post command.
+#. It compiles the model with bench/model2r_tb.sv in Icarus with every parameter given as a
+   macro, and runs it. The testbench writes a word of ones and a word of zeros, reads them as
+   the access bench does (both ports the ones, then port A the ones beside port B the zeros,
+   then the swap), checks every output, and checks that a port reading the word being written
+   gives X while the other does not.
+
+The options are read from the post commands in signoff/lisrf2r.toml, so the model bench
+measures exactly what the access and energy rows judge. A run takes about 4 minutes on one
+core: at typical (243.5 s) and slow_cold (228.7 s), the trip deck took 3.1 and 2.5 s, the
+access deck 174.5 and 162.6 s, the energy deck 65.3 and 63.2 s, and Icarus 0.1 s.
+
+It prints these figures and the parameters of each port (t_wl_a_ns, c_rbl_a_ff, i_read_a_ua,
+v_trip_a_v, t_evaluate_a_ns, t_restore_a_ns and the same for B) and q_hold_ns:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - access_error_pct
+     - the worse of access_error_a_pct and access_error_b_pct, each the absolute difference of
+       the port's model and transistor access times in percent of the latter
+   * - model_access_a_ns, model_access_b_ns
+     - each port's access time in Icarus
+   * - transistor_access_a_ns, transistor_access_b_ns
+     - each port's access time in the access bench, the worse of its two cases
+   * - energy_fj
+     - the worst of energy_a_fj, energy_b_fj and energy_both_fj, the model's own energy per port
+       per bit read as 1 in the testbench's three groups of reads
+   * - held_case_a, held_case_b
+     - 1 when the port took the parameter set of the other port holding a 1, 0 otherwise
+
+The rows are model_agreement_2r (access_error_pct at most 15%, at all five corners) and
+model_energy_2r (energy_fj at most 80 fJ, at typical). ``signoff sim`` prints model_energy_2r
+at whatever corner it runs, and exits with 1 at fast_hot, where the read energy is above 80 fJ
+and no row judges it. The script prints no figure and exits with 1 when a simulation fails, a
+raw file is missing, a bitline never reaches its trip point, an output never rises, Icarus
+reports an undefined macro or an error, or the testbench counts an error.
+
+Results
+~~~~~~~
+
+These runs were made at commit 32c92db, one corner at a time with ``signoff sim
+signoff/lisrf2r.toml model2r --corner CORNER -j 1``. The parameters and the transistor access
+times come from the variant's schematic column with the wire estimates of netlist/loads2r.spice,
+inside schematic periphery, and the model access times from the model in Icarus. The energies
+are the model's count, equal to the energy bench's figures. The ports' parameters differ by less
+than 0.4%, so port A's are given. Port B's access error was 0.1 to 0.3 points smaller at four
+corners and the same at slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 11 11 11 11 11 10 11
+
+   * - Corner
+     - t_wl_a_ns
+     - c_rbl_a_ff
+     - i_read_a_ua
+     - v_trip_a_v
+     - t_evaluate_a_ns
+     - t_restore_a_ns
+     - q_hold_ns
+     - energy_a_fj
+   * - typical
+     - 0.539
+     - 16.79
+     - 26.38
+     - 0.962
+     - 0.533
+     - 0.288
+     - 1.457
+     - 70.25
+   * - slow_cold
+     - 0.861
+     - 16.62
+     - 5.229
+     - 0.890
+     - 2.323
+     - 0.748
+     - 2.158
+     - 53.12
+   * - fast_hot
+     - 0.381
+     - 16.77
+     - 56.41
+     - 1.060
+     - 0.273
+     - 0.184
+     - 1.104
+     - 107.4
+   * - fs_cold
+     - 0.649
+     - 17.34
+     - 4.119
+     - 1.017
+     - 2.539
+     - 0.575
+     - 1.723
+     - 63.36
+   * - sf_hot
+     - 0.691
+     - 16.19
+     - 28.37
+     - 0.781
+     - 0.479
+     - 0.349
+     - 1.796
+     - 57.68
+
+The access times, with model_agreement_2r met at every corner and model_energy_2r met at
+typical (70.25 fJ, port A alone; port B alone 69.89 fJ, both ports 62.87 fJ a port):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - model_access_a_ns
+     - model_access_b_ns
+     - transistor_access_a_ns
+     - transistor_access_b_ns
+     - access_error_a_pct
+     - access_error_b_pct
+   * - typical
+     - 1.361
+     - 1.359
+     - 1.326
+     - 1.326
+     - 2.62
+     - 2.46
+   * - slow_cold
+     - 3.931
+     - 3.931
+     - 3.784
+     - 3.784
+     - 3.88
+     - 3.88
+   * - fast_hot
+     - 0.839
+     - 0.838
+     - 0.818
+     - 0.818
+     - 2.58
+     - 2.46
+   * - fs_cold
+     - 3.762
+     - 3.752
+     - 3.611
+     - 3.611
+     - 4.19
+     - 3.91
+   * - sf_hot
+     - 1.519
+     - 1.517
+     - 1.487
+     - 1.487
+     - 2.15
+     - 2.02
+
+The model is slower than the transistors at every corner, by 21 to 151 ps, and the whole
+difference is in the middle term, because T_WL and T_RESTORE are taken from the very read that
+is compared. C_RBL is the charge per volt over the whole swing, down to V_low, while the
+evaluation only covers the swing from VDD to the trip point, over which the bitline gives up
+less charge per volt. In the held case at typical, the channel charge from RWLA15 at VDD/2 to
+the trip point gives 15.24 fF over that swing, against 16.33 fF over the whole swing down to
+V_low and C_RBL_A of 16.79 fF (15.65 fF against 17.34 fF at fs_cold). Part of it is offset because the
+bitline starts above VDD, at 1.826 V at typical, coupled up by PRE_B and the wordline as they
+rise.

@@ -218,9 +218,8 @@ def characterise(header, netlist, folder, vdd):
     for name in ENERGY_CASES.values():
         if name not in energies:
             raise MeasurementError(f"the energy bench's measurement gave no {name}")
-
-    return chosen, transistor, {key: energies[name] for key, name in ENERGY_CASES.items()}, \
-        figures["q_hold_ns"]
+    energies = {key: energies[name] for key, name in ENERGY_CASES.items()}
+    return chosen, transistor, energies, figures["q_hold_ns"]
 
 
 def model_parameters(vdd, chosen, energies, q_hold_ns):

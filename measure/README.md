@@ -117,6 +117,17 @@ Its measurements are functions of the same module:
 | `column_read` | on the fourth read: restore delay, mean net bitline current from the wordline at VDD/2 to the trip point, and the precharge charge less its standing leakage over the swing |
 | `devices_on` | every MOSFET of the column with a channel end on RBL, and the sign of its current |
 
+`model2r.py` is the command of the two-read variant's model bench in `signoff/lisrf2r.toml`. It
+runs the variant's access and energy decks as they stand, measures them with the options of
+their own post commands, which it reads from that file, and adds these functions:
+
+| function | measured as |
+|---|---|
+| `ramp_trip_point` | level of a slow downward ramp of the forced bitline at which the restore output first rises through VDD/2 |
+| `last_read` | the last clock fall of a run of reads that the access bench names by its time span |
+| `read_parameters` | one port's parameter set on one read, from `wordline_delay` and `column_read` |
+| `slower_case` | of a port's two parameter sets, the one that the model's equation makes slower |
+
 ## Failures
 
 A figure that cannot be measured is never printed as zero or estimated. The script prints a message on stderr, prints no figure at all, and exits with status 1 (status 2 for a wrong command line). This happens for:
