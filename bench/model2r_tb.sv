@@ -53,7 +53,7 @@ module model2r_tb;
   // 10 MHz clock, precharge (high) first
   always #50 CLK = ~CLK;
 
-  // both outputs low when the evaluation starts
+  // check both outputs low when the evaluation starts
   always @(negedge CLK) begin
     last_fall = $realtime;
     moved_a = -1.0;
@@ -65,11 +65,11 @@ module model2r_tb;
     end
   end
 
-  // first change of each output in the low phase
+  // time the first change of each output in the low phase
   always @(QA) if (CLK === 1'b0 && moved_a < 0.0) moved_a = $realtime - last_fall;
   always @(QB) if (CLK === 1'b0 && moved_b < 0.0) moved_b = $realtime - last_fall;
 
-  // one port's output at the end of the low phase
+  // check one port's output at the end of the low phase
   task automatic check_port(input int port, input logic [15:0] value, input logic [15:0] expected,
                             input real moved, inout real worst, inout int timed);
     if (value !== expected) begin
@@ -92,7 +92,7 @@ module model2r_tb;
     end
   endtask
 
-  // one cycle, inputs launched 0.2 ns after the rising edge
+  // run one cycle, inputs launched 0.2 ns after the rising edge
   task automatic cycle(input logic rea, input logic [3:0] raa, input logic reb,
                        input logic [3:0] rab, input logic we, input logic [3:0] wa,
                        input logic [15:0] d, input logic [15:0] expected_a,
@@ -116,7 +116,7 @@ module model2r_tb;
     ones_b_start = dut.ones_read_b;
   endtask
 
-  // energy per bit read as 1 since start_count, over the ports that count
+  // divide the energy since start_count by the bits read as 1 on the given ports
   function automatic real energy_per_one(input bit count_a, input bit count_b);
     int ones;
     ones = (count_a ? dut.ones_read_a - ones_a_start : 0)
@@ -134,12 +134,12 @@ module model2r_tb;
     cycle(0, 0, 0, 0, 1, ONES_WORD, ONES, ZEROS, ZEROS);
     cycle(0, 0, 0, 0, 1, ZEROS_WORD, ZEROS, ZEROS, ZEROS);
 
-    // both ports read the ones
+    // read the ones on both ports
     start_count();
     repeat (READS) cycle(1, ONES_WORD, 1, ONES_WORD, 0, 0, ZEROS, ONES, ONES);
     energy_both = energy_per_one(1, 1);
 
-    // port A reads the ones while port B reads the zeros
+    // read the ones on port A and the zeros on port B
     start_count();
     repeat (READS) cycle(1, ONES_WORD, 1, ZEROS_WORD, 0, 0, ZEROS, ONES, ZEROS);
     energy_a = energy_per_one(1, 0);
@@ -148,7 +148,7 @@ module model2r_tb;
       errors++;
     end
 
-    // then the swap
+    // swap the ports
     start_count();
     repeat (READS) cycle(1, ZEROS_WORD, 1, ONES_WORD, 0, 0, ZEROS, ZEROS, ONES);
     energy_b = energy_per_one(0, 1);
@@ -157,11 +157,11 @@ module model2r_tb;
       errors++;
     end
 
-    // a port reading the word being written gives X, and the other port its own word
+    // read the word being written on one port, which gives X there only
     cycle(1, WRITTEN_A, 1, ONES_WORD, 1, WRITTEN_A, PATTERN, UNKNOWN, ONES);
     cycle(1, ONES_WORD, 1, WRITTEN_B, 1, WRITTEN_B, ~PATTERN, ONES, UNKNOWN);
 
-    // both written words read back, then an idle cycle
+    // read both written words back, then idle
     cycle(1, WRITTEN_A, 1, WRITTEN_B, 0, 0, ZEROS, PATTERN, ~PATTERN);
     cycle(0, 0, 0, 0, 0, 0, ZEROS, ZEROS, ZEROS);
     @(negedge CLK);

@@ -462,68 +462,105 @@ These runs were made at commit 32c92db, one corner at a time with ``signoff sim
 signoff/lisrf2r.toml model2r --corner CORNER -j 1``. The parameters and the transistor access
 times come from the variant's schematic column with the wire estimates of netlist/loads2r.spice,
 inside schematic periphery, and the model access times from the model in Icarus. The energies
-are the model's count, equal to the energy bench's figures. The ports' parameters differ by less
-than 0.4%, so port A's are given. Port B's access error was 0.1 to 0.3 points smaller at four
-corners and the same at slow_cold.
+are the model's count, equal to the energy bench's figures.
+
+The parameters that both ports share, equal on A and B to the digits given:
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 11 11 11 11 11 11 10 11
+   :widths: 20 16 16 16 16 16
 
    * - Corner
-     - t_wl_a_ns
-     - c_rbl_a_ff
-     - i_read_a_ua
-     - v_trip_a_v
-     - t_evaluate_a_ns
-     - t_restore_a_ns
+     - t_wl_ns
+     - i_read_ua
+     - v_trip_v
+     - t_restore_ns
      - q_hold_ns
-     - energy_a_fj
    * - typical
      - 0.539
-     - 16.79
      - 26.38
      - 0.962
-     - 0.533
      - 0.288
      - 1.457
-     - 70.25
    * - slow_cold
      - 0.861
-     - 16.62
      - 5.229
      - 0.890
-     - 2.323
      - 0.748
      - 2.158
-     - 53.12
    * - fast_hot
      - 0.381
-     - 16.77
      - 56.41
      - 1.060
-     - 0.273
      - 0.184
      - 1.104
-     - 107.4
    * - fs_cold
      - 0.649
-     - 17.34
      - 4.119
      - 1.017
-     - 2.539
      - 0.575
      - 1.723
-     - 63.36
    * - sf_hot
      - 0.691
-     - 16.19
      - 28.37
      - 0.781
-     - 0.479
      - 0.349
      - 1.796
-     - 57.68
+
+The parameters that differ between the ports, and the model's energies per port per bit read as 1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - c_rbl_a_ff
+     - c_rbl_b_ff
+     - t_evaluate_a_ns
+     - t_evaluate_b_ns
+     - energy_a_fj
+     - energy_b_fj
+     - energy_both_fj
+   * - typical
+     - 16.79
+     - 16.74
+     - 0.533
+     - 0.532
+     - 70.3
+     - 69.9
+     - 62.9
+   * - slow_cold
+     - 16.62
+     - 16.62
+     - 2.323
+     - 2.322
+     - 53.1
+     - 52.9
+     - 47.3
+   * - fast_hot
+     - 16.77
+     - 16.72
+     - 0.273
+     - 0.273
+     - 107.4
+     - 107.0
+     - 92.9
+   * - fs_cold
+     - 17.34
+     - 17.28
+     - 2.539
+     - 2.529
+     - 63.4
+     - 61.8
+     - 55.4
+   * - sf_hot
+     - 16.19
+     - 16.14
+     - 0.479
+     - 0.477
+     - 57.7
+     - 56.7
+     - 50.6
 
 The access times, with model_agreement_2r met at every corner and model_energy_2r met at
 typical (70.25 fJ, port A alone; port B alone 69.89 fJ, both ports 62.87 fJ a port):

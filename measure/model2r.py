@@ -171,7 +171,7 @@ def characterise(header, netlist, folder, vdd):
             raise MeasurementError(f"no device channel ends on the column's {nets['port']}")
         progress(f"{len(devices[port])} device channels on {nets['port']}")
 
-    # Trip points of both restores
+    # Find the trip points of both restores
     deck = prepare_deck(ROOT / "bench" / "model2r_trip.sp", folder, header, netlist, flat)
     run_ngspice(deck, ["model2r_trip.raw"])
     plot = read_raw(folder / "model2r_trip.raw", "transient")

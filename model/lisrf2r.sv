@@ -87,7 +87,7 @@ module lisrf2r #(
       memory[address] = 'x;
   endtask
 
-  // a read of the word being written gives X on that port
+  // read a stored word, X if it is being written
   function automatic logic [15:0] read_word(input logic [3:0] address);
     if (held_we !== 1'b0 && (held_wa === address || $isunknown(held_wa)))
       return 'x;
@@ -96,7 +96,7 @@ module lisrf2r #(
     return memory[address];
   endfunction
 
-  // energy of one cycle's reads, column by column
+  // count one cycle's read energy, column by column
   // A column read as 1 on both ports costs E_READ_BOTH on each. A port that reads a 0 in a
   // column leaves the other port's read there at its one-port energy.
   task automatic count_energy(input logic [15:0] word_a, input logic [15:0] word_b);

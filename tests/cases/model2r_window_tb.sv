@@ -1,9 +1,6 @@
 // Input window of the two-read model
 `timescale 1ns / 1ps
 
-// Port A reads a word of ones in each cycle while port B stays idle. An address change inside
-// the hold window, before or after the access time, must leave X on QA at the end of the cycle
-// and QB low. A change inside the setup window makes every enable unknown, so both give X.
 module model2r_window_tb;
 
   logic        CLK = 1'b1;
@@ -39,28 +36,28 @@ module model2r_window_tb;
     WA = 4'd14;
     D = 16'h0000;
 
-    // a clean read
+    // read port A cleanly, port B idle
     @(posedge CLK) #0.2;
     WE = 1'b0;
     REA = 1'b1;
     RAA = 4'd15;
     expect_outputs(16'hffff, 16'h0000);
 
-    // hold broken before the access time
+    // break the hold before the access time
     @(negedge CLK) #0.5 RAA = 4'd14;
     expect_outputs(16'hxxxx, 16'h0000);
 
-    // hold broken after the access time
+    // break the hold after the access time
     #0.2 RAA = 4'd15;
     @(negedge CLK) #2.5 RAA = 4'd14;
     expect_outputs(16'hxxxx, 16'h0000);
 
-    // setup broken
+    // break the setup, which leaves every enable unknown, so the idle port gives X too
     #0.2 RAA = 4'd15;
     #48.8 RAA = 4'd14;
     expect_outputs(16'hxxxx, 16'hxxxx);
 
-    // clean again
+    // read cleanly again
     #0.2 RAA = 4'd15;
     expect_outputs(16'hffff, 16'h0000);
 
