@@ -423,8 +423,9 @@ ngspice run on one thread:
 
 The options are read from the post commands in signoff/lisrf2r.toml, so the model bench
 measures exactly what the access and energy rows judge. A run takes about 4 minutes on one
-core: at typical (243.5 s) and slow_cold (228.7 s), the trip deck took 3.1 and 2.5 s, the
-access deck 174.5 and 162.6 s, the energy deck 65.3 and 63.2 s, and Icarus 0.1 s.
+core. Alone on this machine at commit 32c92db (``/usr/bin/time``), it took 244.6 s at typical
+and 229.8 s at slow_cold, of which the trip deck took 3.1 and 2.5 s, the access deck 174.5 and
+162.6 s, the energy deck 65.3 and 63.2 s, and Icarus 0.1 s.
 
 It prints these figures and the parameters of each port (t_wl_a_ns, c_rbl_a_ff, i_read_a_ua,
 v_trip_a_v, t_evaluate_a_ns, t_restore_a_ns and the same for B) and q_hold_ns:
