@@ -366,7 +366,7 @@ with each port on its own bitline supply (VDDBA, VDDBB).
      - V
      - bench/model2r_trip.sp: both bitlines of the column forced through 1 ohm with the
        restores' headers on and ramped from VDD to 0.3 V over 10 us, as the variant's sense
-       bench does it; the level at which QA or QB rises through VDD/2
+       bench does it. The trip point is the level at which QA or QB rises through VDD/2
    * - I_READ_A, I_READ_B
      - uA
      - the channel currents of every device on the bitline (read stacks out, precharge and
