@@ -52,7 +52,7 @@ GENERATED_BENCHES := bench/array.sp bench/address.sp bench/critical.sp bench/sta
 
 # the same for the two-read variant
 GENERATED_NETLISTS2R := netlist/periphery2r.spice netlist/array2r.spice netlist/lisrf2r.spice
-GENERATED_BENCHES2R := bench/dual_read2r.sp
+GENERATED_BENCHES2R := bench/dual_read2r.sp bench/array2r.sp
 
 netlists: $(GENERATED_NETLISTS) $(GENERATED_BENCHES) $(GENERATED_NETLISTS2R) $(GENERATED_BENCHES2R)
 
@@ -80,6 +80,11 @@ generate:
 # full-array checkerboard at typical
 array: BENCH = array
 array: sim
+
+# the variant's full 16 by 16 pattern at typical, outside CI
+.PHONY: array2r
+array2r: cells netlists
+	signoff sim full_array/lisrf2r.toml array2r --corner typical -j 1 --out $(BUILD)/sim/array2r-typical
 
 # one bench at one corner while working
 sim: cells netlists layout

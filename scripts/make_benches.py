@@ -110,11 +110,11 @@ def pwl(values):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def input_sources(pattern):
-    signals = {"re": [c["re"] for c in pattern.cycles], "we": [c["we"] for c in pattern.cycles]}
+def input_sources(pattern, enables=("re", "we"), addresses=("ra", "wa")):
+    signals = {name: [c[name] for c in pattern.cycles] for name in enables}
     for bit in range(4):
-        signals[f"ra{bit}"] = [c["ra"] >> bit & 1 for c in pattern.cycles]
-        signals[f"wa{bit}"] = [c["wa"] >> bit & 1 for c in pattern.cycles]
+        for port in addresses:
+            signals[f"{port}{bit}"] = [c[port] >> bit & 1 for c in pattern.cycles]
     for bit in range(BITS):
         signals[f"d{bit}"] = [c["d"] >> bit & 1 for c in pattern.cycles]
     lines = ["* inputs through bench buffers"]
@@ -124,13 +124,8 @@ def input_sources(pattern):
     return lines
 
 
-def common(title, clock_running=True):
-    lines = [title, HEADER]
-    lines += [
-        ".include $ROOT/netlist/loads.spice",
-        ".include $ROOT/netlist/array.spice",
-        ".include $ROOT/netlist/lisrf.spice",
-        "",
+def supplies_and_clock(clock_running=True):
+    lines = [
         "* supplies: the macro alone on vdd",
         "vdd vdd 0 {vdd}",
         "vbench vbench 0 {vdd}",
@@ -143,6 +138,18 @@ def common(title, clock_running=True):
     else:
         lines.append("vclock clk_src 0 {vdd}")
     lines.append("xclock_buffer clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4")
+    return lines
+
+
+def common(title, clock_running=True):
+    lines = [title, HEADER]
+    lines += [
+        ".include $ROOT/netlist/loads.spice",
+        ".include $ROOT/netlist/array.spice",
+        ".include $ROOT/netlist/lisrf.spice",
+        "",
+    ]
+    lines += supplies_and_clock(clock_running)
     lines += [
         "",
         "* macro",
@@ -225,6 +232,16 @@ def pattern_run(stop, saved):
     ]
 
 
+def mean_power(stop):
+    return [
+        "",
+        "* mean macro supply power over every cycle",
+        f"meas tran supply_current avg i(vdd) from=0 to={stop}n",
+        "let power_uw = -supply_current*vdd*1e6",
+        "echo \"power_uw = $&power_uw\"",
+    ]
+
+
 def transient_pattern_bench(title, pattern, real_bits, power, node_of=array_node):
     stop = len(pattern.cycles) * PERIOD_NS
     lines = common(title)
@@ -233,13 +250,7 @@ def transient_pattern_bench(title, pattern, real_bits, power, node_of=array_node
     lines += initial_state(pattern, node_of)
     lines += pattern_run(stop, [f"q{bit}" for bit in range(BITS)] + ["i(vdd)"])
     if power:
-        lines += [
-            "",
-            "* mean macro supply power over every cycle",
-            f"meas tran supply_current avg i(vdd) from=0 to={stop}n",
-            "let power_uw = -supply_current*vdd*1e6",
-            "echo \"power_uw = $&power_uw\"",
-        ]
+        lines += mean_power(stop)
     lines += [
         "",
         "* sample Q on a uniform grid",

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Type out the dual-read bench of the two-read variant."""
+"""Type out the pattern benches of the two-read variant: dual-read and full array."""
 
 import sys
 from pathlib import Path
 
-from make_benches import IDLE_FROM_NS, MASK, PERIOD_NS, SAMPLE_BEFORE_NS, STEP_NS, pattern_run, pwl
+from make_benches import (IDLE_FROM_NS, MASK, PERIOD_NS, SAMPLE_BEFORE_NS, STEP_NS, checkerboard, initial_state,
+                          input_sources, mean_power, pattern_run, pwl, supplies_and_clock)
 from make_netlists import ADDRESS_BITS, BITS, ROWS, names
 from make_netlists2r import COUPLING_NOTE, column_wires, row_wires
 
@@ -14,47 +15,57 @@ ONES = MASK
 ZEROS = 0
 PRECHARGE_ENDS_NS = PERIOD_NS // 2 - 1
 CELL_NODE = "xcol.x{row}.{node}"
+PORTS = ("a", "b")
 
 
 def bit_of(word):
     return word >> BIT & 1
 
 
-class DualPattern:
-    """Cycle-by-cycle inputs of both read ports and the write port, and what each read returns."""
+def inverse_checkerboard(word):
+    return ~checkerboard(word) & MASK
 
-    def __init__(self, initial):
+
+class DualPattern:
+    """Cycle-by-cycle inputs of both read ports and the write port, and what each read returns.
+
+    The checks on stored data look only at the simulated columns, the bits set in simulated.
+    """
+
+    def __init__(self, initial, simulated=1 << BIT):
         self.initial = dict(initial)
         self.memory = dict(initial)
-        self.written = set()
+        self.simulated = simulated
+        self.first_written = {}
         self.cycles = []
 
     def step(self, read_a=None, read_b=None, write=None, idle_at=None, park_at=None):
-        # An idle port points at a word holding a 1, so a wordline that fires without its
-        # enable raises Q.
+        # An idle port points at a word holding a 1 in a simulated column, so a wordline that
+        # fires without its enable raises Q.
         for word in (read_a, read_b):
             if word is None:
-                assert idle_at is not None and bit_of(self.memory[idle_at]) == 1
+                assert idle_at is not None and self.memory[idle_at] & self.simulated
         cycle = dict(
             rea=int(read_a is not None), raa=idle_at if read_a is None else read_a,
             reb=int(read_b is not None), rab=idle_at if read_b is None else read_b,
-            expect_a=None if read_a is None else bit_of(self.memory[read_a]),
-            expect_b=None if read_b is None else bit_of(self.memory[read_b]),
+            expect_a=None if read_a is None else self.memory[read_a],
+            expect_b=None if read_b is None else self.memory[read_b],
         )
 
         # Without a write, WA points at a written word with its inverse on D, so a write
         # wordline that fires without WE corrupts a word that is read back.
         if write is None:
-            assert park_at in self.written and park_at not in (read_a, read_b)
+            assert park_at in self.first_written and park_at not in (read_a, read_b)
             cycle.update(we=0, wa=park_at, d=~self.memory[park_at] & MASK)
         else:
             word, data = write
             assert word not in (read_a, read_b), "a read of the word being written is undefined"
-            if word not in self.written:
-                assert bit_of(data) != bit_of(self.initial[word]), "a first write must flip the cell"
+            if word not in self.first_written:
+                flipped = (data ^ self.initial[word]) & self.simulated
+                assert flipped == self.simulated, "a first write must flip every cell"
+                self.first_written[word] = data
             cycle.update(we=1, wa=word, d=data)
             self.memory[word] = data
-            self.written.add(word)
         self.cycles.append(cycle)
 
 
@@ -86,7 +97,33 @@ def dual_read_pattern():
     return pattern
 
 
-def input_sources(pattern):
+def full_pattern():
+    pattern = DualPattern({word: inverse_checkerboard(word) for word in range(ROWS)}, simulated=MASK)
+
+    # Checkerboard into every word, both ports idle
+    for word in range(ROWS):
+        pattern.step(write=(word, checkerboard(word)), idle_at=(word + 1) % ROWS)
+
+    # Each data phase reads every word on both ports, first with port B one word after port A,
+    # so the ports read inverse data, then with both ports on the same word
+    phases = ((checkerboard, inverse_checkerboard), (inverse_checkerboard, checkerboard))
+    for data_of, next_data_of in phases:
+        # The word before port A's takes the phase's data, which it already holds except
+        # word 15 at the start of the inverse phase
+        for word in range(ROWS):
+            behind = (word - 1) % ROWS
+            pattern.step(read_a=word, read_b=(word + 1) % ROWS, write=(behind, data_of(behind)))
+
+        # The word read in the cycle before takes the next phase's data. Word 15 still waits
+        # for its read in the first of these cycles, so it is written with what it holds.
+        for word in range(ROWS):
+            behind = (word - 1) % ROWS
+            data = data_of(behind) if word == 0 else next_data_of(behind)
+            pattern.step(read_a=word, read_b=word, write=(behind, data))
+    return pattern
+
+
+def column_input_sources(pattern):
     signals = {name: [cycle[name] for cycle in pattern.cycles] for name in ("rea", "reb", "we")}
     for bit in range(ADDRESS_BITS):
         for port in ("raa", "rab", "wa"):
@@ -166,7 +203,7 @@ def circuit():
     return lines
 
 
-def initial_state(pattern):
+def column_initial_state(pattern):
     lines = ["", "* cells that are written start opposite to their first write, the others at 1"]
     for row in range(ROWS):
         value = bit_of(pattern.initial[row])
@@ -175,46 +212,51 @@ def initial_state(pattern):
     return lines
 
 
-def checks(pattern):
+def checks(pattern, bits, output, counter):
     """Count bits read right on both ports, and Q high on an idle port or outside a read."""
-    lines = [
-        "let half = vdd/2",
-        "let bits_correct = 0",
-        "let q_idle_errors = 0",
-    ]
+    lines = ["let half = vdd/2"]
+    for name in dict.fromkeys(counter.format(port=port) for port in PORTS):
+        lines.append(f"let {name} = 0")
+    lines.append("let q_idle_errors = 0")
     for number, cycle in enumerate(pattern.cycles):
         start = number * PERIOD_NS
         first = round((start + IDLE_FROM_NS) / STEP_NS)
-        for port in ("a", "b"):
+        for port in PORTS:
             expect = cycle[f"expect_{port}"]
             if expect is None:
                 last = round((start + PERIOD_NS) / STEP_NS) - 1
             else:
                 last = round((start + PRECHARGE_ENDS_NS) / STEP_NS)
-            lines.append(f"let q_idle_errors = q_idle_errors + (vecmax(q{port}[{first},{last}]) gt half)")
-            if expect is not None:
-                index = round((start + PERIOD_NS - SAMPLE_BEFORE_NS) / STEP_NS)
-                relation = "gt" if expect else "lt"
-                lines.append(f"let bits_correct = bits_correct + (q{port}[{index}] {relation} half)")
+            name = counter.format(port=port)
+            for bit in bits:
+                q = output.format(port=port, bit=bit)
+                lines.append(f"let q_idle_errors = q_idle_errors + (vecmax({q}[{first},{last}]) gt half)")
+                if expect is not None:
+                    index = round((start + PERIOD_NS - SAMPLE_BEFORE_NS) / STEP_NS)
+                    relation = "gt" if expect >> bit & 1 else "lt"
+                    lines.append(f"let {name} = {name} + ({q}[{index}] {relation} half)")
     return lines
+
+
+def read_count(pattern):
+    return sum((cycle["expect_a"] is not None) + (cycle["expect_b"] is not None) for cycle in pattern.cycles)
 
 
 def dual_read_bench(pattern):
     stop = len(pattern.cycles) * PERIOD_NS
-    reads = sum((cycle["expect_a"] is not None) + (cycle["expect_b"] is not None)
-                for cycle in pattern.cycles)
+    reads = read_count(pattern)
     lines = ["LISRF two-read dual-read bench", HEADER]
     lines += circuit()
     lines.append("")
-    lines += input_sources(pattern)
-    lines += initial_state(pattern)
+    lines += column_input_sources(pattern)
+    lines += column_initial_state(pattern)
     lines += pattern_run(stop, ["qa", "qb"])
     lines += [
         "",
         f"* sample Q on a uniform grid; {reads} bits are read",
         "linearize qa qb",
     ]
-    lines += checks(pattern)
+    lines += checks(pattern, [BIT], "q{port}", "bits_correct")
     lines += [
         "",
         "echo \"bits_correct = $&bits_correct\"",
@@ -225,13 +267,71 @@ def dual_read_bench(pattern):
     return "\n".join(lines) + "\n", reads
 
 
+def full_array_node(row, bit):
+    return f"xdut.xarray.xcol{bit}.x{row}.{{node}}"
+
+
+def full_array_bench(pattern):
+    stop = len(pattern.cycles) * PERIOD_NS
+    bits = read_count(pattern) * BITS
+    outputs = [f"q{port}{bit}" for port in PORTS for bit in range(BITS)]
+    lines = [
+        "LISRF two-read full-array checkerboard bench",
+        HEADER,
+        ".include $ROOT/netlist/loads2r.spice",
+        ".include $ROOT/netlist/periphery2r.spice",
+        ".include $ROOT/netlist/array2r.spice",
+        ".include $ROOT/netlist/lisrf2r.spice",
+        "",
+    ]
+    lines += supplies_and_clock()
+    lines += [
+        "",
+        "* macro, from the schematic, its bitline supplies joined to vdd inside the array",
+        f"xdut clk rea {names('raa', ADDRESS_BITS)} reb {names('rab', ADDRESS_BITS)} we {names('wa', ADDRESS_BITS)}",
+        f"+ {names('d', BITS)}",
+        f"+ {names('qa', BITS)} {names('qb', BITS)}",
+        "+ vdd 0 lisrf2r",
+        "",
+        "* each Q loaded by a flip-flop D pin",
+    ]
+    for name in outputs:
+        lines.append(f"xload_{name} clk {name} 0 0 vbench vbench sampled_{name} sky130_fd_sc_hd__dfxtp_1")
+    lines.append("")
+    lines += input_sources(pattern, enables=("rea", "reb", "we"), addresses=("raa", "rab", "wa"))
+    lines += initial_state(pattern, full_array_node)
+    lines += pattern_run(stop, outputs + ["i(vdd)"])
+    lines += mean_power(stop)
+    lines += [
+        "",
+        f"* sample Q on a uniform grid; {bits} bits are read",
+        "linearize " + " ".join(outputs),
+    ]
+    lines += checks(pattern, range(BITS), "q{port}{bit}", "bits_correct_{port}")
+    lines += [
+        "let bits_correct = bits_correct_a + bits_correct_b",
+        "",
+        "echo \"bits_correct_a = $&bits_correct_a\"",
+        "echo \"bits_correct_b = $&bits_correct_b\"",
+        "echo \"bits_correct = $&bits_correct\"",
+        "echo \"q_idle_errors = $&q_idle_errors\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", bits
+
+
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("bench")
     out.mkdir(parents=True, exist_ok=True)
-    text, reads = dual_read_bench(dual_read_pattern())
-    path = out / "dual_read2r.sp"
-    path.write_text(text)
-    print(f"wrote {path} ({reads} bits read)")
+    benches = {
+        "dual_read2r": dual_read_bench(dual_read_pattern()),
+        "array2r": full_array_bench(full_pattern()),
+    }
+    for name, (text, bits) in benches.items():
+        path = out / f"{name}.sp"
+        path.write_text(text)
+        print(f"wrote {path} ({bits} bits read)")
 
 
 if __name__ == "__main__":
