@@ -84,3 +84,84 @@ Note that the direct coupling between the bitlines loads a falling bitline most 
 port holds its precharged level, so the access row takes the worse of the other port reading a
 1 and reading a 0, and the noise row and the high level of the sense row are taken with the
 other port discharging in the same cycle.
+
+Full pattern
+------------
+
+The whole variant can be run through a write and read pattern at typical. The testbench
+(bench/array2r.sp, typed out by scripts/make_benches2r.py) holds the top cell from the
+schematic: the input latches, the clock driver, both read decoders, the write decoder, the 16
+write drivers and the 16 columns with their wire estimates. Its inputs and Q loads are those of
+LISRF's full-array bench. It runs outside CI, because it takes about half an hour on one core:
+
+.. code-block:: sh
+
+   make array2r
+
+This runs ``signoff sim full_array/lisrf2r.toml array2r --corner typical -j 1 --out
+build/sim/array2r-typical``. The configuration full_array/lisrf2r.toml includes
+signoff/lisrf2r.toml and adds only this bench.
+
+The pattern has 80 cycles at 10 MHz, with word numbers taken modulo 16:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Cycles
+     - Reads
+     - Write beside the reads
+   * - 16
+     - none, both ports idle on the next word
+     - checkerboard into every word (0x5555 in even words, 0xAAAA in odd ones)
+   * - 16
+     - word k on port A, word k+1 on port B
+     - word k-1 with the data it holds
+   * - 16
+     - word k on both ports
+     - word k-1 takes the inverse checkerboard, except word 15 in the first cycle, which is
+       rewritten because its own reads are still to come
+   * - 16
+     - word k on port A, word k+1 on port B
+     - word k-1 with the data it holds, except word 15, which takes its inverse in the first cycle
+   * - 16
+     - word k on both ports
+     - word k-1 takes the checkerboard back, except word 15 in the first cycle, which is
+       rewritten
+
+Every word is therefore read on each port in both data phases, once beside a read of the other
+port and once on the same word, and the ports on different words always read inverse data.
+Every cell starts opposite to its first write. The expected value of every read comes from the
+pattern's record of what each word holds. The last 15 writes are not read back.
+
+A bit is read right when Q is on its side of VDD/2 1 ns before the next rising edge. Q must stay
+below VDD/2 on an idle port from 10 ns into the cycle to its end, and on every port from 10 ns
+into a read cycle until 1 ns before CLK falls. Every output that crosses VDD/2 in such a window
+counts once in q_idle_errors. The bitline supplies are joined to VDD inside the array, so the
+power is that of VDD alone, averaged over the 8 us.
+
+The figures below come from the schematic, from one run of ``make array2r`` at commit 4c471a5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Figure
+     - Typical
+   * - bits_correct_a, port A
+     - 1024 of 1024
+   * - bits_correct_b, port B
+     - 1024 of 1024
+   * - bits_correct, both ports
+     - 2048 of 2048
+   * - q_idle_errors
+     - 0
+   * - power_uw, mean VDD power
+     - 40.17 uW
+   * - Run time, one core shared with other runs
+     - 26 minutes (1559 s of CPU)
+
+No bit was missed. Note that this pattern writes a word in every cycle and reads on both ports
+in 64 of its 80 cycles, so its power is not comparable with the array power of LISRF, whose
+pattern alternates a write cycle and a read cycle (23.9 uW at typical with its columns
+extracted, in the sign-off run of commit be3bdbe).

@@ -236,6 +236,7 @@ CORNER=fast_hot` runs one bench at one corner. These targets run outside CI:
 | `make energy-parts CORNER=typical` | splits a read of a 1 into its parts on the schematic column (doc/energy.rst) |
 | `make mismatch JOBS=4` | runs the access bench with 30 fixed-seed mismatch samples at slow_cold and fs_cold |
 | `make model CORNER=fs_cold` | runs the model bench at one corner (doc/model.rst) |
+| `make array2r` | runs the two-read variant's full 16 by 16 pattern at typical, about half an hour on one core (Two-read variant, section Full pattern) |
 | `make march` | runs the March C- controller's bench and reset test in Icarus (doc/march.rst) |
 | `make flow` | takes the controller through the OpenROAD flow in build/flow (doc/flow.rst) |
 | `make flow-picture` | runs the flow and redraws doc/controller_layout.png |
@@ -251,7 +252,7 @@ CONFIG=signoff/lisrf2r.toml BENCH=access2r CORNER=fs_cold`.
 | cells/ | leaf cells as xschem schematics and symbols, netlisted into build/cells by `make cells` |
 | netlist/ | the column and the keeper-domino baseline column (hand-written SPICE), and the array, top cell, critical-path circuit and load estimates typed out by scripts/make_netlists.py; the variant's column2r and its load estimates (loads2r.spice), and its periphery, array and top cell typed out by scripts/make_netlists2r.py |
 | layout/ | the Magic Tcl script that draws the bit column, and the script that pictures a layout (the column or the routed controller) |
-| bench/ | ngspice benches, the model and March testbenches and the march bench's script. array, address, critical and standby are typed out by scripts/make_benches.py. The variant's benches end in 2r, and dual_read2r is typed out by scripts/make_benches2r.py |
+| bench/ | ngspice benches, the model and March testbenches and the march bench's script. array, address, critical and standby are typed out by scripts/make_benches.py. The variant's benches end in 2r, and dual_read2r and array2r are typed out by scripts/make_benches2r.py |
 | model/ | the timed SystemVerilog model of the macro |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's OpenROAD flow settings, constraints and script |
@@ -259,6 +260,7 @@ CONFIG=signoff/lisrf2r.toml BENCH=access2r CORNER=fs_cold`.
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | signoff/ | the sign-off configurations (lisrf.toml of kind models, column.toml of kind analog for the drawn column, lisrf2r.toml of kind models for the two-read variant), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing, mismatch and energy-parts runs, outside CI |
+| full_array/ | the configuration of the two-read variant's full-pattern run, outside CI |
 | doc/ | the datasheet, the model, controller and flow guides, the read energy and its design attempts, design review, design failures, the drawn column, the baseline, the crossings, the periphery guide and the two-read variant |
 | scripts/ | the generators of the decoder schematic, the baseline bitcell, the regular netlists and benches, and the datasheet's tables and plots |
 
