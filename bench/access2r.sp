@@ -199,7 +199,7 @@ crwlb15 rwlb15 0 {15*c_cell_rwl+c_wordline_wire2r}
 set num_threads=1
 save clk qa qb pre_b rwla15 rwlb15 rbla rblb vdd i(vbitline_a) i(vbitline_b)
 run
-write access2r.raw clk qa qb pre_b rwla15 rwlb15
+write access2r.raw clk qa qb pre_b rwla15 rwlb15 rbla rblb
 
 * bitline capacitance: each port's recharge over its swing on the fourth read of each run
 * A port's own supply also returns the charge that the coupling to the other bitline moved,
