@@ -165,8 +165,9 @@ flow-picture: flow
 model: BENCH = model
 model: sim
 
-# datasheet tables and plots from the folder of a sign-off run of signoff/lisrf.toml
+# datasheet tables and plots from the folders of sign-off runs of signoff/lisrf.toml and signoff/lisrf2r.toml
 RUN ?= $(BUILD)/signoff/lisrf
+RUN2R ?= $(BUILD)/signoff/lisrf2r
 .PHONY: datasheet
 
 datasheet:
@@ -174,3 +175,5 @@ datasheet:
 	$(PYTHON) scripts/make_plots.py read $(RUN) doc/read_waveforms.png
 	$(PYTHON) scripts/make_plots.py corners $(RUN) doc/corner_figures.png
 	$(PYTHON_EXE) layout/picture.py --layers routing --size 640 $(RUN)/spec/flow/typical/results/sky130hd/march_controller/base/6_final.gds doc/controller_layout.png
+	$(PYTHON) scripts/make_results_table.py $(RUN2R) doc/datasheet_rows2r.rst --two-read --corners doc/datasheet_corners2r.rst
+	$(PYTHON) scripts/make_plots.py dual $(RUN2R) doc/dual_read_waveforms.png

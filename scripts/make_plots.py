@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.rawfile import read_raw  # noqa: E402
+from measure.rawfile import RawFileError, read_raw  # noqa: E402
 from scripts.make_results_table import CORNERS, model_figures  # noqa: E402
 
 
@@ -70,14 +70,68 @@ def plot_corners(run, output):
     print(f"wrote {output}")
 
 
+def plot_dual(run, output):
+    raw = run / "spec" / "access2r" / "typical" / "access2r.raw"
+    print(f"reading {raw}")
+    plot = read_raw(raw)
+    time = plot.scale * 1e9
+    groups = [
+        ("clock", [("clk", "CLK"), ("pre_b", "PRE_B")]),
+        ("wordlines", [("rwla15", "RWLA15"), ("rwlb15", "RWLB15")]),
+        ("bitlines", [("rbla", "RBLA"), ("rblb", "RBLB")]),
+        ("outputs", [("qa", "QA"), ("qb", "QB")]),
+    ]
+    try:
+        waves = {name: plot.vector(name) for _, signals in groups for name, _ in signals}
+    except RawFileError as error:
+        raise SystemExit(f"{error}; this run's access2r bench did not write the read bitlines")
+
+    # check that cycle 4 reads row 15 on both ports and cycle 5 on port A alone
+    vdd = waves["clk"].max()
+    for fall, selected in [(350.0, {"rwla15": True, "rwlb15": True}),
+                           (450.0, {"rwla15": True, "rwlb15": False})]:
+        window = (time > fall) & (time < fall + 10.0)
+        for name, high in selected.items():
+            if (waves[name][window].max() > vdd / 2) != high:
+                raise SystemExit(f"{raw}: {name} is {'low' if high else 'high'} after CLK falls "
+                                 f"at {fall:g} ns, so the bench no longer reads as the plot says")
+
+    # show cycles 3 to 5, then the first nanoseconds of cycles 4 and 5
+    spans = [
+        (200.0, 500.0, 0.0, "cycles 3 to 5", "time (ns)"),
+        (349.5, 354.5, 350.0, "cycle 4: A and B read row 15", "time from CLK falling (ns)"),
+        (449.5, 454.5, 450.0, "cycle 5: A reads row 15, B row 14", "time from CLK falling (ns)"),
+    ]
+    styles = [dict(color="tab:blue"), dict(color="tab:orange", linestyle="--")]
+    figure, axes = plt.subplots(len(groups), len(spans), figsize=(9.0, 7.0), sharex="col")
+    for row_axes, (group, signals) in zip(axes, groups):
+        for axis, (start, stop, origin, _, _) in zip(row_axes, spans):
+            keep = (time >= start) & (time <= stop)
+            for (name, label), style in zip(signals, styles):
+                axis.plot(time[keep] - origin, waves[name][keep], label=label, **style)
+            axis.set_ylim(-0.1, 1.95)
+            axis.grid(alpha=0.3)
+        row_axes[0].set_ylabel(f"{group} (V)")
+        row_axes[-1].legend(loc="center right", fontsize=7)
+    for axis, (_, _, _, title, _) in zip(axes[0], spans):
+        axis.set_title(f"{title}, typical", fontsize=9)
+    for axis, (_, _, _, _, label) in zip(axes[-1], spans):
+        axis.set_xlabel(label)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["read", "corners"])
+    parser.add_argument("plot", choices=["read", "corners", "dual"])
     parser.add_argument("run", type=Path, help="a signoff run folder, such as build/signoff/lisrf")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args()
     if arguments.plot == "read":
         plot_read(arguments.run, arguments.output)
+    elif arguments.plot == "dual":
+        plot_dual(arguments.run, arguments.output)
     else:
         plot_corners(arguments.run, arguments.output)
 
