@@ -303,6 +303,152 @@ first failing address. It takes 160 cycles after reset. Its bench around the mod
 which solid backgrounds never expose. doc/march.rst has the ports and the fault table, and
 doc/flow.rst the controller's OpenROAD flow with sky130_fd_sc_hd.
 
+Two-read variant (lisrf2r)
+--------------------------
+
+lisrf2r is LISRF with a second read port on the same reduced-swing bitline scheme, built from
+LISRF's leaf cells. Its bitcell (bitcell2r) is the LISRF bitcell with a second read stack on RWLB,
+RBLB and VSB, and each port of a column has a precharge and keeper on a bitline supply of its own,
+a footer with its own switch and a sense-restore stage. A read on one port therefore never cuts or
+resets the read path of the other. The clock driver (clock_driver2r) adds the footer enable REV_BB
+of port B and drives the precharge devices of both ports from PRE_B, and a second read decoder
+serves port B. The variant is signed off in its own configuration, signoff/lisrf2r.toml, at LISRF's
+five corners, and LISRF's cells, netlists and rows do not depend on it. The variant's own guide,
+"Two-read variant", describes its circuit and its wire estimates.
+
+.. code-block:: text
+
+    CLK --> clock_driver2r --CLK_LATE--> 31 input latches <-- REA RAA REB RAB WE WA D[15:0]
+               |  PRE_B, REV_BA, REV_BB
+               |   read decoder A   read decoder B   write decoder   write driver
+               |     RWLA[15:0]       RWLB[15:0]       WWL[15:0]       WBL, WBLB
+               v
+            16 columns: 16 bitcell2r --RBLA--> precharge, footer on VSA, sense-restore --> QA[i]
+                                     --RBLB--> precharge, footer on VSB, sense-restore --> QB[i]
+
+Ports of the variant
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - REA
+     - input
+     - read enable of port A, active high
+   * - RAA[3:0]
+     - input
+     - read address of port A
+   * - QA[15:0]
+     - output
+     - read data of port A. Low outside a read, and low through a read of a stored 0
+   * - REB
+     - input
+     - read enable of port B, active high
+   * - RAB[3:0]
+     - input
+     - read address of port B
+   * - QB[15:0]
+     - output
+     - read data of port B, as QA
+   * - CLK
+     - input
+     - clock, as in LISRF
+   * - WE, WA[3:0], D[15:0]
+     - input
+     - write enable, address and data, as in LISRF
+   * - VDD, VSS
+     - supply
+     - as in LISRF
+
+Timing of the variant
+~~~~~~~~~~~~~~~~~~~~~
+
+Both ports follow LISRF's cycle. While CLK is high, both read bitlines of every column are
+precharged and QA and QB are low. When CLK falls, read decoder A raises the wordline of RAA if REA
+is high, read decoder B raises the wordline of RAB if REB is high, and the write decoder raises
+the wordline of WA if WE is high. Both ports then evaluate while CLK is low, each on its own
+bitline, and a port whose word holds a 1 drives its Q high after the access time. You launch
+every input on the rising edge of CLK and keep it stable for LISRF's setup and hold (see
+Operation), since all 31 inputs pass latches on CLK_LATE. Sample QA and QB on the rising edge that
+ends the read cycle. The access time and output hold of LISRF's timing table apply to each port.
+
+Both ports can read any two words in one cycle, the same word included, beside a write of a third
+word. A read of the word that is being written in the same cycle is undefined on either port.
+
+Note that RBLA and RBLB run side by side, so a falling bitline is slowest when the other port
+holds its precharged level, which it does while it reads a 0 or is idle. The access row takes the
+worse of that case and both ports reading a 1.
+
+Results of the variant
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in the two tables below comes from the CI run of commit be3bdbe (``.ci/run`` on a
+fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF PASS with 16 of 16
+rows and 1 of 1 planted fault. The variant's column is not drawn, so all of its figures come from
+the schematic. Every bench that holds the column simulates its netlist with the bitcell2r
+schematic and the wire estimates and bitline couplings of the guide "Two-read variant", and the
+latches, clock driver, decoders and loads are schematics too. The clock bench holds no column,
+only the array's precharge and restore gates as loads on the clock driver. The rows table is
+typed out from the run's report by ``make datasheet``.
+
+.. include:: datasheet_rows2r.rst
+
+The access and energy benches of the same run give these figures at each corner. Each access is
+the fourth of four consecutive reads of the port, and the output hold is the worse of QA and QB.
+The energy bench runs only at typical, the corner of its row.
+
+.. include:: datasheet_corners2r.rst
+
+Read energy per port
+~~~~~~~~~~~~~~~~~~~~
+
+The energy bench reads a stored 1 on port A beside an idle port B, then on port B beside an idle
+port A, then on both ports from two different words in one cycle. Each case counts the column's
+VDD, both bitline supplies and the column's sixteenth of the charge on PRE_B and on the reading
+port's footer enable. When both ports read, the sum is split evenly between them. The figures are
+the energy2r log at typical of the CI run of be3bdbe, on the schematic column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Energy per port per read of a 1
+     - Of it on the bitline supply
+   * - port A reading, port B idle
+     - 70.3 fJ
+     - 37.5 fJ on VDDBA
+   * - port B reading, port A idle
+     - 69.9 fJ
+     - 37.9 fJ on VDDBB
+   * - both ports reading different words
+     - 62.9 fJ
+     - 35.0 fJ on VDDBA, 34.5 fJ on VDDBB
+
+The row energy_per_port holds the worst of the three cases to 80 fJ. A read costs less per port
+when both ports read, because the column's own supply and its share of PRE_B are split over two
+reads, and the coupling between the two bitlines carries no charge while both fall together.
+
+Both ports reading
+~~~~~~~~~~~~~~~~~~
+
+The plot shows the access bench at typical over cycles 3 to 5, and the first nanoseconds of
+cycles 4 and 5. In cycles 3 and 4 both ports read row 15, which holds a 1, so RBLA and RBLB fall
+together and QA and QB rise together. In cycle 5 port A reads row 15 and port B reads row 14,
+which holds a 0. RWLB15 then stays low, RBLB falls by 0.15 V through its coupling to the falling
+RBLA and holds there, and QB stays low.
+
+.. figure:: dual_read_waveforms.png
+
+   The variant's access bench at typical, on the schematic column. The plot is drawn from a run of
+   the bench at commit 21e9e59 (``signoff sim signoff/lisrf2r.toml access2r --corner typical -j
+   1``), which writes RBLA and RBLB to its raw file and printed the same access, output hold and
+   bitline capacitance figures as the CI run of be3bdbe.
+
 Open items
 ----------
 
@@ -311,15 +457,16 @@ Open items
   (doc/energy.rst).
 * The generated array, address, critical and standby benches run on the extracted column only,
   because ``signoff sim --schematic`` does not rename their flat cell nodes.
-* The second read port is not built yet.
-* The periphery is not drawn, so the full-array and periphery rows come from the schematic, and
-  the macro's area is not known.
+* The two-read variant's timed model and its two rows, the model's access against the
+  transistors and its read energy per port, are not built yet.
+* The periphery and the two-read variant's column are not drawn, so the full-array, periphery and
+  variant rows come from the schematic, and the macro's area is not known.
 * No Liberty view is made. The macro is judged by its transistor benches and the model.
 
 Regenerating this datasheet
 ---------------------------
 
-The two included tables and the plots are made from the folder of a sign-off run by
-``make datasheet RUN=build/signoff/lisrf``, which runs scripts/make_results_table.py,
-scripts/make_plots.py and layout/picture.py. ``make picture`` redraws the column layout from
-layout/column.tcl.
+The included tables and the plots are made from the folders of sign-off runs of both
+configurations by ``make datasheet RUN=build/signoff/lisrf RUN2R=build/signoff/lisrf2r``, which
+runs scripts/make_results_table.py, scripts/make_plots.py and layout/picture.py. ``make
+picture`` redraws the column layout from layout/column.tcl.

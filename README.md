@@ -239,7 +239,7 @@ CORNER=fast_hot` runs one bench at one corner. These targets run outside CI:
 | `make march` | runs the March C- controller's bench and reset test in Icarus (doc/march.rst) |
 | `make flow` | takes the controller through the OpenROAD flow in build/flow (doc/flow.rst) |
 | `make flow-picture` | runs the flow and redraws doc/controller_layout.png |
-| `make datasheet RUN=build/signoff/lisrf` | types out the datasheet's tables and plots from a sign-off run |
+| `make datasheet RUN=build/signoff/lisrf RUN2R=build/signoff/lisrf2r` | types out the datasheet's tables and plots from sign-off runs of LISRF and of the two-read variant |
 
 The variant's benches run the same way with its configuration, for example `make sim
 CONFIG=signoff/lisrf2r.toml BENCH=access2r CORNER=fs_cold`.
