@@ -1,8 +1,9 @@
 // LISRF model read testbench
 `timescale 1ns / 1ps
 
-// The model bench passes every parameter of the model as a macro (-DT_WL=...), so a run
-// without them fails to compile rather than falling back to the defaults.
+// The model bench passes every parameter of the model as a macro (-DT_WL=...). Icarus takes
+// an undefined macro as empty and keeps the model's default, so the model bench refuses a
+// compile that reports one.
 module model_tb;
 
   localparam int READS = 4;

@@ -395,3 +395,13 @@ parameter override kept the model's default, so the run passed with no error. LI
 testbench passes its parameters the same way. The variant's testbench now wraps each macro in
 parentheses, which makes a missing one a syntax error, and the model run of both model benches
 refuses a compile that reports an undefined macro.
+
+Model losing the X of a hold violation
+--------------------------------------
+
+An input that changed in the hold window set LISRF's model output to X at once, but the read
+that the falling edge had already scheduled for the access time then wrote the stored word over
+it, so a hold violation before the access time read back as a clean word. The model now also
+schedules the X at the access time, as the two-read model does from the start. A testbench case
+of the input window (a hold broken before and after the access time, and a setup broken) runs on
+each model in the pytest suite; on the old LISRF model it counts one error.

@@ -49,9 +49,15 @@ module lisrf #(
   end
 
   // a late change after the latches close spoils the cycle's read and write
+  // The X is also scheduled at the access time, so that it overrides a read still in flight.
   task automatic hold_violation();
+    real since_fall;
+    since_fall = $realtime - last_fall;
     if (held_we !== 1'b0) spoil_write(held_wa);
-    if (held_re !== 1'b0) Q <= 'x;
+    if (held_re !== 1'b0) begin
+      Q <= 'x;
+      if (since_fall < T_ACCESS) Q <= #(T_ACCESS - since_fall) 'x;
+    end
   endtask
 
   task automatic spoil_write(input logic [3:0] address);

@@ -1,6 +1,7 @@
 # Running the measurement scripts from the tests
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,23 @@ def run_program(path, *arguments, environment=None, cwd=None, timeout=60):
 def run_script(name, *arguments, environment=None, cwd=None):
     """Run measure/NAME.py as the sign-off post command would, and echo it."""
     return run_program(ROOT / "measure" / name, *arguments, environment=environment, cwd=cwd)
+
+
+def icarus(folder, sources, defines=()):
+    """Compile SystemVerilog sources in Icarus and run them, and echo both."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    program = folder / "model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(program), *defines, *map(str, sources)]
+    print("$", " ".join(command))
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    print(compiled.stdout + compiled.stderr, end="")
+    if compiled.returncode != 0:
+        return compiled
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
+                            timeout=60)
+    print(result.stdout + result.stderr, end="")
+    return result
 
 
 def figures(result):

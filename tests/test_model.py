@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from commands import assert_failed, run_script
+from commands import ROOT, assert_failed, icarus, run_script
+from conftest import CASES
 from measure.model import (access_error_pct, column_is_flat, column_read, devices_on,
                            prepare_deck, read_subcircuits, read_testbench_report, run_model,
                            trip_point, wordline_delay)
@@ -287,3 +288,11 @@ def test_command_with_a_missing_netlist_fails(tmp_path):
         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
     assert_failed(result)
     assert "names no file" in result.stderr
+
+
+# Input window
+
+def test_input_window_spoils_the_read(tmp_path):
+    result = icarus(tmp_path, [ROOT / "model" / "lisrf.sv", CASES / "model_window_tb.sv"])
+    assert result.returncode == 0
+    assert "errors = 0" in result.stdout.splitlines()

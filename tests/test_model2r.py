@@ -1,13 +1,11 @@
 # Two-read model bench tests
 
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from commands import ROOT, assert_failed, run_script
+from commands import ROOT, assert_failed, icarus, run_script
 from conftest import CASES
 from measure import access
 from measure.model import devices_on, read_subcircuits, run_model
@@ -252,22 +250,6 @@ def test_broken_testbench_report_fails(change, message):
 
 
 # The model in Icarus
-
-def icarus(folder, sources, defines=()):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    program = folder / "model.vvp"
-    command = ["iverilog", "-g2012", "-o", str(program), *defines, *map(str, sources)]
-    print("$", " ".join(command))
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    print(compiled.stdout + compiled.stderr, end="")
-    if compiled.returncode != 0:
-        return compiled
-    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                            timeout=60)
-    print(result.stdout + result.stderr, end="")
-    return result
-
 
 def test_model_against_its_equations(tmp_path):
     defines = [f"-D{name}={value}" for name, value in PARAMETERS.items()]
