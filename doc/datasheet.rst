@@ -449,6 +449,31 @@ RBLA and holds there, and QB stays low.
    1``), which writes RBLA and RBLB to its raw file and printed the same access, output hold and
    bitline capacitance figures as the CI run of be3bdbe.
 
+Timed model of the variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+model/lisrf2r.sv is the variant's timed model, with LISRF's equation for each port and a
+parameter set per port (see "Timed model", section Two-read variant). Its model bench takes every
+parameter at each corner in the access bench's own circuit, each port on its own bitline
+supply, and compares the model's access of each port in Icarus with the transistors'. The
+per-corner table above gives both ports' model access and error where the run held the model
+bench. A port that reads the word being written in the same cycle returns X, and the other port
+still returns its word. The model counts E_READ_BOTH for a column read as 1 on both ports, which
+the energy bench measures with the ports on different words. The same word read on both ports
+was not metered apart.
+
+Full 16 by 16 pattern
+~~~~~~~~~~~~~~~~~~~~~
+
+``make array2r`` runs the whole variant at typical, outside CI: a checkerboard written into all
+16 words, then read on both ports, first on different words and then on the same word, each read
+cycle beside a write of a third word, and the same with the inverse checkerboard (80 cycles).
+One run at commit 4c471a5, on the schematic, read 1024 of 1024 bits right on port A and 1024 of
+1024 on port B, with no output rising outside a read (q_idle_errors 0), at a mean VDD power of
+40.17 uW. That power is for a write in every cycle and reads on both ports in 64 of the 80
+cycles, so it is not comparable with LISRF's array power. The guide "Two-read variant", section
+Full pattern, gives the cycle table.
+
 Open items
 ----------
 
@@ -457,8 +482,6 @@ Open items
   (doc/energy.rst).
 * The generated array, address, critical and standby benches run on the extracted column only,
   because ``signoff sim --schematic`` does not rename their flat cell nodes.
-* The two-read variant's timed model and its two rows, the model's access against the
-  transistors and its read energy per port, are not built yet.
 * The periphery and the two-read variant's column are not drawn, so the full-array, periphery and
   variant rows come from the schematic, and the macro's area is not known.
 * No Liberty view is made. The macro is judged by its transistor benches and the model.
