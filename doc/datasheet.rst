@@ -452,15 +452,14 @@ RBLA and holds there, and QB stays low.
 Timed model of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-model/lisrf2r.sv is the variant's timed model, with LISRF's equation for each port and a
-parameter set per port (see "Timed model", section Two-read variant). Its model bench takes every
-parameter at each corner in the access bench's own circuit, each port on its own bitline
-supply, and compares the model's access of each port in Icarus with the transistors'. The
-per-corner table above gives both ports' model access and error where the run held the model
-bench. A port that reads the word being written in the same cycle returns X, and the other port
-still returns its word. The model counts E_READ_BOTH for a column read as 1 on both ports, which
-the energy bench measures with the ports on different words. The same word read on both ports
-was not metered apart.
+model/lisrf2r.sv is the variant's timed model, with LISRF's equation for each port and a parameter
+set per port (see "Timed model", section Two-read variant). Its model bench takes every parameter
+at each corner in the access bench's own circuit, each port on its own bitline supply, and compares
+the model's access of each port in Icarus with the transistors'. The per-corner table above gives
+both ports' model access and error where the run held the model bench. A port that reads the word
+being written in the same cycle returns X, and the other port still returns its word. The model
+counts E_READ_BOTH for a column read as 1 on both ports, which the energy bench measures with the
+ports on different words. The same word read on both ports was not metered apart.
 
 Full 16 by 16 pattern
 ~~~~~~~~~~~~~~~~~~~~~
