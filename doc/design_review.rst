@@ -235,9 +235,9 @@ sign-off configuration, and the README's table of results gives the figure of ea
      - serious
      - column2r has VDDBA and VDDBB, joined at the array. The access bench meters each port's
        bitline supply in its own condition and takes the fourth read of each port in both
-       cases, the worse one as the figure.
-     - rows access_every_corner_2r and rbl_capacitance_2r; the model's agreement row comes with
-       the variant's model (signoff/pending)
+       cases, the worse one as the figure. The variant's model bench takes each port's
+       parameters in the same circuit, each port from the case that its equation makes slower.
+     - rows access_every_corner_2r, rbl_capacitance_2r and model_agreement_2r
    * - 27
      - Both ports' precharge devices on LISRF's PRE_B gate turn precharge off 50 to 180 ps later at
        fast_hot, where LISRF has 43 ps of margin, and no variant row ran the clock bench.
