@@ -409,10 +409,11 @@ ngspice run on one thread:
 #. It reads column2r from $SIGNOFF_NETLIST and lists the devices with a channel end on RBLA
    and on RBLB.
 #. It runs bench/model2r_trip.sp for both trip points.
-#. It runs bench/access2r.sp as it stands, with the channel currents of those devices, both
-   bitlines and both bitline supplies saved into a second raw file. It measures the access
-   bench's own figures on the deck's own raw file with measure/access.py and the options of
-   the access2r post command, and each port's two parameter sets on the second raw file.
+#. It runs the access bench's deck (bench/access2r.sp) as it stands, with the channel currents
+   of those devices, both bitlines and both bitline supplies saved into a second raw file. It
+   measures the access figures on the deck's own raw file with measure/access.py (fourth of
+   four reads of each port in each of its two runs), takes the bitline capacitance that the
+   deck prints, and takes each port's two parameter sets from the second raw file.
 #. It runs bench/energy2r.sp and measures it with measure/energy.py and the options of the
    first energy2r post command.
 #. It compiles the model with bench/model2r_tb.sv in Icarus with every parameter given as a
@@ -421,9 +422,14 @@ ngspice run on one thread:
    then the swap), checks every output, and checks that a port reading the word being written
    gives X while the other does not.
 
-The options are read from the post commands in signoff/lisrf2r.toml, so the model bench
-measures exactly what the access and energy rows judge. A run takes about 4 minutes on one
-core. Alone on this machine at commit 32c92db (``/usr/bin/time``), it took 244.6 s at typical
+The access deck runs only here, once a corner, so the rows access_every_corner_2r, q_hold_2r,
+precharge_overlap_2r and rbl_capacitance_2r take the figures that the model bench prints
+(access_ns, q_hold_ns, overlap_ns and rbl_capacitance_ff, with each run and port's access and
+each port's capacitance beside them). The energy options are read from the energy2r post
+command in signoff/lisrf2r.toml, so the model's energy is what the energy row judges. A run
+takes about 3 minutes on one core. The access deck runs with KLU since commit 4bd4851's
+successor, which took the typical run from 245 to 182 s with the same access figures and an
+output hold 16 ps shorter (1.441 against 1.457 ns). Before KLU, alone on this machine at commit 32c92db (``/usr/bin/time``), it took 244.6 s at typical
 and 229.8 s at slow_cold, of which the trip deck took 3.1 and 2.5 s, the access deck 174.5 and
 162.6 s, the energy deck 65.3 and 63.2 s, and Icarus 0.1 s.
 

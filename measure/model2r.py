@@ -35,6 +35,18 @@ PORTS = {
     "b": {"data": "qb", "wordline": "rwlb15", "bitline": "rblb", "supply": "i(vbitline_b)",
           "port": "RBLB"},
 }
+# The access bench's measurement: fourth of four reads of each port in each of its runs
+ACCESS_OPTIONS = ["--clock", "clk", "--reads", "4", "--take", "last",
+                  "--case", "access_a_both_ns", "qa", "0", "400e-9",
+                  "--case", "access_b_both_ns", "qb", "0", "400e-9",
+                  "--case", "access_a_held_ns", "qa", "400e-9", "800e-9",
+                  "--case", "access_b_held_ns", "qb", "800e-9", "1200e-9",
+                  "--precharge", "pre_b", "--wordline", "rwla15", "--wordline", "rwlb15"]
+
+# Bitline capacitance as the access deck prints it, and the names that this bench gives it
+DECK_CAPACITANCE = {"c_rbl_ff": "rbl_capacitance_ff", "c_rbl_a_ff": "rbl_capacitance_a_ff",
+                    "c_rbl_b_ff": "rbl_capacitance_b_ff"}
+
 ENERGY_CASES = {"a": "energy_one_port_a_fj", "b": "energy_one_port_b_fj",
                 "both": "energy_both_ports_fj"}
 REPORT = ("model_access_a_ns", "model_access_b_ns", "model_energy_a_fj", "model_energy_b_fj",
@@ -135,6 +147,24 @@ def slower_case(sets, vdd):
     return max(sets, key=lambda case: access_time(sets[case], vdd))
 
 
+def deck_figures(log, names):
+    """Figures that an ngspice deck printed as 'name = value' lines in its log."""
+    values = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        name, equals, number = line.strip().partition(" = ")
+        if equals and name in names:
+            try:
+                values[name] = float(number)
+            except ValueError:
+                raise MeasurementError(f"garbled line {line.strip()!r} in {log}") from None
+            if not np.isfinite(values[name]):
+                raise MeasurementError(f"{name} is {number.strip()} in {log}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{log} holds no {', '.join(missing)}")
+    return values
+
+
 def read_testbench_report(text):
     """The two-read testbench's figures, by name."""
     return dict(zip(REPORT, testbench_figures(text, REPORT)))
@@ -182,10 +212,10 @@ def characterise(header, netlist, folder, vdd):
     # Run the access bench's circuit and take its own measurement
     deck = access_deck(header, netlist, folder, flat, devices)
     run_ngspice(deck, ["access2r.raw", "model2r_access.raw"])
-    options = post_options("access2r", "access.py")
     figures = dict(access.measure(access.parse_arguments(
-        [str(folder / "access2r.raw"), *options, "--vdd", str(vdd)])))
-    cases, reads = port_cases(options)
+        [str(folder / "access2r.raw"), *ACCESS_OPTIONS, "--vdd", str(vdd)])))
+    capacitance = deck_figures(folder / "access2r.log", DECK_CAPACITANCE)
+    cases, reads = port_cases(ACCESS_OPTIONS)
 
     # Take both cases of each port and keep the one that the model makes slower
     plot = read_raw(folder / "model2r_access.raw", "transient")
@@ -219,7 +249,9 @@ def characterise(header, netlist, folder, vdd):
         if name not in energies:
             raise MeasurementError(f"the energy bench's measurement gave no {name}")
     energies = {key: energies[name] for key, name in ENERGY_CASES.items()}
-    return chosen, transistor, energies, figures["q_hold_ns"]
+    access_figures = [*figures.items(),
+                      *((DECK_CAPACITANCE[name], value) for name, value in capacitance.items())]
+    return chosen, transistor, energies, access_figures
 
 
 def model_parameters(vdd, chosen, energies, q_hold_ns):
@@ -250,7 +282,8 @@ def measure(arguments):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Characterise both ports in the access bench's condition
-    chosen, transistor, energies, q_hold_ns = characterise(header, netlist, folder, vdd)
+    chosen, transistor, energies, access_figures = characterise(header, netlist, folder, vdd)
+    q_hold_ns = dict(access_figures)["q_hold_ns"]
 
     # Run the model with the measured parameters
     report = run_model(folder, model_parameters(vdd, chosen, energies, q_hold_ns),
@@ -283,8 +316,7 @@ def measure(arguments):
             (f"t_evaluate_{port}_ns", evaluate),
             (f"t_restore_{port}_ns", values["t_restore_ns"]),
         ]
-    figures.append(("q_hold_ns", q_hold_ns))
-    return figures
+    return figures + access_figures
 
 
 def parse_arguments(argv):

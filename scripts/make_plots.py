@@ -71,7 +71,8 @@ def plot_corners(run, output):
 
 
 def plot_dual(run, output):
-    raw = run / "spec" / "access2r" / "typical" / "access2r.raw"
+    # the model bench runs the access bench's deck in its own folder
+    raw = run / "spec" / "model2r" / "typical" / "access2r.raw"
     print(f"reading {raw}")
     plot = read_raw(raw)
     time = plot.scale * 1e9
@@ -84,7 +85,7 @@ def plot_dual(run, output):
     try:
         waves = {name: plot.vector(name) for _, signals in groups for name, _ in signals}
     except RawFileError as error:
-        raise SystemExit(f"{error}; this run's access2r bench did not write the read bitlines")
+        raise SystemExit(f"{error}; this run's access deck did not write the read bitlines")
 
     # check that cycle 4 reads row 15 on both ports and cycle 5 on port A alone
     vdd = waves["clk"].max()

@@ -278,11 +278,11 @@ def write_table2r(config, run, output):
 
 
 CORNER_FIGURES2R = [
-    ("access2r", "access_a_both_ns", "Access, port A, port B reading a 1 (ns)"),
-    ("access2r", "access_b_both_ns", "Access, port B, port A reading a 1 (ns)"),
-    ("access2r", "access_a_held_ns", "Access, port A, port B holding a precharged 1 (ns)"),
-    ("access2r", "access_b_held_ns", "Access, port B, port A holding a precharged 1 (ns)"),
-    ("access2r", "q_hold_ns", "Output hold, worse of QA and QB (ns)"),
+    ("model2r", "access_a_both_ns", "Access, port A, port B reading a 1 (ns)"),
+    ("model2r", "access_b_both_ns", "Access, port B, port A reading a 1 (ns)"),
+    ("model2r", "access_a_held_ns", "Access, port A, port B holding a precharged 1 (ns)"),
+    ("model2r", "access_b_held_ns", "Access, port B, port A holding a precharged 1 (ns)"),
+    ("model2r", "q_hold_ns", "Output hold, worse of QA and QB (ns)"),
     ("energy2r", "energy_one_port_a_fj", "Read energy, port A, port B idle (fJ)"),
     ("energy2r", "energy_one_port_b_fj", "Read energy, port B, port A idle (fJ)"),
     ("energy2r", "energy_both_ports_fj", "Read energy per port, both ports reading (fJ)"),
@@ -292,7 +292,7 @@ CORNER_FIGURES2R = [
     ("model2r", "access_error_b_pct", "Model error, port B (%)"),
 ]
 
-REQUIRED2R = ["access2r", "energy2r"]
+REQUIRED2R = ["model2r", "energy2r"]
 
 
 def bench_figures(run, bench, corner):

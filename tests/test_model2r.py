@@ -9,8 +9,9 @@ from commands import ROOT, assert_failed, icarus, run_script
 from conftest import CASES
 from measure import access
 from measure.model import devices_on, read_subcircuits, run_model
-from measure.model2r import (REPORT, access_deck, access_time, last_read, model_parameters,
-                             port_cases, post_options, ramp_trip_point, read_parameters,
+from measure.model2r import (ACCESS_OPTIONS, DECK_CAPACITANCE, REPORT, access_deck,
+                             access_time, deck_figures, last_read, model_parameters, port_cases,
+                             post_options, ramp_trip_point, read_parameters,
                              read_testbench_report, slower_case)
 from measure.rawfile import MeasurementError
 from synthetic import NANOSECOND, VDD, piecewise, toggles, uneven_grid
@@ -55,20 +56,20 @@ def test_devices_on_each_bitline_of_the_two_read_column():
     }
 
 
-# Options of the post commands
+# Options of the access measurement and the energy post command
 
-def test_post_options_are_those_of_the_configuration():
-    options = post_options("access2r", "access.py")
-    arguments = access.parse_arguments(["access2r.raw", *options, "--vdd", "1.8"])
+def test_access_options_take_both_runs_of_each_port():
+    arguments = access.parse_arguments(["access2r.raw", *ACCESS_OPTIONS, "--vdd", "1.8"])
     assert arguments.reads == 4 and arguments.take == "last"
-    cases, reads = port_cases(options)
+    cases, reads = port_cases(ACCESS_OPTIONS)
     print(cases)
     assert reads == 4
     assert sorted(cases["a"]) == sorted(cases["b"]) == ["both", "held"]
     assert cases["a"]["both"] == ("access_a_both_ns", 0.0, 400e-9)
     assert cases["b"]["held"] == ("access_b_held_ns", 800e-9, 1200e-9)
 
-    # The energy options stop at the first command of the post
+
+def test_post_options_are_those_of_the_configuration():
     energy_options = post_options("energy2r", "energy.py")
     assert "--worst" in energy_options and "bitline_a_fj" not in energy_options
 
@@ -84,6 +85,28 @@ def test_post_options_of_a_broken_configuration_fail(tmp_path, text, message):
     config.write_text(text)
     with pytest.raises(MeasurementError, match=message):
         post_options("access2r", "access.py", config)
+
+
+# Figures that the access deck prints
+
+def test_deck_figures_are_read_from_the_log(tmp_path):
+    log = tmp_path / "access2r.log"
+    log.write_text("c_a_both = 1.6e+01\nc_rbl_a_ff = 1.6727e+01\nc_rbl_b_ff = 1.6725e+01\n"
+                   "c_rbl_ff = 1.6727e+01\nNote: Simulation executed from .control section\n")
+    assert deck_figures(log, DECK_CAPACITANCE) == {
+        "c_rbl_ff": 16.727, "c_rbl_a_ff": 16.727, "c_rbl_b_ff": 16.725}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("c_rbl_a_ff = 1.6e+01\nc_rbl_b_ff = 1.6e+01\n", "holds no c_rbl_ff"),
+    ("c_rbl_ff = nan(ind)\nc_rbl_a_ff = 1.6e+01\nc_rbl_b_ff = 1.6e+01\n", "garbled"),
+    ("c_rbl_ff = nan\nc_rbl_a_ff = 1.6e+01\nc_rbl_b_ff = 1.6e+01\n", "c_rbl_ff is nan"),
+])
+def test_deck_figures_missing_or_garbled_fail(tmp_path, text, message):
+    log = tmp_path / "access2r.log"
+    log.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        deck_figures(log, DECK_CAPACITANCE)
 
 
 @pytest.mark.parametrize("options, message", [
