@@ -424,14 +424,15 @@ ngspice run on one thread:
 
 The access deck runs only here, once a corner, so the rows access_every_corner_2r, q_hold_2r,
 precharge_overlap_2r and rbl_capacitance_2r take the figures that the model bench prints
-(access_ns, q_hold_ns, overlap_ns and rbl_capacitance_ff, with each run and port's access and
-each port's capacitance beside them). The energy options are read from the energy2r post
-command in signoff/lisrf2r.toml, so the model's energy is what the energy row judges. A run
-takes about 3 minutes on one core. The access deck runs with KLU since commit 4bd4851's
-successor, which took the typical run from 245 to 182 s with the same access figures and an
-output hold 16 ps shorter (1.441 against 1.457 ns). Before KLU, alone on this machine at commit 32c92db (``/usr/bin/time``), it took 244.6 s at typical
-and 229.8 s at slow_cold, of which the trip deck took 3.1 and 2.5 s, the access deck 174.5 and
-162.6 s, the energy deck 65.3 and 63.2 s, and Icarus 0.1 s.
+(access_ns, q_hold_ns, overlap_ns and rbl_capacitance_ff, with each run and port's access and each
+port's capacitance beside them). The energy options are read from the energy2r post command in
+signoff/lisrf2r.toml, so the model's energy is what the energy row judges. A run takes about 3
+minutes on one core. The access deck runs with KLU since commit c4d0cbe, which took the typical run
+from 245 to 182 s (``signoff sim signoff/lisrf2r.toml model2r --corner typical -j 1``, alone) with
+the same access figures and an output hold 16 ps shorter (1.441 against 1.457 ns). Before KLU,
+alone on this machine at commit 32c92db (``/usr/bin/time``), it took 244.6 s at typical and 229.8 s
+at slow_cold, of which the trip deck took 3.1 and 2.5 s, the access deck 174.5 and 162.6 s, the
+energy deck 65.3 and 63.2 s, and Icarus 0.1 s.
 
 It prints these figures and the parameters of each port (t_wl_a_ns, c_rbl_a_ff, i_read_a_ua,
 v_trip_a_v, t_evaluate_a_ns, t_restore_a_ns and the same for B) and q_hold_ns:

@@ -243,7 +243,7 @@ CORNER=fast_hot` runs one bench at one corner. These targets run outside CI:
 | `make datasheet RUN=build/signoff/lisrf RUN2R=build/signoff/lisrf2r` | types out the datasheet's tables and plots from sign-off runs of LISRF and of the two-read variant |
 
 The variant's benches run the same way with its configuration, for example `make sim
-CONFIG=signoff/lisrf2r.toml BENCH=access2r CORNER=fs_cold`.
+CONFIG=signoff/lisrf2r.toml BENCH=model2r CORNER=fs_cold`.
 
 ## Layout of the project
 
