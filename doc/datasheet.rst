@@ -103,7 +103,9 @@ returns low after the output hold time. Sample Q on the rising edge that ends th
                                                                            output hold
 
 The drawing shows a read of a stored 1. Q rises after the access time and falls after the
-output hold, once CLK has risen.
+output hold, once CLK has risen. The notes in the table give the worst figures of the CI run of
+7da1647 (see Results), with the column extracted and the latches and clock driver from the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +122,7 @@ output hold, once CLK has risen.
    * - input setup, stable before CLK falls
      - 2 ns
      -
-     - the latches close 0.64 to 1.31 ns after CLK falls
+     - the latches close 0.66 to 1.30 ns after CLK falls (row latch_close)
    * - input hold, stable after CLK falls
      - 3 ns
      -
@@ -128,11 +130,11 @@ output hold, once CLK has risen.
    * - access time, CLK falling to Q rising
      -
      - 10 ns
-     - at most 4.65 ns at the five corners (fs_cold)
+     - at most 3.30 ns at the five corners (slow_cold, row read_access_every_corner)
    * - output hold, CLK rising to Q falling
      - 0.5 ns
      -
-     - at least 1.01 ns at the five corners (fast_hot)
+     - at least 1.10 ns at the five corners (fast_hot, row q_hold)
 
 A read of the word that is being written in the same cycle is undefined, and the model returns
 X on Q for it. A read and a write of two different words in one cycle are defined, and the
@@ -204,7 +206,7 @@ Results
 -------
 
 Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
-435d993, which ended in SIGNOFF PASS for signoff/column.toml and signoff/lisrf.toml. The source
+7da1647, which ended in SIGNOFF PASS for signoff/column.toml and signoff/lisrf.toml. The source
 column says what the bench simulates. "Extracted column" means the column drawn in Magic and
 extracted with capacitance, inside schematic drivers and loads. "Schematic" means transistor
 netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
@@ -386,8 +388,8 @@ worse of that case and both ports reading a 1.
 Results of the variant
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure in the two tables below comes from the CI run of commit be3bdbe (``.ci/run`` on a
-fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF PASS with 16 of 16
+Every figure in the two tables below comes from the CI run of commit 7da1647 (``.ci/run`` on a
+fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF PASS with 18 of 18
 rows and 1 of 1 planted fault. The variant's column is not drawn, so all of its figures come from
 the schematic. Every bench that holds the column simulates its netlist with the bitcell2r
 schematic and the wire estimates and bitline couplings of the guide "Two-read variant", and the
@@ -397,9 +399,11 @@ typed out from the run's report by ``make datasheet``.
 
 .. include:: datasheet_rows2r.rst
 
-The access and energy benches of the same run give these figures at each corner. Each access is
-the fourth of four consecutive reads of the port, and the output hold is the worse of QA and QB.
-The energy bench runs only at typical, the corner of its row.
+The model bench, which runs the access bench's deck, and the energy bench of the same run give
+these figures at each corner. Each access is the fourth of four consecutive reads of the port,
+and the output hold is the worse of QA and QB. The energy bench runs only at typical, the corner
+of its row. The model's access comes from model/lisrf2r.sv in Icarus, and its error is taken
+against the worse of the port's two transistor cases.
 
 .. include:: datasheet_corners2r.rst
 
@@ -410,7 +414,7 @@ The energy bench reads a stored 1 on port A beside an idle port B, then on port 
 port A, then on both ports from two different words in one cycle. Each case counts the column's
 VDD, both bitline supplies and the column's sixteenth of the charge on PRE_B and on the reading
 port's footer enable. When both ports read, the sum is split evenly between them. The figures are
-the energy2r log at typical of the CI run of be3bdbe, on the schematic column.
+the energy2r log at typical of the CI run of 7da1647, on the schematic column.
 
 .. list-table::
    :header-rows: 1
@@ -444,10 +448,8 @@ RBLA and holds there, and QB stays low.
 
 .. figure:: dual_read_waveforms.png
 
-   The variant's access bench at typical, on the schematic column. The plot is drawn from a run of
-   the bench at commit 21e9e59 (``signoff sim signoff/lisrf2r.toml access2r --corner typical -j
-   1``), which writes RBLA and RBLB to its raw file and printed the same access, output hold and
-   bitline capacitance figures as the CI run of be3bdbe.
+   The variant's access bench deck at typical, on the schematic column, as the model bench ran it
+   in the CI run of 7da1647 (its raw file spec/model2r/typical/access2r.raw).
 
 Timed model of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

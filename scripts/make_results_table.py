@@ -179,9 +179,9 @@ def write_corners(run, output):
 
 
 # Two-read variant
-SOURCES2R = {
-    "model2r": "model against schematic",
-}
+# Rows that judge the model itself; the model bench's other figures are the access deck's
+MODEL_ROWS2R = {"model_agreement_2r": "model against schematic",
+                "model_energy_2r": "model, from the energy bench's circuit on the schematic"}
 
 
 def spec_items(run):
@@ -223,8 +223,8 @@ def corner_text(values, name, entry):
 
 
 def source_text(values, name, bench):
-    if bench in SOURCES2R:
-        return f"{SOURCES2R[bench]} ({bench})"
+    if name in MODEL_ROWS2R:
+        return f"{MODEL_ROWS2R[name]} ({bench})"
     netlists = sorted({item["netlist"] for item in values if item["row"] == name})
     if not netlists:
         return bench
