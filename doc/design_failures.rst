@@ -405,3 +405,20 @@ it, so a hold violation before the access time read back as a clean word. The mo
 schedules the X at the access time, as the two-read model does from the start. A testbench case
 of the input window (a hold broken before and after the access time, and a setup broken) runs on
 each model in the pytest suite; on the old LISRF model it counts one error.
+
+Variant over its CI time with the model bench
+---------------------------------------------
+
+The first CI run with the variant's model bench (commit 4bd4851) passed every row, but
+signoff/lisrf2r.toml took 18 minutes (spec check 999 s, faults check 82 s) against the 15 that
+the plan gives the variant. Cause: the model bench runs the access bench's deck at every corner
+to take its parameters and its transistor access, and the access bench ran the same deck again,
+so five runs of about three minutes were spent twice, and under a full machine every run takes
+about 1.7 times its time alone. Fix: the access deck runs only in the model bench, which prints
+the access bench's figures for the access rows, and the deck runs with KLU (182 s against 245 s
+for the whole model bench alone at typical, the same access and bitline capacitance, output hold
+1.441 against 1.457 ns). The CI run of 7da1647 then took 15.1 minutes for the variant (823 s and
+83 s), 6 seconds over the plan's share. Shortening the three 160 ns transients of the sense decks
+with a coarser step was tried on copies of three runs of the 4bd4851 run's sense2r decks and
+left out: a 0.5 ns step limit moved the evaluated bitline level by up to 36 mV (margin 441 to
+477 mV at typical), and 1 ns moved the margin of fs_cold sample 20 from 187 to 161 mV.

@@ -61,9 +61,9 @@ areas and estimated wire loads). The model rows come from model/lisrf.sv in Icar
 parameters that the model bench measures on the extracted column at the same corner, and the
 flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit 435d993. `signoff run signoff/column.toml`
+The sign-off run is `.ci/run` on a fresh clone of commit 7da1647. `signoff run signoff/column.toml`
 ended in SIGNOFF PASS, `signoff run signoff/lisrf.toml` in SIGNOFF PASS with 40 of 40 spec items
-and 3 of 3 faults passed, and `signoff run signoff/lisrf2r.toml` in SIGNOFF PASS with 16 of 16
+and 3 of 3 faults passed, and `signoff run signoff/lisrf2r.toml` in SIGNOFF PASS with 18 of 18
 spec items and 1 of 1 fault; the stretch row energy_ratio was printed as missed, which gates
 nothing. Its reports are build/signoff/NAME/report.json. `signoff` labels every kind-models
 figure "on the schematic"; the run decks of the access, energy, noise, sense, baseline,
@@ -160,37 +160,43 @@ sf_cold, commit fd73929). These figures print below 0.01 uA, so the standby benc
 current_ua as printed, without which `signoff sim` refuses them as seeming to lack their unit
 prefix.
 
-Run times in the 435d993 run, on eight cores: the spec check of signoff/lisrf.toml 23.4 minutes
-and its faults check 2.9 minutes, the spec check of signoff/lisrf2r.toml 12.7 minutes and its
-faults check 1.2 minutes, so the variant adds 13.9 minutes, and the whole CI run took 41
-minutes. Two earlier CI runs on this machine overran (doc/design_failures.rst): that of
-4d54a0c ended in an error after 89 minutes of the spec check of signoff/lisrf.toml, with 48 of
-150 sense runs and some decoder, clock and column_read runs past their minutes keys, and that
-of 0ad9a3e failed after 74 minutes, before the variant's configuration started. Since then the
-sense decks take their trip point from a slow ramp instead of a DC sweep of operating points,
-and the full-array and dual-read benches run with KLU and a 5 ns step limit. The sense deck's
-nominal margin at slow_cold moved from 376.92 to 375.13 mV with the ramp (`signoff sim
-signoff/lisrf.toml sense --corner slow_cold --samples 0 -j 1`, on 52b080c and on the ramp deck
-of 686c12f), and the
-worst of its 150 samples from 282.15 to 281.95 mV (sf_hot, the cba7dca run against this one).
+Run times in the 7da1647 run, on eight cores: the spec check of signoff/lisrf.toml 25.0 minutes
+and its faults check 3.2 minutes, the spec check of signoff/lisrf2r.toml 13.7 minutes and its
+faults check 1.4 minutes, so the variant adds 15.1 minutes, and the whole CI run took 44
+minutes. The plan gives the variant at most 15 minutes, so it is over by about 6 seconds (906 s), within
+the spread between runs of the same decks (LISRF's spec check took 24.4 and 25.0 minutes in the
+runs of 4bd4851 and 7da1647). In the run of 4bd4851, before the variant's access deck moved into
+its model bench, the variant took 18 minutes (doc/design_failures.rst). Earlier CI runs on this
+machine overran: that of 4d54a0c ended in an error after 89 minutes of the spec check of
+signoff/lisrf.toml, with 48 of 150 sense runs and some decoder, clock and column_read runs past
+their minutes keys, and that of 0ad9a3e failed after 74 minutes, before the variant's
+configuration started. Since then the sense decks take their trip point from a slow ramp
+instead of a DC sweep of operating points, and the full-array and dual-read benches run with KLU
+and a 5 ns step limit. The sense deck's nominal margin at slow_cold moved from 376.92 to 375.13
+mV with the ramp (`signoff sim signoff/lisrf.toml sense --corner slow_cold --samples 0 -j 1`, on
+52b080c and on the ramp deck of 686c12f), and the worst of its 150 samples from 282.15 to 281.95
+mV (sf_hot, the cba7dca run against the 435d993 run).
 
 ### Two-read variant
 
 Every row of signoff/lisrf2r.toml was met in the sign-off run above (`.ci/run` on a fresh clone
-of commit 435d993, SIGNOFF PASS), on the variant's schematic column with the estimated wire
-loads and bitline couplings of netlist/loads2r.spice. The variant is not drawn, so every figure
-here comes from the schematic. Its model rows (model_agreement_2r and the model's energy per
-port) are not built and stay on signoff/pending.
+of commit 7da1647, SIGNOFF PASS), on the variant's schematic column with the estimated wire
+loads and bitline couplings of netlist/loads2r.spice. The variant is not drawn, so every
+transistor figure here comes from the schematic. The model rows compare model/lisrf2r.sv in
+Icarus with the access bench's deck, which the model bench (model2r) runs once a corner and
+whose access, output hold, overlap and bitline capacitance it prints for the access rows.
 
 | Row | Limit | Corner | Figure | Bench |
 |---|---|---|---|---|
 | dual_read_function: bits read on both ports, different words, the same word and inverse data, beside writes of a third word | at least 18 | all five | 18 at every corner | dual_read2r |
 | dual_read_q_idle: Q high on an idle port or outside a read | 0 | all five | 0 | dual_read2r |
 | energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.3 fJ (port A alone; port B alone 69.9, both 62.9 a port) | energy2r |
-| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.78 ns (slow_cold); 1.33 typical, 0.82 fast_hot, 3.61 fs_cold, 1.49 sf_hot | access2r |
-| q_hold_2r | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.16 ns (slow_cold) | access2r |
-| precharge_overlap_2r | 0 ns | all five | 0 ns | access2r |
-| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.7 fF | access2r |
+| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.78 ns (slow_cold); 1.33 typical, 0.82 fast_hot, 3.61 fs_cold, 1.49 sf_hot | model2r (access deck) |
+| q_hold_2r | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.15 ns (slow_cold) | model2r (access deck) |
+| precharge_overlap_2r | 0 ns | all five | 0 ns | model2r (access deck) |
+| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.7 fF | model2r (access deck) |
+| model_agreement_2r: model access against the transistors, worse port | at most 15% | all five | 4.19% (fs_cold, port A; B 3.91); A/B 2.62/2.46 typical, 3.88/3.88 slow_cold, 2.58/2.46 fast_hot, 2.15/2.02 sf_hot | model2r, model against schematic |
+| model_energy_2r: the model's read energy per port per read of a 1, worst of its three cases | at most 80 fJ | typical | 70.3 fJ (A alone; B alone 69.9, both 62.9 a port) | model2r, model from the energy deck on the schematic |
 | noise_margin_2r: port A's 15 unselected wordlines, port B discharging | at least 300 mV | fast_hot | 918 mV | noise2r |
 | sense_margin_2r: both ports, 30 mismatch samples a corner | at least 150 mV | slow_cold, fs_cold, sf_hot | 187 mV (fs_cold, sample 20); worst at slow_cold 280, at sf_hot 261 | sense2r |
 | sense_margin_2r_nominal | at least 150 mV | typical, fast_hot | 441 and 530 mV | sense2r |
@@ -209,6 +215,19 @@ The access is slower with the other port holding its precharged 1 than with it r
 then loads the falling bitline. The ports read alike, since they are mirrors in the netlist.
 The planted fault, which feeds the second read decoder from the first port's latched address,
 took dual_read_function from 18 to 13 bits at every corner in the sign-off run.
+
+The model's access is 2 to 4% slower than the transistors' at every corner. The whole gap is in
+its middle term: C_RBL is the bitline supply's charge per volt over the full swing, and between
+the wordline and the trip point the bitline gives up less charge per volt (15.2 against 16.8 fF
+at typical), as "Timed model", section Two-read variant, works through. Both ports take the
+parameters of the other port holding a 1, which the model's own equation makes the slower case.
+
+The whole 16 by 16 variant runs outside CI with `make array2r` (the guide "Two-read variant",
+section Full pattern). One run at commit 4c471a5, on the schematic, read 1024 of 1024 bits right
+on each port with a checkerboard and its inverse, on different words and on the same word, each
+read cycle beside a write of a third word, with no output rising outside a read, at a mean VDD
+power of 40.17 uW. The pattern writes in every cycle and reads on both ports in 64 of its 80, so
+that power is not comparable with LISRF's array power.
 
 ## Using it
 
@@ -236,6 +255,7 @@ CORNER=fast_hot` runs one bench at one corner. These targets run outside CI:
 | `make energy-parts CORNER=typical` | splits a read of a 1 into its parts on the schematic column (doc/energy.rst) |
 | `make mismatch JOBS=4` | runs the access bench with 30 fixed-seed mismatch samples at slow_cold and fs_cold |
 | `make model CORNER=fs_cold` | runs the model bench at one corner (doc/model.rst) |
+| `make model2r CORNER=fs_cold` | runs the two-read variant's model bench, with its access deck, at one corner (doc/model.rst) |
 | `make array2r` | runs the two-read variant's full 16 by 16 pattern at typical, about half an hour on one core (Two-read variant, section Full pattern) |
 | `make march` | runs the March C- controller's bench and reset test in Icarus (doc/march.rst) |
 | `make flow` | takes the controller through the OpenROAD flow in build/flow (doc/flow.rst) |
@@ -253,7 +273,7 @@ CONFIG=signoff/lisrf2r.toml BENCH=model2r CORNER=fs_cold`.
 | netlist/ | the column and the keeper-domino baseline column (hand-written SPICE), and the array, top cell, critical-path circuit and load estimates typed out by scripts/make_netlists.py; the variant's column2r and its load estimates (loads2r.spice), and its periphery, array and top cell typed out by scripts/make_netlists2r.py |
 | layout/ | the Magic Tcl script that draws the bit column, and the script that pictures a layout (the column or the routed controller) |
 | bench/ | ngspice benches, the model and March testbenches and the march bench's script. array, address, critical and standby are typed out by scripts/make_benches.py. The variant's benches end in 2r, and dual_read2r and array2r are typed out by scripts/make_benches2r.py |
-| model/ | the timed SystemVerilog model of the macro |
+| model/ | the timed SystemVerilog models of the macro and of the two-read variant |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's OpenROAD flow settings, constraints and script |
 | measure/ | Python energy and timing measurements that read ngspice raw files, run as bench post commands, and the model bench |
