@@ -291,9 +291,10 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 
 signoff/pending lists every open item with its reason, and CI prints it. It holds the missed
 stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the real clock driver),
-one tool item (the pattern benches that cannot run on the schematic column) and the two-read
-variant's timed model with its two rows, which are not built yet. Every other row of the
-specification is built and met, and the datasheet lists the same items. The periphery and the
+and one tool item (the pattern benches that cannot run on the schematic column). Every other row
+of the specification is built and met, the two-read variant's included, and the datasheet lists
+the same items. The variant's configuration takes 15.1 minutes of CI, 6 seconds over the plan's
+15 (see Results). The periphery and the
 variant's column are not drawn, so the periphery rows, the full-array rows and every row of the
 variant come from the schematic, and the macro's area is not known.
 
