@@ -166,7 +166,7 @@ faults check 1.4 minutes, so the variant adds 15.1 minutes, and the whole CI run
 minutes. The plan gives the variant at most 15 minutes, so it is over by about 6 seconds (906 s), within
 the spread between runs of the same decks (LISRF's spec check took 24.4 and 25.0 minutes in the
 runs of 4bd4851 and 7da1647). In the run of 4bd4851, before the variant's access deck moved into
-its model bench, the variant took 18 minutes (doc/design_failures.rst). Earlier CI runs on this
+its model bench, the variant took 18 minutes ("Design failures"). Earlier CI runs on this
 machine overran: that of 4d54a0c ended in an error after 89 minutes of the spec check of
 signoff/lisrf.toml, with 48 of 150 sense runs and some decoder, clock and column_read runs past
 their minutes keys, and that of 0ad9a3e failed after 74 minutes, before the variant's
