@@ -165,7 +165,8 @@ and its faults check 3.2 minutes, the spec check of signoff/lisrf2r.toml 13.7 mi
 faults check 1.4 minutes, so the variant adds 15.1 minutes, and the whole CI run took 44
 minutes. The plan gives the variant at most 15 minutes, so it is over by about 6 seconds (906 s), within
 the spread between runs of the same decks (LISRF's spec check took 24.4 and 25.0 minutes in the
-runs of 4bd4851 and 7da1647). In the run of 4bd4851, before the variant's access deck moved into
+runs of 4bd4851 and 7da1647). The CI run of 25a8926, whose decks are those of 7da1647 and whose
+figures are the same, took 14.2 minutes for the variant (779 s and 75 s) and 42 minutes in all. In the run of 4bd4851, before the variant's access deck moved into
 its model bench, the variant took 18 minutes ("Design failures"). Earlier CI runs on this
 machine overran: that of 4d54a0c ended in an error after 89 minutes of the spec check of
 signoff/lisrf.toml, with 48 of 150 sense runs and some decoder, clock and column_read runs past
@@ -293,8 +294,8 @@ signoff/pending lists every open item with its reason, and CI prints it. It hold
 stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the real clock driver),
 and one tool item (the pattern benches that cannot run on the schematic column). Every other row
 of the specification is built and met, the two-read variant's included, and the datasheet lists
-the same items. The variant's configuration takes 15.1 minutes of CI, 6 seconds over the plan's
-15 (see Results). The periphery and the
+the same items. The variant's configuration took 15.1 and 14.2 minutes in the last two CI runs of
+the same decks, against the plan's 15 (see Results). The periphery and the
 variant's column are not drawn, so the periphery rows, the full-array rows and every row of the
 variant come from the schematic, and the macro's area is not known.
 
