@@ -418,7 +418,8 @@ about 1.7 times its time alone. Fix: the access deck runs only in the model benc
 the access bench's figures for the access rows, and the deck runs with KLU (182 s against 245 s
 for the whole model bench alone at typical, the same access and bitline capacitance, output hold
 1.441 against 1.457 ns). The CI run of 7da1647 then took 15.1 minutes for the variant (823 s and
-83 s), 6 seconds over the plan's share. Shortening the three 160 ns transients of the sense decks
+83 s), 6 seconds over the plan's share, and that of 25a8926, on the same decks, 14.2 minutes (779
+s and 75 s). Shortening the three 160 ns transients of the sense decks
 with a coarser step was tried on copies of three runs of the 4bd4851 run's sense2r decks and
 left out: a 0.5 ns step limit moved the evaluated bitline level by up to 36 mV (margin 441 to
 477 mV at typical), and 1 ns moved the margin of fs_cold sample 20 from 187 to 161 mV.
