@@ -483,6 +483,9 @@ Open items
   (doc/energy.rst).
 * The generated array, address, critical and standby benches run on the extracted column only,
   because ``signoff sim --schematic`` does not rename their flat cell nodes.
+* With 30 mismatch samples at fs_cold, one sample reads the variant's port A in 10.84 ns, over
+  the 10 ns access limit, which no row takes with mismatch (see "Design failures"). Without
+  mismatch the variant's access is at most 3.78 ns.
 * The periphery and the two-read variant's column are not drawn, so the full-array, periphery and
   variant rows come from the schematic, and the macro's area is not known.
 * No Liberty view is made. The macro is judged by its transistor benches and the model.

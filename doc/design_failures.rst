@@ -423,3 +423,18 @@ s and 75 s). Shortening the three 160 ns transients of the sense decks
 with a coarser step was tried on copies of three runs of the 4bd4851 run's sense2r decks and
 left out: a 0.5 ns step limit moved the evaluated bitline level by up to 36 mV (margin 441 to
 477 mV at typical), and 1 ns moved the margin of fs_cold sample 20 from 187 to 161 mV.
+
+Variant's access tail with mismatch
+-----------------------------------
+
+Thirty fixed-seed mismatch samples of the variant's model bench at fs_cold (``signoff sim
+signoff/lisrf2r.toml model2r --corner fs_cold --samples 30 -j 8``, on the decks of 25a8926, about
+31 minutes on eight cores) found one sample (2) whose port A reads in 10.84 ns on the fourth read
+with port B holding a 1, over the 10 ns access limit. Its row-15 read stack on port A conducts
+about 1.0 uA from 2 to 6 ns into the read against 2.0 uA without mismatch, the keeper takes less
+than 0.1 uA, and the bitline reaches only 0.78 V at the end of the phase. The weak part (access
+device, read device or the footer's hold on VS) has not been separated. Fix: not made yet. The
+item stands on signoff/pending. Two other samples (9 and 18) stopped the model bench: the restore
+switched with the bitline above the trip point that the trip deck gave for the same sample
+(0.955 against 0.926 V on port A of sample 9), which suggests that the two decks do not draw the
+restore's mismatch alike. The model bench is used without mismatch in the sign-off.

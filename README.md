@@ -223,6 +223,20 @@ the wordline and the trip point the bitline gives up less charge per volt (15.2 
 at typical), as "Timed model", section Two-read variant, works through. Both ports take the
 parameters of the other port holding a 1, which the model's own equation makes the slower case.
 
+With mismatch, the variant's access has a tail that LISRF's column did not show. The model
+bench, which runs the access deck, was run with 30 fixed-seed mismatch samples at fs_cold
+(`signoff sim signoff/lisrf2r.toml model2r --corner fs_cold --samples 30 -j 8`, on the decks of
+25a8926, outside CI). Sample 2 reads port A in 10.84 ns on its fourth read with port B holding
+a 1, over the 10 ns access limit, and the next worst are 6.18 and 6.10 ns, against 3.61 ns
+without mismatch. In that sample port A's row-15 read stack conducts about half its nominal
+current (1.0 against 2.0 uA, 2 to 6 ns into the read). Which of the access device, the read
+device and the footer is the weak one has not been separated, and no design change has been
+tried yet, so the item stands on signoff/pending (variant_access_mismatch). No row of the
+specification takes access with mismatch; LISRF's own 30 samples read in at most 4.6 ns at
+fs_cold. In samples 9 and 18 the model bench stopped, because the restore switched before the
+bitline reached the trip point that the trip deck gave for the same sample (port A of sample 9:
+switched at 0.955 V, trip deck 0.926 V). Their reads completed within 6 ns.
+
 The whole 16 by 16 variant runs outside CI with `make array2r` (the guide "Two-read variant",
 section Full pattern). One run at commit 4c471a5, on the schematic, read 1024 of 1024 bits right
 on each port with a checkerboard and its inverse, on different words and on the same word, each
@@ -292,7 +306,8 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 
 signoff/pending lists every open item with its reason, and CI prints it. It holds the missed
 stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the real clock driver),
-and one tool item (the pattern benches that cannot run on the schematic column). Every other row
+one tool item (the pattern benches that cannot run on the schematic column), and the variant's
+access tail with mismatch at fs_cold (10.84 ns in 1 of 30 samples), which no row takes. Every other row
 of the specification is built and met, the two-read variant's included, and the datasheet lists
 the same items. The variant's configuration took 15.1 and 14.2 minutes in the last two CI runs of
 the same decks, against the plan's 15 (see Results). The periphery and the
