@@ -29,10 +29,17 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 		-o $(abspath $(BUILD)/cells) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# draw the bit column into build/layout; the script empties that folder first
+# draw every leaf into build/layout, emptied first; each script writes its own cells there
+LEAVES := column
+
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl </dev/null
-	@test -s build/layout/column.gds || { echo "magic wrote no column layout"; exit 1; }
+	rm -rf build/layout
+	mkdir -p build/layout
+	@for leaf in $(LEAVES); do \
+		echo "magic layout/$$leaf.tcl"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$leaf.tcl </dev/null || exit 1; \
+		test -s build/layout/$$leaf.gds || { echo "magic wrote no $$leaf layout"; exit 1; }; \
+	done
 
 # picture of the drawn column for the documents, with KLayout's Python module
 picture: layout

@@ -5,8 +5,7 @@
 set keeper_length 0.3
 set keeper_count 1
 
-# every view goes to build/layout, which is emptied first
-file delete -force build/layout
+# every view goes to build/layout, which make layout empties first
 file mkdir build/layout
 cd build/layout
 set rows 16
