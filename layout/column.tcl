@@ -13,61 +13,8 @@ set rows 16
 snap internal
 drc off
 
-# Every shape is shifted up by dy, which places a group of the periphery
-set dy 0
-proc rect {layer x1 y1 x2 y2} {
-    set y1 [expr {$y1 + $::dy}]
-    set y2 [expr {$y2 + $::dy}]
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x y} {
-    if {[string match m* $layer]} {
-        rect $layer [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
-    }
-    set y [expr {$y + $::dy}]
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-# Square cut of a given size centred on (x, y)
-proc cut {layer x y {size 0.17}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Local interconnect over a cut, 0.08 beyond it on the x sides
-proc lipad {x y} {
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-}
-
-# li to met1 contact with its met1 landing
-proc mcon_at {x y} {
-    cut mcon $x $y
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# met1 to met2 via with both landings
-proc via_at {x y} {
-    cut via $x $y 0.26
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-# Tap of 0.41 um square with its cut and li
-proc tap {type x y} {
-    if {$type eq "n"} {set diff nsd; set contact nsc} else {set diff psd; set contact psc}
-    rect $diff [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
-    cut $contact $x $y
-    lipad $x $y
-}
-
-# Poly contact pad: 0.08 of poly beyond the cut on x, 0.05 on y
-proc polycontact {x y} {
-    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-    cut pc $x $y
-}
+# shapes, pins and contacts
+source ../../layout/procs.tcl
 
 # ---------------------------------------------------------------- bitcell
 # Rows alternate in y, so the cell's bottom edge (y = 0) holds the VS, VSS,
