@@ -51,7 +51,7 @@ configuration, signoff/lisrf2r.toml, and LISRF's cells, netlists and rows do not
 The datasheet, doc/datasheet.rst, is the user guide to the macro, with its timing, every row of
 the sign-off and the figures at each corner.
 
-The bit column is drawn in Magic (doc/column_layout.md) and signed off in its own configuration,
+The bit column is drawn in Magic (doc/layout.md) and signed off in its own configuration,
 signoff/column.toml, with zero DRC errors, an LVS match and its sense row at typical, slow_cold and
 fast_hot. Every bench that holds the column simulates its extracted netlist, with capacitance
 only, so the rows marked "extracted column" below come from the extracted column inside

@@ -1,4 +1,6 @@
-# Drawn column
+# Drawn leaves
+
+## Column
 
 One bit column (16 bitcells, precharge with keeper, footer and sense-restore) is drawn by a
 Magic Tcl script, layout/column.tcl, with the kit's ordinary logic rules. `make layout` runs it
@@ -8,7 +10,7 @@ picture below with KLayout's Python module.
 
 ![Column layout](column_layout.png)
 
-## Floorplan
+### Floorplan
 
 The bitcell is drawn once and placed 16 times, row 0 at the bottom next to the periphery and
 row 15 at the top. Odd rows are mirrored, so each pair of neighbours shares one edge. The edge
@@ -51,7 +53,7 @@ to the reset's source. The always-on gate takes VDD on li from the header's well
 strips. Q runs on met1 from the pull-up across the FOOT line to the pull-down's drain. The diode
 keeps its substrate tap under its first source.
 
-## Wires
+### Wires
 
 The wordlines run across the whole cell on met1, so columns abut at a pitch of 6.43 um. PRE_B
 and REV_B cross the column on met1 under row 0. The vertical tracks are on met2.
@@ -79,9 +81,9 @@ settings of the script (keeper_length and keeper_count). Each keeper device has 
 its own drain. The keeper's own well stops at x = 1.3 um, clear of the inverter's nfet and the
 footer switch, so you can raise keeper_count to 3 and the column still draws clean.
 
-## Checks
+### Checks
 
-`signoff run signoff/column.toml` checks DRC (the kit's KLayout deck and Magic's full rules,
+`signoff run signoff/leaves.toml` checks the column's DRC (the kit's KLayout deck and Magic's full rules,
 latch-up spacing included), LVS against netlist/column.spice, and extraction with capacitance
 only. Its one row holds both evaluated bitline levels of the sense bench at least 150 mV from
 the restore's trip point at the typical, slow_cold and fast_hot corners. Its planted fault
@@ -94,7 +96,7 @@ simulates the extracted netlist. The column's own wire estimates (RBL, VS, WBL, 
 to zero there by column_wire_scale in netlist/loads.spice. The wordline and clock wire
 estimates stay, because those wires cross the array.
 
-## Results
+### Results
 
 Every figure comes from the extracted column as drawn at commit e716acb, in the CI run on a fresh
 clone of commit cba7dca, whose layout is the same. Areas are from the script, and wiring from the
