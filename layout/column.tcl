@@ -294,9 +294,10 @@ foreach y {-4.225 -5.1} {
 }
 rect li [expr {$xN - 0.085}] -4.31 [expr {$xN + 0.085}] -3.79
 
-# pull-down strip: FOOT, VDD gate 1 um long, down, RBL, Q
+# pull-down strip: FOOT, VDD gate 1 um long, down, RBL, Q. The VDD gate's
+# tie sits right of the RBL track, not under it.
 set xM 4.9
-set xVddTie 5.65
+set xVddTie 6.1
 set xRblTie 5.405
 rect ndiff [expr {$xM - 0.21}] -5.925 [expr {$xM + 0.21}] -3.995
 rect poly [expr {$xM - 0.34}] -5.28 [expr {$xM + 0.34}] -4.28
