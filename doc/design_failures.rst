@@ -438,3 +438,13 @@ item stands on signoff/pending. Two other samples (9 and 18) stopped the model b
 switched with the bitline above the trip point that the trip deck gave for the same sample
 (0.955 against 0.926 V on port A of sample 9), which suggests that the two decks do not draw the
 restore's mismatch alike. The model bench is used without mismatch in the sign-off.
+
+Kit cell loaded in place of the write driver
+--------------------------------------------
+
+The first run of the write driver's layout script reported 93 Magic DRC errors and a bounding
+box of 7.37 by 10.06 um. Cause: the kit's magicrc puts the SKY130 SRAM macros on Magic's search
+path, and they hold a cell named write_driver, so ``load write_driver`` opened that cell and the
+new shapes were drawn into it. Fix: both leaf scripts create their top cell empty with
+``cellname create`` before they load it, and the driver then drew with no DRC error at 6.43 by
+4.64 um.
