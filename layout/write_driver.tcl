@@ -32,7 +32,9 @@ set xData 4.17
 set xGateA [expr {$xWBL + 0.27}]
 set xSourceA [expr {$xGateA + 0.27}]
 
-# strip B, the DB inverter and the WBLB inverter on one shared source
+# Strip B, the DB inverter and the WBLB inverter on one shared source. Its
+# contacts sit 0.32 um from the gates, against 0.27 um in strip A, so that the
+# step in the diffusion at the shared source clears the DB gate.
 set xDB [expr {$xWBLB - 4 * 0.32}]
 set xGateDB [expr {$xDB + 0.32}]
 set xSourceB [expr {$xDB + 0.64}]
@@ -173,7 +175,6 @@ foreach {why boxes} [drc listall why] {
 }
 select top cell
 set bounds [box values]
-puts "bounds $bounds"
 set scale [expr {[cif scale out] * 1.0}]
 set driver_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
 set driver_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
