@@ -44,7 +44,7 @@ layout:
 # pictures of the drawn leaves for the documents, with KLayout's Python module
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/column.gds doc/column_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/clock_driver.gds doc/clock_driver_layout.png
+	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/clock_driver.gds doc/clock_driver_layout.png
 
 # type out the row decoder schematic
 cells/row_decoder.sch: scripts/make_row_decoder.py

@@ -438,3 +438,22 @@ item stands on signoff/pending. Two other samples (9 and 18) stopped the model b
 switched with the bitline above the trip point that the trip deck gave for the same sample
 (0.955 against 0.926 V on port A of sample 9), which suggests that the two decks do not draw the
 restore's mismatch alike. The model bench is used without mismatch in the sign-off.
+
+Split stack in the drawn clock driver's NAND2
+---------------------------------------------
+
+The first drawn clock driver failed LVS (``signoff extract signoff/leaves.toml clock_driver``):
+23 nfets in the layout against 21 in the schematic and one net more. The replica's gate NAND2
+has its 2 um stack devices (M5, M6) drawn as two fingers each, and each pair of fingers had its
+own stack node, so netgen saw two series stacks that it cannot merge into the schematic's one.
+Fix: both stack nodes are contacted and joined on met1 (R_GATE_S), which makes the fingers
+parallel, and LVS matches.
+
+Clock bench of the drawn leaves without its latches and decoders
+----------------------------------------------------------------
+
+The first run of the clock bench from signoff/leaves.toml (``signoff sim signoff/leaves.toml
+clock --corner typical -j 1``) stopped in 5 s on ngspice's "unknown subckt" for input_latch,
+because that configuration listed only the column's cells and the clock driver. Fix: input_latch
+and row_decoder are listed in its library cells too, so the bench takes their schematics, as in
+signoff/lisrf.toml.

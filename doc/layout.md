@@ -126,3 +126,127 @@ Magic adds to the GDS. The always-on nfet's strip added 0.26 fF to RBL, against 
 The sense margin is smaller than with the restore before the cut-off, because RBL now stops
 below the trip point by the charge it shares with VS, and that side binds. At commit dc5e4c0 the
 schematic column gave 338 mV at slow_cold, 26 mV more than the drawn column did then.
+
+## Clock driver
+
+The clock driver is drawn by layout/clock_driver.tcl in the same manner as the column, and
+`make layout` runs it after the column's script. It is a compact cell for the lower left corner
+of the macro, 13.20 um by 16.49 um, placed left of the first column's read periphery and next to
+the read decoder's foot. The cell uses the column's y, so PRE_B and REV_B leave its right edge at
+exactly the heights where they cross the column (y = -0.43 and -0.83 um). Its x runs from 0 at
+the left edge to 13.20 um at the right edge, which the column abuts.
+
+![Clock driver layout](clock_driver_layout.png)
+
+### Floorplan
+
+The 42 devices sit in three rows of gates in the usual standard-cell manner: a tap strip under
+each rail, the nfet strip next to VSS, a gap of 0.9 um for the poly contacts and the pfet strip
+next to VDD. Rows B and A share their VDD rail, rows A and C their VSS rail. Devices narrower
+than their strip sit against the gap, so outputs that cross the gap on li are short. Wide
+devices are drawn as fingers, and the fingers of one gate are joined by a poly bar in the gap.
+
+| Row | Rails (y, um) | Gates, left to right |
+|---|---|---|
+| B | VSS -1.35, VDD -6.75 | LATE_B inverter, CLK_LATE driver, REV_PRE copy, REV_B NAND2, REV_N inverter, REV_B driver, PRE_B NAND2 |
+| A | VDD -6.75, VSS -11.15 | detector, replica wordline driver, R_WLB inverter, NOR3, gate NAND2, CLK inverter |
+| C | VSS -11.15, VDD -16.37 | wordline dummies (M19, M20), GATE_B dummies (M7, M8) |
+
+The replica runs from the CLK inverter at the right end of row A to the detector at its left
+end. R_WL drops on met2 to its dummies in row C, right under the driver, and R_GATE_B drops to
+its dummies under the NAND2. R_DET rises on met2 to row B, where the two buffers make CLK_LATE.
+CLK_LATE runs on met1 along the nfet strip of row B to the precharge gate and its copy at the
+right end, so PRE_B and REV_B are made next to the right edge.
+
+| Device | W/L (um) | As drawn |
+|---|---|---|
+| M1, M2 (CLK inverter) | 0.42/0.2, 0.64/0.15 | one finger each |
+| M3, M4 (gate NAND2 pfets) | 1.0/0.2 each | two fingers of 0.5 um each |
+| M5, M6 (gate NAND2 stack) | 2.0/0.15 each | two fingers of 1.0 um each, both stack nodes joined on met1 |
+| M7 (GATE_B dummy) | 12.6/0.2 | nine fingers of 1.4 um, source and drain on VDD |
+| M8 (GATE_B dummy) | 6.3/0.15 | nine fingers of 0.7 um under M7's, source and drain on VSS |
+| M9 to M14 (NOR3) | 0.84/0.2, 0.42/0.15 | one strip a side, the tied inputs on li from the next rail contact |
+| M15, M16 | 0.84/0.2, 1.0/0.15 | one finger each |
+| M17, M18 (replica driver) | 3.0/0.2, 1.5/0.15 | two fingers a side |
+| M19 (wordline dummy) | 19.2/0.15 | ten fingers of 1.92 um, source and drain on VSS |
+| M20 (wordline dummy) | 2.0/0.5 | two fingers of 1.0 um, on the same poly bar as M19 |
+| M21 to M26 | as the schematic | one finger each, M25 and M26 in two |
+| M27 to M30 (PRE_B NAND2) | 2.0/0.2, 1.5/0.15 | one finger each, PRE_B on both pfet drains |
+| M33 to M44 (REV_B path) | as the schematic | one finger each |
+
+### Ports
+
+| Port | Metal | Edge | Position (um) |
+|---|---|---|---|
+| CLK | met2 | bottom | x = 10.94 |
+| RE | met2 | bottom | x = 6.58 |
+| CLK_LATE | met2 | bottom | x = 3.00 |
+| PRE_B | met1, 0.14 um wide | right | y = -0.43 |
+| REV_B | met1, 0.14 um wide | right | y = -0.83 |
+| VDD | met1 rails, 0.34 um wide | left and right | y = -6.75 and -16.37 |
+| VSS | met1 rails, 0.34 um wide | left and right | y = -1.35 and -11.15 |
+
+The rails run over the whole width. Two met2 straps near the right edge join the two VDD rails
+(x = 12.3 um) and the two VSS rails (x = 12.7 um). CLK, RE and CLK_LATE leave the bottom edge,
+which faces the row of input latches under the periphery. The devices and the well of rows B
+and A stay 1.4 um from the right edge, so the column's well can abut there without a spacing
+error. Row C lies below the column's periphery and its well reaches to 0.5 um from that edge.
+Only PRE_B, REV_B and the rails reach the right edge, on met1 and li. Inside the cell, r_wl and r_gate_b are
+labelled for probes.
+
+### Dummy loads
+
+M7, M8, M19 and M20 have their source and drain on one rail. LVS drops such shorted dummies
+before it compares sizes, so the lvs check does not see them at all, and a missing or wrongly
+sized dummy would still pass. Their sizes were therefore read from the extracted netlist that
+`signoff extract signoff/leaves.toml clock_driver` writes (build/extracted/clock_driver.spice),
+which keeps every dummy finger with its gate on r_gate_b or r_wl. After merging the fingers the
+netlist holds 12.6/0.2 and 6.3/0.15 on r_gate_b and 19.2/0.15 and 2.0/0.5 on r_wl, as the
+schematic has. The benches simulate that netlist, so the dummies' gate capacitance, on which the
+replica's timing rests, is in every extracted run.
+
+### Checks and results
+
+`signoff run signoff/leaves.toml --only drc,lvs,pex` passes DRC (the kit's KLayout deck and
+Magic's full rules), LVS against build/cells/clock_driver.spice and extraction with capacitance
+only. The leaf's own row in signoff/leaves.toml, clock_function, holds the clock bench's
+function errors at 0 at the typical, slow_cold and fast_hot corners on the extracted clock
+driver. Of that row only the typical corner has been run so far (`signoff sim
+signoff/leaves.toml clock --corner typical -j 1`, 252 s, no function errors), and the runs of
+signoff/lisrf.toml below cover the other corners on the same extracted netlist. In signoff/lisrf.toml the clock driver has its layout key, so every bench that holds it
+simulates the extracted netlist. The clock bench has no wire estimate inside the leaf, and its
+CLK_LATE, PRE_B and REV_B estimates stay because those wires cross the array.
+
+| Figure | Value |
+|---|---|
+| clock_driver.area_um2 | 217.6 um² (13.20 um by 16.49 um) |
+| clock_driver.wiring_fF | 38.2 fF, 24.6 fF of it on VSS and 20.9 fF on VDD (a capacitor between two nets counts on both) |
+| Wiring on R_WL, R_GATE_B, R_DET | 3.75, 4.87 and 1.23 fF |
+| Wiring on PRE_B, REV_B, CLK_LATE | 2.00, 1.73 and 3.67 fF |
+
+Area and wiring come from `signoff run signoff/leaves.toml --only drc,lvs,pex` at commit
+92f055e, which drew the layout as it is now. The per-net figures add every capacitor that
+touches the net in that run's netlist (build/signoff/leaves/netlists/clock_driver.spice).
+
+The clock bench's figures below compare the schematic clock driver, from the CI run on a fresh
+clone of commit 57bd425, with the extracted one, from `signoff sim signoff/lisrf.toml clock
+--corner CORNER -j 1` at commit 92f055e. Every other block in the bench is its schematic in both
+runs. Every clock row of signoff/lisrf.toml is met at every corner in both. The energy is the
+clock driver's supply energy over one read cycle (clock_read_cycle_fj).
+
+| Corner | replica_margin_write_ns | replica_margin_read_ns | clk_to_late_fall_ns | precharge_off_margin_ns | function_errors | measure_failures | Clock driver energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.484 → 0.599 | 0.560 → 0.668 | 0.854 → 0.975 | 0.1040 → 0.1003 | 0 → 0 | 0 → 0 | 943 → 1032 |
+| slow_cold | 0.732 → 0.984 | 0.819 → 1.072 | 1.305 → 1.539 | 0.2266 → 0.2180 | 0 → 0 | 0 → 0 | 736 → 816 |
+| fast_hot | 0.365 → 0.408 | 0.424 → 0.468 | 0.659 → 0.724 | 0.0427 → 0.0433 | 0 → 0 | 0 → 0 | 1184 → 1306 |
+| fs_cold | 0.553 → 0.689 | 0.638 → 0.768 | 1.037 → 1.187 | 0.1789 → 0.1789 | 0 → 0 | 0 → 0 | 744 → 832 |
+| sf_hot | 0.639 → 0.788 | 0.720 → 0.876 | 1.089 → 1.254 | 0.1485 → 0.1451 | 0 → 0 | 0 → 0 | 761 → 838 |
+
+Each cell gives the schematic's figure, then the extracted one. The precharge margin moves by at
+most 3.8% (slow_cold) and by +0.6 ps at fast_hot, where it is thinnest, so PRE_B's gate and its
+short output keep the schematic's turn-off. The replica is slower than on the schematic. CLK_LATE
+rises 0.05 ns (fast_hot) to 0.26 ns (slow_cold) later and falls 0.07 to 0.23 ns later, so the
+latches open and close later and both replica margins grow. The drawn replica carries wiring that
+the schematic has not, about 3.75 fF on R_WL, 4.87 fF on R_GATE_B and 1.23 fF on R_DET, whose
+weak pfet makes the slowest edge. How much of the delay each of them adds has not been measured.
+The clock driver's energy per read cycle is 9 to 12% higher, for the same reason.
