@@ -46,8 +46,8 @@ proc r {name layer x1 y1 x2 y2} {
 
 # Row B holds PRE_B and REV_B with VSS on top, so both outputs run to the
 # right edge just above it at the column's heights (y = -0.43 and -0.83).
-# Every device stays 1.4 um from the right edge, so the column's well
-# can abut there.
+# Rows B and A stay 1.4 um from the right edge, so the column's well can
+# abut there. Row C lies below the column's periphery.
 row B -1.35 -1 1.5 2.0
 row A [expr {-1.35 - 5.4 - 4.4}] 1 1.0 1.5
 row C [expr {-1.35 - 5.4 - 4.4}] -1 1.92 1.4
