@@ -30,7 +30,7 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # draw every leaf into build/layout, emptied first; each script writes its own cells there
-LEAVES := column write_driver input_latch
+LEAVES := column write_driver input_latch clock_driver
 
 layout:
 	rm -rf build/layout
@@ -46,6 +46,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/column.gds doc/column_layout.png
 	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/write_driver.gds doc/write_driver_layout.png
 	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/input_latch.gds doc/input_latch_layout.png
+	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/clock_driver.gds doc/clock_driver_layout.png
 
 # type out the row decoder schematic
 cells/row_decoder.sch: scripts/make_row_decoder.py
