@@ -30,7 +30,7 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # draw every leaf into build/layout, emptied first; each script writes its own cells there
-LEAVES := column
+LEAVES := column row_decoder
 
 layout:
 	rm -rf build/layout
@@ -41,9 +41,10 @@ layout:
 		test -s build/layout/$$leaf.gds || { echo "magic wrote no $$leaf layout"; exit 1; }; \
 	done
 
-# picture of the drawn column for the documents, with KLayout's Python module
+# pictures of the drawn leaves for the documents, with KLayout's Python module
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/column.gds doc/column_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/row_decoder.gds doc/row_decoder_layout.png
 
 # type out the row decoder schematic
 cells/row_decoder.sch: scripts/make_row_decoder.py
