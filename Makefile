@@ -44,7 +44,7 @@ layout:
 # pictures of the drawn leaves for the documents, with KLayout's Python module
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/column.gds doc/column_layout.png
-	$(PYTHON_EXE) layout/picture.py build/layout/row_decoder.gds doc/row_decoder_layout.png
+	$(PYTHON_EXE) layout/picture.py --size 700 build/layout/row_decoder.gds doc/row_decoder_layout.png
 
 # type out the row decoder schematic
 cells/row_decoder.sch: scripts/make_row_decoder.py

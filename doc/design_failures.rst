@@ -438,3 +438,12 @@ item stands on signoff/pending. Two other samples (9 and 18) stopped the model b
 switched with the bitline above the trip point that the trip deck gave for the same sample
 (0.955 against 0.926 V on port A of sample 9), which suggests that the two decks do not draw the
 restore's mismatch alike. The model bench is used without mismatch in the sign-off.
+
+Substrate tap out of reach in the row decoder
+---------------------------------------------
+
+The first drawn row decoder had one substrate tap a row, between the NOR3's nfets and the first
+inverter's nfet. Magic's full rules flagged the last inverter's nfets in rows 6 to 9 (LU.2): the
+check grows the tap's reach around wells, never across them, and the inverters' well runs the
+whole height of the decoder between that tap and the last nfet. Fix: a second substrate tap on
+the array edge of every row, beside the last nfet, which widened the slice from 13.50 to 13.75 um.

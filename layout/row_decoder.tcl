@@ -99,7 +99,7 @@ set norOut [contacts pdc [lindex $norP 0] [lindex $norP 1] 0.36]
 
 # NOR3 nfets: VSS, first, out, second, VSS, late, out from the top
 rect ndiff [lindex $norN 0] 0.24 [lindex $norN 1] [expr {$H + 0.125}]
-foreach {type y} {VSS 1.7 OUT 1.245 VSS 0.815 OUT 0.385} {
+foreach y {1.7 1.245 0.815 0.385} {
     cut ndc $xNorN $y
 }
 foreach y {1.7 0.815} {
@@ -129,16 +129,18 @@ rect li [expr {$xNorN - 0.165}] 1.16 [expr {$xNorN + 0.425}] 1.33
 rect li [expr {$xNorN + 0.255}] 0.275 [expr {$xNorN + 0.425}] 1.33
 rect li [expr {$xNorN + 0.255}] 0.765 [expr {$xFirstJoin + 0.165}] 0.935
 
-# first inverter, two fingers with the drain in the middle
-foreach {strip diff type} [list $firstN ndiff ndc $firstP pdiff pdc $lastP pdiff pdc $lastN ndiff ndc] {
+# inverter strips, two fingers each with the drain in the middle
+foreach {strip diff} [list $firstN ndiff $firstP pdiff $lastP pdiff $lastN ndiff] {
     rect $diff [lindex $strip 0] -0.125 [lindex $strip 1] [expr {$H + 0.125}]
 }
+
+# first inverter
 set firstNBottom [contacts ndc {*}$firstN 0]
-set firstNTop [contacts ndc {*}$firstN $H]
+contacts ndc {*}$firstN $H
 set firstNDrain [contacts ndc {*}$firstN 0.85]
 set firstPBottom [contacts pdc {*}$firstP 0]
-set firstPTop [contacts pdc {*}$firstP $H]
-set firstPDrain [contacts pdc {*}$firstP 0.85]
+contacts pdc {*}$firstP $H
+contacts pdc {*}$firstP 0.85
 set gap [expr {([lindex $firstN 1] + [lindex $firstP 0]) / 2.0}]
 foreach y {0.425 1.275} {
     rect poly [expr {$xFirstJoin - 0.075}] [expr {$y - 0.075}] [expr {[lindex $firstP 1] + 0.13}] [expr {$y + 0.075}]
@@ -154,11 +156,11 @@ lipad $xLastJoin 0.85
 
 # last inverter: pfet 2 x 1.5 um, nfet 2 x 0.75 um
 set lastPBottom [contacts pdc {*}$lastP 0]
-set lastPTop [contacts pdc {*}$lastP $H]
+contacts pdc {*}$lastP $H
 set lastPDrain [contacts pdc {*}$lastP 0.85]
 set lastNBottom [contacts ndc {*}$lastN 0]
-set lastNTop [contacts ndc {*}$lastN $H]
-set lastNDrain [contacts ndc {*}$lastN 0.85]
+contacts ndc {*}$lastN $H
+contacts ndc {*}$lastN 0.85
 set gap [expr {([lindex $lastP 1] + [lindex $lastN 0]) / 2.0}]
 foreach y {0.425 1.275} {
     rect poly [expr {$xLastJoin - 0.075}] [expr {$y - 0.075}] [expr {[lindex $lastN 1] + 0.13}] [expr {$y + 0.075}]
@@ -208,7 +210,7 @@ foreach y [list 0 $H] {
 rect li [lindex $lastNBottom end] -0.085 [expr {$xTapEdge + 0.165}] 0.085
 rect m1 [expr {[lindex $lastN 0] + 0.06}] $rail_bottom [expr {[lindex $lastN 1] - 0.06}] $rail_top
 
-# Rails of one supply joined on met2 in every row
+# rails of each supply joined on met2 in every row
 set yVssStrap 0.45
 set yVddStrap 1.25
 via_at $xNorN $yVssStrap
@@ -254,7 +256,6 @@ proc gate_pad {x y} {
 }
 
 # address lines: rows from the top, each group's nets in that order
-set bus_rows {0 1 2 3}
 set bus_nets(1) {A2B A2 A3B A3}
 set bus_nets(0) {A0B A0 A1B A1}
 set bus_span(1) {0.3 4.85}
@@ -284,7 +285,7 @@ set yUpperN [expr {$yUpper + 0.62}]
 set yUpperP [expr {$yUpper + 1.78}]
 set yUpperVdd [expr {$yUpper + 2.40}]
 set outputs {}
-foreach {pair group low high} {0 1 2 3 1 1 2 3 2 0 0 1 3 0 0 1} {
+foreach {pair low high} {0 2 3 1 2 3 2 0 1 3 0 1} {
     set x [expr {$pair_first + $pair * $pair_pitch}]
     set code [expr {($pair % 2) * 2}]
     rect ndiff [expr {$x - 0.145}] [lindex $upperN 0] [expr {$x + 2.065}] [lindex $upperN 1]

@@ -126,3 +126,120 @@ Magic adds to the GDS. The always-on nfet's strip added 0.26 fF to RBL, against 
 The sense margin is smaller than with the restore before the cut-off, because RBL now stops
 below the trip point by the charge it shares with VS, and that side binds. At commit dc5e4c0 the
 schematic column gave 338 mV at slow_cold, 26 mV more than the drawn column did then.
+
+## Row decoder
+
+The row decoder is drawn by layout/row_decoder.tcl with the same rules and procedures as the
+column, and `make layout` runs it after the column's script. It draws one wordline slice and
+places it 16 times at the bitcell row pitch of 1.70 um, odd rows mirrored as in the column, so
+that each wordline leaves the decoder at the height of its row. The foot under row 0 holds the
+address inverters, both predecoders, the CLK inverter and the gate NAND2. The script prints
+Magic's DRC count and the areas, and fails on a DRC error. `make picture` draws the picture.
+
+![Row decoder layout](row_decoder_layout.png)
+
+### Floorplan
+
+The drawing is that of the read decoder, with the array on its right. The write decoder is the
+same cell mirrored about a vertical axis, so there x becomes 13.75 um minus x.
+
+In the slice every diffusion strip runs vertically and every gate horizontally, so a device's
+width lies across x and a wide device fits the 1.70 um pitch. Source contacts sit on the row
+edges, where the mirrored neighbour draws the same contact. From the left, the slice holds the
+track bundle, the NOR3's input pads, the NOR3's pfet and nfet strips, the first inverter's nfet
+and pfet, the last inverter's pfet and nfet, and the wordline bar on the edge. The NOR3's pfet
+stack has PRE0 at VDD and GATE_B next to the output, as in the schematic.
+
+The eight predecode lines and GATE_B run on vertical met2 tracks at x = 0.25 + 0.4 k um (PRE1_0
+to PRE1_3, then PRE0_0 to PRE0_3, then GATE_B at 3.45 um). The NOR3's inputs cross the bundle as
+met1 stubs (PRE0 at a local y of 1.46 um, PRE1 at 1.03 um, GATE_B at 0.60 um). GATE_B's via is
+in the slice. The two predecode vias of each row are placed by the top cell, on track
+4 + i mod 4 for PRE0 and track i div 4 for PRE1.
+
+The foot has two rows of gates with horizontal diffusion and vertical gates. The upper row, from
+y = -3.33 to -0.60 um, holds the eight predecode NAND2s in four mirrored pairs, PRE1 on the left
+and PRE0 on the right. The lower row, from y = -5.34 to -8.38 um, holds the address inverters
+under their predecoder, the gate NAND2 and the CLK inverter. Between the rows, the address lines
+run on met1 at y = -3.62, -4.10, -4.58 and -5.06 um (A2B, A2, A3B and A3 under PRE1, A0B, A0, A1B
+and A1 under PRE0), and every gate line of the upper row comes down in poly to a contact on its
+own address line. The predecode outputs and GATE_B climb on met2 and turn left into their tracks
+in a staircase, the rightmost output highest, so no two cross. The foot reaches 9.02 um under
+row 0, level with the column's read periphery.
+
+| Port | Metal | Edge | Position (um) |
+|---|---|---|---|
+| WL0 ... WL15 | met1 bar, x = 13.43 to 13.75 | right (array) | even row i: y = 1.7 i + 0.66 to 1.7 i + 1.34; odd row i: y = 1.7 i + 0.36 to 1.7 i + 1.04 |
+| A3, A2, A1, A0 | met2 | bottom, y = -9.02 | x = 1.78, 3.58, 6.78, 8.58 |
+| EN, CLK | met2 | bottom, y = -9.02 | x = 11.21, 12.97 |
+| VDD | met1 rails | top and both sides | vertical rails at x = 5.12 to 5.92 and 10.35 to 11.69 up to the top edge; foot rails at y = -0.75 and -8.23 across the width |
+| VSS | met1 rails | top and both sides | vertical rails at x = 6.52 to 6.82 and 12.35 to 12.98 up to the top edge; foot rails at y = -3.15 and -5.47 across the width |
+
+Each wordline bar covers its row's read and write wordline heights in the column, so the macro
+joins RWLi and WWLi with a straight met1 strap at the height of the column's wordline. The two
+VDD rails of the slices are joined on met2 in every row, and so are the two VSS rails. VDD and
+VSS reach the foot's rails inside the leaf. Every row has a well tap in each well and two
+substrate taps, one of them on the array edge, because the inverters' well keeps the first
+substrate tap out of reach of the last nfet.
+
+### Devices
+
+| Stage | Schematic W/L (um) | Drawn |
+|---|---|---|
+| Row NOR3 | p 0.84/0.2 three in series, n 0.42/0.15 three in parallel | one pfet strip and one nfet strip |
+| First inverter | n 1.0/0.15, p 0.84/0.2 | two fingers each, 2 x 0.5 and 2 x 0.42 |
+| Last inverter | n 1.5/0.15, p 3.0/0.2 | two fingers each, 2 x 0.75 and 2 x 1.5 |
+| Address inverters | n 0.42/0.15, p 0.64/0.2 | one finger each |
+| Predecode NAND2 | n 0.64/0.15 in series, p 0.64/0.2 | pairs share their VDD and VSS contacts, the late input next to the output |
+| CLK inverter | n 0.64/0.15, p 0.42/0.2 | one finger each |
+| Gate NAND2 | n 2.0/0.15 in series, p 1.0/0.2 | two nfet stacks of 1.0 in parallel with their middle nodes joined, CLKB next to the output; pfets 2 x 0.5 per input |
+
+The sizes are those of the schematic, which the layout did not change.
+
+### Checks
+
+`signoff run signoff/leaves.toml --only drc,lvs,pex` checks the decoder's DRC, its LVS against
+build/cells/row_decoder.spice, and its extraction with capacitance only. The configuration's row
+decoder_function runs the decoder bench on the extracted decoder, both instances, at typical,
+slow_cold and fast_hot. The decoder has its layout key in signoff/lisrf.toml and
+signoff/lisrf2r.toml, so every bench there that holds a decoder simulates the extracted one. No
+bench held a wire estimate inside the decoder. The wordline estimates stay, because the
+wordlines cross the array.
+
+### Results
+
+The area and wiring figures are from `signoff run signoff/leaves.toml --only drc,lvs,pex` on the
+layout of commit 78bd5a5 (DRC, LVS and extraction passed), where a net's wiring counts every
+capacitor that touches it. The bench figures are from `signoff sim signoff/leaves.toml decoder
+--corner C -j 1`, on the extracted decoder and with `--schematic` on the schematic, at the same
+commit, each on one thread with at most two runs at once.
+
+| Figure | Value |
+|---|---|
+| row_decoder.area_um2 (signoff, with the implant layers) | 508.4 um² |
+| Magic's bounding box | 503.46 um² (13.75 um by 36.62 um) |
+| Slice | 23.38 um² a row (13.75 um by 1.70 um) |
+| row_decoder.wiring_fF | 157.0 fF |
+| Wiring on GATE_B | 15.5 fF |
+| Wiring on each predecode line | 8.8 to 12.0 fF |
+| Wiring on SEL and WLB of a row | 1.1 fF and 0.9 fF |
+
+| Figure | typical, schematic | typical, extracted | slow_cold, schematic | slow_cold, extracted |
+|---|---|---|---|---|
+| clk_to_rwl_ns | 0.533 | 0.635 | 0.861 | 1.045 |
+| clk_to_wwl_ns | 0.607 | 0.696 | 0.963 | 1.139 |
+| clk_to_wwl_off_10_ns | 0.648 | 0.869 | 0.973 | 1.437 |
+| function_errors | 0 | 0 | 0 | 0 |
+| measure_failures | 0 | 0 | 0 | 0 |
+| Run time | 103 s | 158 s | 94 s | 156 s |
+
+Most of the slower turn-off is GATE_B's rise. The typical runs' decks were run again with
+`ngspice -b`, cut to the first two cycles and saving the write decoder's inner nets. There
+GATE_B rose 0.331 ns after CLK in the extracted decoder against 0.218 ns in the schematic, and
+the later stages added 0.05 ns between them. GATE_B's wiring is
+about a third of its load: 3.8 fF to the neighbouring PRE0_3 track, 3.7 fF to VDD and 3.0 fF to
+VSS. The clock driver's replica of the turn-off path is still the schematic copy, so its margins
+shrink. With both decoders extracted, `signoff sim signoff/lisrf.toml clock --corner fast_hot -j
+1` (313 s) gave replica_margin_write 0.281 ns and replica_margin_read 0.338 ns, against 0.365 and
+0.424 ns with the schematic decoders in the CI run of commit 57bd425, and precharge_off_margin
+0.106 ns against 0.043 ns, because the wordline now rises later. Every row of that run was met.
+The other corners of the clock bench were not run.
