@@ -30,7 +30,7 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # draw every leaf into build/layout, emptied first; each script writes its own cells there
-LEAVES := column write_driver input_latch clock_driver
+LEAVES := column row_decoder write_driver input_latch clock_driver
 
 layout:
 	rm -rf build/layout
@@ -47,6 +47,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/write_driver.gds doc/write_driver_layout.png
 	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/input_latch.gds doc/input_latch_layout.png
 	$(PYTHON_EXE) layout/picture.py --size 480 build/layout/clock_driver.gds doc/clock_driver_layout.png
+	$(PYTHON_EXE) layout/picture.py --size 700 build/layout/row_decoder.gds doc/row_decoder_layout.png
 
 # type out the row decoder schematic
 cells/row_decoder.sch: scripts/make_row_decoder.py

@@ -467,3 +467,12 @@ clock --corner typical -j 1``) stopped in 5 s on ngspice's "unknown subckt" for 
 because that configuration listed only the column's cells and the clock driver. Fix: input_latch
 and row_decoder are listed in its library cells too, so the bench takes their schematics, as in
 signoff/lisrf.toml.
+
+Substrate tap out of reach in the row decoder
+---------------------------------------------
+
+The first drawn row decoder had one substrate tap a row, between the NOR3's nfets and the first
+inverter's nfet. Magic's full rules flagged the last inverter's nfets in rows 6 to 9 (LU.2): the
+check grows the tap's reach around wells, never across them, and the inverters' well runs the
+whole height of the decoder between that tap and the last nfet. Fix: a second substrate tap on
+the array edge of every row, beside the last nfet, which widened the slice from 13.50 to 13.75 um.
