@@ -8,21 +8,21 @@ import tomllib
 from pathlib import Path
 
 SOURCES = {
-    "access": "extracted column",
-    "energy": "extracted column",
+    "access": "extracted column and periphery",
+    "energy": "extracted column and periphery",
     "noise": "extracted column",
     "sense": "extracted column",
     "column_read": "extracted column",
-    "array": "schematic, columns extracted",
-    "address": "schematic, columns extracted",
-    "critical": "schematic, column extracted",
-    "standby": "schematic, columns extracted",
-    "baseline": "extracted column, baseline schematic",
-    "latch": "schematic",
-    "write": "schematic",
-    "decoder": "schematic",
-    "clock": "schematic",
-    "model": "model against extracted column",
+    "array": "extracted columns and periphery, wires between them estimated",
+    "address": "extracted columns and periphery, wires between them estimated",
+    "critical": "extracted column and periphery, wires between them estimated",
+    "standby": "extracted columns and periphery, wires between them estimated",
+    "baseline": "extracted column and periphery, baseline schematic",
+    "latch": "extracted latch",
+    "write": "extracted write driver",
+    "decoder": "extracted decoders",
+    "clock": "extracted clock driver, latches and decoders",
+    "model": "model against extracted column and periphery",
     "march": "model and controller in Icarus",
     "flow": "routed controller",
 }
@@ -180,8 +180,19 @@ def write_corners(run, output):
 
 # Two-read variant
 # Rows that judge the model itself; the model bench's other figures are the access deck's
-MODEL_ROWS2R = {"model_agreement_2r": "model against schematic",
-                "model_energy_2r": "model, from the energy bench's circuit on the schematic"}
+MODEL_ROWS2R = {"model_agreement_2r": "model against the transistors",
+                "model_energy_2r": "model, from the energy bench's circuit"}
+
+# What each variant bench holds: its column and clock driver are schematics, and the row
+# decoders, write drivers and input latches are the extracted leaves of LISRF
+SOURCES2R = {
+    "model2r": "schematic column2r, extracted decoders and latches",
+    "energy2r": "schematic column2r, extracted decoders and latches",
+    "dual_read2r": "schematic column2r and clock_driver2r, extracted decoders, latches and write driver",
+    "clock2r": "schematic clock_driver2r, extracted decoders and latches",
+    "noise2r": "schematic column2r",
+    "sense2r": "schematic column2r",
+}
 
 
 def spec_items(run):
@@ -222,13 +233,12 @@ def corner_text(values, name, entry):
     return text
 
 
-def source_text(values, name, bench):
+def source_text(name, bench):
     if name in MODEL_ROWS2R:
         return f"{MODEL_ROWS2R[name]} ({bench})"
-    netlists = sorted({item["netlist"] for item in values if item["row"] == name})
-    if not netlists:
-        return bench
-    return f"{', '.join(netlists)} ({bench})"
+    if bench not in SOURCES2R:
+        raise SystemExit(f"row {name}: no source is known for the bench {bench}")
+    return f"{SOURCES2R[bench]} ({bench})"
 
 
 def write_table2r(config, run, output):
@@ -271,7 +281,7 @@ def write_table2r(config, run, output):
             f"     - {entry['Limit']} {unit}".rstrip(),
             f"     - {corner_text(values, name, entry)}",
             f"     - {figure}",
-            f"     - {source_text(values, name, bench)}",
+            f"     - {source_text(name, bench)}",
         ]
     output.write_text("\n".join(lines) + "\n")
     print(f"wrote {output} with {len(items)} rows")

@@ -1,5 +1,30 @@
 # Drawn leaves
 
+Every leaf of the macro is drawn by a short Magic Tcl script of its own under layout/, with the
+kit's ordinary logic rules and the drawing procedures in layout/procs.tcl. `make layout` empties
+build/layout and runs the scripts in turn, each writing its GDS and .mag views there, and fails
+on any Magic DRC error. `make picture` draws the pictures with KLayout's Python module. The
+leaves are placed into the macro by a later script, so each one keeps its ports on the edge that
+faces what it joins.
+
+| Leaf | Script | Size (um) | Pitch | Area, signoff (um²) | Wiring (fF) |
+|---|---|---|---|---|---|
+| column | layout/column.tcl | 6.43 by 36.21 | 6.43 um wide, rows at 1.70 um | 233.6 | 90.5 |
+| row_decoder | layout/row_decoder.tcl | 13.75 by 36.62 | rows at 1.70 um | 508.4 | 157.0 |
+| write_driver | layout/write_driver.tcl | 6.43 by 4.64 | 6.43 um wide | 31.0 | 5.0 |
+| input_latch | layout/input_latch.tcl | 6.43 by 4.21 | 6.43 um wide | 28.4 | 6.3 |
+| clock_driver | layout/clock_driver.tcl | 13.20 by 16.49 | none | 217.6 | 38.2 |
+
+Area and wiring are signoff's figures (CELL.area_um2, which counts the implant layers that Magic
+adds to the GDS, and CELL.wiring_fF) from `signoff run signoff/leaves.toml --only drc,lvs,pex`
+at commit 3bf0f4e, where DRC, LVS and extraction passed for all five. signoff/leaves.toml, of
+kind analog, holds every drawn leaf with one row on it alone, at typical, slow_cold and
+fast_hot: the column's sense margin and the function errors of the write, latch, clock and
+decoder benches. In signoff/lisrf.toml every leaf has its layout key, and so do the row decoder,
+write driver and input latch in signoff/lisrf2r.toml, so every bench that holds a leaf
+simulates its extracted netlist. The variant's own clock driver (clock_driver2r) and its column
+are not drawn and stay schematics there.
+
 ## Column
 
 One bit column (16 bitcells, precharge with keeper, footer and sense-restore) is drawn by a
@@ -122,6 +147,29 @@ signoff/lisrf.toml` in the same run.
 The footer's fingers grew from 2 um to 4 um, so the column is 2 um taller than with the footer
 of 8/0.5 (34.21 um). Signoff's own area figure (233.63 um²) also counts the implant layers that
 Magic adds to the GDS. The always-on nfet's strip added 0.26 fF to RBL, against 6.17 fF before.
+
+### Always-on gate tie
+
+The VDD tie of the always-on nfet's gate (a poly contact and its li) sat at x = 5.65 um, right
+under the RBL track. It now sits at x = 6.10 um, right of the track, and the VDD li crosses under
+RBL only once. RBL's extracted wiring went from 6.430 to 6.427 fF (`signoff extract
+signoff/leaves.toml column` before and after), and a copy of the script with the tie's li left
+out altogether, extracted by Magic outside the project, gave 6.422 fF. So the tie held about
+0.005 fF of RBL, not the 0.26 fF that the strip added. That came with the strip's geometry, from
+Q and RBL running side by side to the pull-down (0.13 to 0.21 fF) and RBL closer to VDD (0.32 to
+0.43 fF), as doc/energy.rst records. The rows moved by less than their last digit, on the
+schematic periphery at commit 7c794b6:
+
+| Row | Before (CI run of 57bd425) | After (7c794b6) |
+|---|---|---|
+| read_energy, typical | 68.321 fJ | 68.317 fJ |
+| bitline_fj (VDDB), typical | 32.8 fJ | 32.816 fJ |
+| energy_ratio, typical | 0.60397 | 0.60387 |
+| sense_margin, typical, slow_cold, fast_hot | 470, 379, 587 mV | 470, 379, 587 mV |
+
+The after figures are from `signoff sim signoff/lisrf.toml energy --corner typical -j 1`, the
+same for baseline, and `signoff sim signoff/leaves.toml sense --corner
+typical,slow_cold,fast_hot -j 1`.
 
 The sense margin is smaller than with the restore before the cut-off, because RBL now stops
 below the trip point by the charge it shares with VS, and that side binds. At commit dc5e4c0 the
@@ -518,3 +566,42 @@ shrink. With both decoders extracted, `signoff sim signoff/lisrf.toml clock --co
 0.424 ns with the schematic decoders in the CI run of commit 57bd425, and precharge_off_margin
 0.106 ns against 0.043 ns, because the wordline now rises later. Every row of that run was met.
 The other corners of the clock bench were not run.
+
+## All leaves extracted
+
+With every leaf drawn, the benches of signoff/lisrf.toml that hold the periphery simulate the
+extracted column, decoders, latches, write drivers and clock driver together, joined by the
+wire estimates of netlist/loads.spice for the wires that cross the array. The table compares the
+clock and access benches at every corner before, with the schematic periphery (CI run on a fresh
+clone of commit 57bd425), and after, with every leaf extracted (`signoff sim signoff/lisrf.toml
+clock --corner CORNER -j 1` and the same for access, at commit 3bf0f4e).
+
+| Figure (ns) | typical | slow_cold | fast_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| precharge_off_margin | 0.104 → 0.204 | 0.227 → 0.406 | 0.043 → 0.111 | 0.179 → 0.315 | 0.149 → 0.271 |
+| q_hold | 1.43 → 1.64 | 2.14 → 2.50 | 1.10 → 1.21 | 1.72 → 2.03 | 1.78 → 2.04 |
+| CLK falling to RWL (clock bench) | 0.522 → 0.626 | 0.829 → 1.036 | 0.377 → 0.448 | 0.631 → 0.780 | 0.675 → 0.813 |
+| CLK rising to CLK_LATE rising | 1.12 → 1.37 | 1.69 → 2.15 | 0.84 → 0.99 | 1.33 → 1.61 | 1.40 → 1.75 |
+| replica_margin_write | 0.484 → 0.570 | 0.732 → 0.843 | 0.365 → 0.426 | 0.553 → 0.619 | 0.639 → 0.778 |
+| replica_margin_read | 0.560 → 0.640 | 0.819 → 0.933 | 0.424 → 0.485 | 0.638 → 0.704 | 0.720 → 0.862 |
+| latch_close | 0.854 → 1.042 | 1.305 → 1.622 | 0.659 → 0.781 | 1.037 → 1.269 | 1.089 → 1.327 |
+| read_access_every_corner | 1.23 → 1.31 | 3.30 → 3.50 | 0.77 → 0.83 | 3.09 → 3.23 | 1.42 → 1.56 |
+
+Every row is met at every corner in the after runs, with no function error and no missed
+measure. Several figures move by more than 10%, each for a reason the extraction shows:
+
+- The precharge margin doubles (0.043 to 0.111 ns at fast_hot, where it is thinnest) because the
+  read wordline now rises 0.07 to 0.21 ns later, while PRE_B rises as it did. The drawn
+  decoder's GATE_B carries 15.5 fF of wiring along the 16 slices, which slows its fall, and
+  each row's driver carries about 2 fF more (Row decoder, Results).
+- q_hold grows by 0.12 to 0.36 ns because Q falls once REV_B rises, which follows CLK_LATE, and
+  CLK_LATE now rises 0.15 to 0.46 ns later: the drawn replica carries about 10 fF of wiring on
+  R_WL, R_GATE_B and R_DET (Clock driver, Checks and results), and CLK_LATE drives the 26 drawn
+  latches, each with 1.8 fF on its G line besides the bench's CLK_LATE wire estimate.
+- latch_close grows by 0.12 to 0.32 ns for the same reason, still under half of its 3 ns limit.
+- The replica margins grow by 10 to 22%, because the replica slowed more than the decoders' turn-off.
+
+The clock driver's supply energy per read cycle (clock_read_cycle_fj, which meters the clock
+driver, latches and decoders together and is limited by no row) went from 943 to 1211 fJ at
+typical and from 1184 to 1515 fJ at fast_hot, the charge of the wiring that the extraction adds:
+157 fF in each decoder, 6.3 fF in each of the 26 latches and 38 fF in the clock driver.
