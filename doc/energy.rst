@@ -248,6 +248,16 @@ against 6.17 fF), about 0.5 fJ a read, which a redraw of its gate tie might win 
 stays on signoff/pending with its figure from the bench with the real drivers, 0.604 (commit
 a494a66).
 
+The gate tie was then moved from under the RBL track to its right (commit 7c794b6). RBL's
+extracted wiring went from 6.430 to 6.427 fF, and with the tie's li left out of a copy of the
+script altogether it would be 6.422 fF, so the tie held almost none of the 0.26 fF, which came
+with Q and VDD running beside RBL to the second strip. On the schematic periphery the read cost
+68.317 fJ against 68.321 fJ, VDDB 32.816 fJ, and the ratio 0.60387 against 0.60397 (`signoff sim
+signoff/lisrf.toml energy --corner typical -j 1` and the same for baseline, at 7c794b6). RBL
+costs about 2.4 fJ of VDDB for each fF, so the ratio needs about 0.09 fF less on RBL. Most of
+RBL's wiring lies in the bitcells, 1.4 fF of it where the track crosses the 32 wordlines, and the
+periphery's part is what the pull-down strip needs.
+
 On the whole column the ratio is no better than before the cut-off (0.776 against 0.751, and
 0.760 with the real drivers),
 because the energy that the cut-off saves on VDDB is spent on VDD by the inverter, the larger Q
