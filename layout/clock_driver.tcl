@@ -435,41 +435,14 @@ pin PRE_B m1 [expr {$width - 0.1}] $yPre
 pin REV_B m1 [expr {$width - 0.1}] $yRev
 pin VDD m1 0.1 [lindex $rails(VDD) 0]
 pin VSS m1 0.1 [lindex $rails(VSS) 0]
-set index 1
-foreach name {CLK RE CLK_LATE PRE_B REV_B VDD VSS} {
-    select top cell
-    findlabel $name
-    port make $index
-    incr index
-}
+make_ports {CLK RE CLK_LATE PRE_B REV_B VDD VSS}
 
 # inner nets named as in the schematic, for probes
 pin r_wl li $at(drive,2) [Y A [rowget A yp]]
 pin r_gate_b m1 $at(nand,0) [Y A 1.8]
 
-# ---------------------------------------------------------------- check
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "clock_driver DRC errors (Magic): $errors"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-select top cell
-set bounds [box values]
-set scale [expr {[cif scale out] * 1.0}]
-set leaf_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
-set leaf_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
-puts [format "clock_driver area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$leaf_width * $leaf_height}] $leaf_width $leaf_height]
-save clock_driver
-gds write clock_driver.gds
-
-# fail the build on any Magic DRC error, after writing the views for inspection
-if {$errors > 0} {
-    puts "clock_driver layout has $errors Magic DRC errors"
-    exit 1
-}
-quit -noprompt
+# check, write and report
+set errors [check_drc clock_driver]
+lassign [bounding_box] width height
+puts [format "clock_driver area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$width * $height}] $width $height]
+write_views clock_driver $errors

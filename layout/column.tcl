@@ -493,38 +493,11 @@ set port_order {}
 for {set i 0} {$i < $rows} {incr i} {lappend port_order RWL$i}
 for {set i 0} {$i < $rows} {incr i} {lappend port_order WWL$i}
 lappend port_order WBL WBLB PRE_B REV_B RBL VS Q VDDB VDD VSS
-set index 1
-foreach name $port_order {
-    select top cell
-    findlabel $name
-    port make $index
-    incr index
-}
+make_ports $port_order
 
 # check, write and report
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "column DRC errors (Magic): $errors"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-select top cell
-set bounds [box values]
-set scale [expr {[cif scale out] * 1.0}]
-set column_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
-set column_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
+set errors [check_drc column]
+lassign [bounding_box] width height
 puts [format "bitcell area: %.3f um2 (pitch %.2f um by %.2f um)" [expr {$cell_width * $H}] $cell_width $H]
-puts [format "column area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$column_width * $column_height}] $column_width $column_height]
-save column
-gds write column.gds
-
-# fail the build on any Magic DRC error, after writing the views for inspection
-if {$errors > 0} {
-    puts "column layout has $errors Magic DRC errors"
-    exit 1
-}
-quit -noprompt
+puts [format "column area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$width * $height}] $width $height]
+write_views column $errors

@@ -159,37 +159,10 @@ pin G m1 5.5 $yRowG
 pin Q m2 $xQ 0.1
 pin VDD m1 1.2 $yNwTap
 pin VSS m1 1.2 $yTap
-set index 1
-foreach name {D G Q VDD VSS} {
-    select top cell
-    findlabel $name
-    port make $index
-    incr index
-}
+make_ports {D G Q VDD VSS}
 
 # check, write and report
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "input_latch DRC errors (Magic): $errors"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-select top cell
-set bounds [box values]
-set scale [expr {[cif scale out] * 1.0}]
-set latch_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
-set latch_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
-puts [format "input_latch area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$latch_width * $latch_height}] $latch_width $latch_height]
-save input_latch
-gds write input_latch.gds
-
-# fail the build on any Magic DRC error, after writing the views for inspection
-if {$errors > 0} {
-    puts "input_latch layout has $errors Magic DRC errors"
-    exit 1
-}
-quit -noprompt
+set errors [check_drc input_latch]
+lassign [bounding_box] width height
+puts [format "input_latch area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$width * $height}] $width $height]
+write_views input_latch $errors

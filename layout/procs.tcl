@@ -55,3 +55,49 @@ proc polycontact {x y} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
     cut pc $x $y
 }
+
+# Make the labelled pins ports, in the schematic's order
+proc make_ports {names} {
+    set index 1
+    foreach name $names {
+        select top cell
+        findlabel $name
+        port make $index
+        incr index
+    }
+}
+
+# Run Magic's full rules on the top cell, print and return the error count
+proc check_drc {cell} {
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "$cell DRC errors (Magic): $errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
+    }
+    return $errors
+}
+
+# Width and height of the top cell's bounding box in um
+proc bounding_box {} {
+    select top cell
+    set bounds [box values]
+    set scale [expr {[cif scale out] * 1.0}]
+    return [list [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}] \
+        [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]]
+}
+
+# Write the views, then fail the build on any Magic DRC error
+proc write_views {cell errors} {
+    save $cell
+    gds write $cell.gds
+    if {$errors > 0} {
+        puts "$cell layout has $errors Magic DRC errors"
+        exit 1
+    }
+    quit -noprompt
+}

@@ -585,39 +585,12 @@ pin VSS m1 0.2 $yLower
 set port_order {A0 A1 A2 A3 EN CLK}
 for {set i 0} {$i < $rows} {incr i} {lappend port_order WL$i}
 lappend port_order VDD VSS
-set index 1
-foreach name $port_order {
-    select top cell
-    findlabel $name
-    port make $index
-    incr index
-}
+make_ports $port_order
 
 # check, write and report
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "row_decoder DRC errors (Magic): $errors"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-select top cell
-set bounds [box values]
-set scale [expr {[cif scale out] * 1.0}]
-set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
-set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
+set errors [check_drc row_decoder]
+lassign [bounding_box] width height
 puts [format "slice area: %.2f um2 (pitch %.2f um by %.2f um)" [expr {$slice_width * $H}] $slice_width $H]
 puts [format "row_decoder area: %.2f um2 (bounding box %.3f um by %.3f um, foot %.2f um under row 0)" \
     [expr {$width * $height}] $width $height [expr {-$yBottom}]]
-save row_decoder
-gds write row_decoder.gds
-
-# fail the build on any Magic DRC error, after writing the views for inspection
-if {$errors > 0} {
-    puts "row_decoder layout has $errors Magic DRC errors"
-    exit 1
-}
-quit -noprompt
+write_views row_decoder $errors

@@ -154,37 +154,10 @@ pin WBL m2 $xWBL 0.1
 pin WBLB m2 $xWBLB 0.1
 pin VDD m1 1.2 $yNwTap
 pin VSS m1 1.2 $yTap
-set index 1
-foreach name {D WBL WBLB VDD VSS} {
-    select top cell
-    findlabel $name
-    port make $index
-    incr index
-}
+make_ports {D WBL WBLB VDD VSS}
 
 # check, write and report
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "write_driver DRC errors (Magic): $errors"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-select top cell
-set bounds [box values]
-set scale [expr {[cif scale out] * 1.0}]
-set driver_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $scale}]
-set driver_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $scale}]
-puts [format "write_driver area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$driver_width * $driver_height}] $driver_width $driver_height]
-save write_driver
-gds write write_driver.gds
-
-# fail the build on any Magic DRC error, after writing the views for inspection
-if {$errors > 0} {
-    puts "write_driver layout has $errors Magic DRC errors"
-    exit 1
-}
-quit -noprompt
+set errors [check_drc write_driver]
+lassign [bounding_box] width height
+puts [format "write_driver area: %.2f um2 (bounding box %.3f um by %.3f um)" [expr {$width * $height}] $width $height]
+write_views write_driver $errors
