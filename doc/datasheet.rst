@@ -9,12 +9,13 @@ nfet_01v8_lvt footer holds above ground while the read current flows. RBL theref
 towards VS, and a high-skewed sense-restore inverter gives Q its full swing. Once Q has risen, a
 switch under the footer diode opens, so RBL stops a little below the trip point. The precharge
 and keeper draw from a bitline supply of their own, VDDB, so that the bitline's energy can be
-metered apart. A read of a stored 1 costs 68.3 fJ per column at typical on the extracted column,
-32.8 fJ of it on VDDB, against the 80 fJ that the specification allows.
+metered apart. A read of a stored 1 costs 69.1 fJ per column at typical on the extracted column
+and periphery, 33.0 fJ of it on VDDB, against the 80 fJ that the specification allows.
 
-The macro is built at transistor level. The bit column is drawn and extracted, and the
-periphery (input latches, clock driver, decoders and write drivers) is simulated from its
-schematics. A timed SystemVerilog model, model/lisrf.sv, stands in for the macro in logic
+The macro is built at transistor level. Every leaf (the bit column, the row decoder, the write
+driver, the input latch and the clock driver) is drawn and extracted, and the benches join the
+extracted leaves with estimates of the wires that cross the array. The leaves are not yet placed
+into one macro. A timed SystemVerilog model, model/lisrf.sv, stands in for the macro in logic
 simulation. A March C- self-test controller comes with it.
 
 Block diagram
@@ -104,8 +105,7 @@ returns low after the output hold time. Sample Q on the rising edge that ends th
 
 The drawing shows a read of a stored 1. Q rises after the access time and falls after the
 output hold, once CLK has risen. The notes in the table give the worst figures of the CI run of
-7da1647 (see Results), with the column extracted and the latches and clock driver from the
-schematic.
+ea795de (see Results), with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ schematic.
    * - input setup, stable before CLK falls
      - 2 ns
      -
-     - the latches close 0.66 to 1.30 ns after CLK falls (row latch_close)
+     - the latches close 0.78 to 1.62 ns after CLK falls (row latch_close)
    * - input hold, stable after CLK falls
      - 3 ns
      -
@@ -130,11 +130,11 @@ schematic.
    * - access time, CLK falling to Q rising
      -
      - 10 ns
-     - at most 3.30 ns at the five corners (slow_cold, row read_access_every_corner)
+     - at most 3.50 ns at the five corners (slow_cold, row read_access_every_corner)
    * - output hold, CLK rising to Q falling
      - 0.5 ns
      -
-     - at least 1.10 ns at the five corners (fast_hot, row q_hold)
+     - at least 1.21 ns at the five corners (fast_hot, row q_hold)
 
 A read of the word that is being written in the same cycle is undefined, and the model returns
 X on Q for it. A read and a write of two different words in one cycle are defined, and the
@@ -206,10 +206,10 @@ Results
 -------
 
 Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
-7da1647, which ended in SIGNOFF PASS for signoff/column.toml and signoff/lisrf.toml. The source
-column says what the bench simulates. "Extracted column" means the column drawn in Magic and
-extracted with capacitance, inside schematic drivers and loads. "Schematic" means transistor
-netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
+ea795de, which ended in SIGNOFF PASS for signoff/leaves.toml and signoff/lisrf.toml. The source
+column says what the bench simulates. "Extracted column and periphery" means the leaves drawn in
+Magic and extracted with capacitance, joined by estimated wire loads for the wires that cross the
+array. "Schematic" means transistor netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
 sign-off tool labels every figure of this configuration "on the schematic", whichever column a deck
 holds. The table is typed out from the run's own table by ``make datasheet``.
 
@@ -246,8 +246,8 @@ Output hold
 
 Q stays high for at least the output hold after CLK rises, because precharge starts only after
 the wordlines are off. The row q_hold holds the transistors to 0.5 ns at every corner, and the
-controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.10 ns at fast_hot
-and up to 2.14 ns at slow_cold.
+controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.21 ns at fast_hot
+and up to 2.50 ns at slow_cold.
 
 Area
 ----
@@ -268,14 +268,30 @@ Area
    * - 16 columns abutted
      - 3,726 um² (102.9 um by 36.21 um)
      - column pitch times 16
-   * - periphery
-     - not drawn
-     -
+   * - row decoder (16 wordline slices and the foot), two of them
+     - 503.46 um² each (13.75 um by 36.62 um)
+     - drawn, layout/row_decoder.tcl, Magic's bounding box
+   * - write driver, 16 of them
+     - 29.84 um² each (6.43 um by 4.64 um)
+     - drawn, layout/write_driver.tcl
+   * - input latch, 26 of them
+     - 27.07 um² each (6.43 um by 4.21 um)
+     - drawn, layout/input_latch.tcl
+   * - clock driver
+     - 217.60 um² (13.20 um by 16.49 um)
+     - drawn, layout/clock_driver.tcl
+   * - every leaf of the macro, added up
+     - 6,131 um² (23.9 um² a bit)
+     - the bounding boxes above, with no straps or spacing
    * - March C- controller, placed and routed
      - 1,591.5 um² of cells, 4,080 um² die
      - OpenROAD flow, doc/flow.rst
 
-The periphery is not drawn, so the macro's own area is not known yet.
+Every leaf is drawn, but the leaves are not placed into one macro yet, so the macro's own area,
+with its straps and rails, is not known. The leaves alone add up to 6,131 um², against the plan's
+budget of about 5,000 um² with the straps. The two decoders take 1,007 um², twice the plan's
+estimate, because each slice of 1.70 um by 13.75 um holds a NOR3 and a two-inverter driver whose
+last pfet is 3 um wide, and the latches take 704 um².
 
 .. image:: column_layout.png
    :width: 480
@@ -289,11 +305,12 @@ time at typical, and a keeper at a ratio of 0.2. Its precharge and keeper draw f
 supply of their own, as in the LISRF column. The bench drives the LISRF column from the input
 latches, the clock driver and the read decoder, and the baseline from the same PRE_B and RWL15,
 with the baseline's read length set to 0.68 um for equal access. In the sign-off run above both
-read in 1.21 ns at typical (+0.3 %), and the LISRF column's bitline supply used 0.604 of the
-baseline's precharge and keeper energy (33.0 fJ against 54.7 fJ), so the stretch goal of 0.6 is
-missed by 0.004. On the whole column supplies the ratio is 0.760 (57.3 fJ against 75.4 fJ),
+read in 1.32 ns at typical (-0.4 %), and the LISRF column's bitline supply used 0.604 of the
+baseline's precharge and keeper energy (32.8 fJ against 54.4 fJ), so the stretch goal of 0.6 is
+missed by 0.004. On the whole column supplies the ratio is 0.754 (56.7 fJ against 75.1 fJ),
 because the read-path cut-off that saves energy on VDDB spends most of it on VDD (see "Read
-energy"). The LISRF column is extracted there and the baseline is a schematic.
+energy"). The LISRF column and the periphery are extracted there and the baseline is a
+schematic.
 
 Self-test controller
 --------------------
@@ -388,12 +405,12 @@ worse of that case and both ports reading a 1.
 Results of the variant
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure in the two tables below comes from the CI run of commit 7da1647 (``.ci/run`` on a
-fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF PASS with 18 of 18
-rows and 1 of 1 planted fault. The variant's column is not drawn, so all of its figures come from
-the schematic. Every bench that holds the column simulates its netlist with the bitcell2r
-schematic and the wire estimates and bitline couplings of the guide "Two-read variant", and the
-latches, clock driver, decoders and loads are schematics too. The clock bench holds no column,
+Every figure in the two tables below comes from the CI run of commit ea795de (``.ci/run`` on a
+fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF PASS with 18 of 18 rows and 1 of 1 planted fault. The variant's column and
+clock driver are not drawn, so they are schematics in its benches. Every bench that holds the
+column simulates its netlist with the bitcell2r schematic and the wire estimates and bitline
+couplings of the guide "Two-read variant", and the decoders, latches and write drivers are
+LISRF's drawn leaves, extracted. The clock bench holds no column,
 only the array's precharge and restore gates as loads on the clock driver. The rows table is
 typed out from the run's report by ``make datasheet``.
 
@@ -414,7 +431,8 @@ The energy bench reads a stored 1 on port A beside an idle port B, then on port 
 port A, then on both ports from two different words in one cycle. Each case counts the column's
 VDD, both bitline supplies and the column's sixteenth of the charge on PRE_B and on the reading
 port's footer enable. When both ports read, the sum is split evenly between them. The figures are
-the energy2r log at typical of the CI run of 7da1647, on the schematic column.
+the energy2r log at typical of the CI run of ea795de, on the schematic column and the extracted
+decoders and latches.
 
 .. list-table::
    :header-rows: 1
@@ -424,13 +442,13 @@ the energy2r log at typical of the CI run of 7da1647, on the schematic column.
      - Energy per port per read of a 1
      - Of it on the bitline supply
    * - port A reading, port B idle
-     - 70.3 fJ
-     - 37.5 fJ on VDDBA
+     - 70.9 fJ
+     - 37.4 fJ on VDDBA
    * - port B reading, port A idle
-     - 69.9 fJ
+     - 69.8 fJ
      - 37.9 fJ on VDDBB
    * - both ports reading different words
-     - 62.9 fJ
+     - 63.0 fJ
      - 35.0 fJ on VDDBA, 34.5 fJ on VDDBB
 
 The row energy_per_port holds the worst of the three cases to 80 fJ. A read costs less per port
@@ -449,7 +467,7 @@ RBLA and holds there, and QB stays low.
 .. figure:: dual_read_waveforms.png
 
    The variant's access bench deck at typical, on the schematic column, as the model bench ran it
-   in the CI run of 7da1647 (its raw file spec/model2r/typical/access2r.raw).
+   in the CI run of ea795de (its raw file spec/model2r/typical/access2r.raw).
 
 Timed model of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -479,15 +497,16 @@ Open items
 ----------
 
 * energy_ratio (stretch) is 0.604 against 0.6 at typical (see "Read energy").
-* The read energy at typical is 68.3 fJ against an aim of 55 fJ, which gates nothing
+* The read energy at typical is 69.1 fJ against an aim of 55 fJ, which gates nothing
   (doc/energy.rst).
 * The generated array, address, critical and standby benches run on the extracted column only,
   because ``signoff sim --schematic`` does not rename their flat cell nodes.
 * With 30 mismatch samples at fs_cold, one sample reads the variant's port A in 10.84 ns, over
   the 10 ns access limit, which no row takes with mismatch (see "Design failures"). Without
-  mismatch the variant's access is at most 3.78 ns.
-* The periphery and the two-read variant's column are not drawn, so the full-array, periphery and
-  variant rows come from the schematic, and the macro's area is not known.
+  mismatch the variant's access is at most 3.95 ns.
+* Every leaf is drawn, but the leaves are not placed into one macro yet, so the macro's area
+  (beyond the sum of its leaves), its LEF and an access on the whole extracted macro are not
+  known. The two-read variant's column and clock driver are not drawn.
 * No Liberty view is made. The macro is judged by its transistor benches and the model.
 
 Regenerating this datasheet
@@ -496,4 +515,4 @@ Regenerating this datasheet
 The included tables and the plots are made from the folders of sign-off runs of both
 configurations by ``make datasheet RUN=build/signoff/lisrf RUN2R=build/signoff/lisrf2r``, which
 runs scripts/make_results_table.py, scripts/make_plots.py and layout/picture.py. ``make
-picture`` redraws the column layout from layout/column.tcl.
+picture`` redraws the leaves' pictures from their layout scripts.

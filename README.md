@@ -51,36 +51,40 @@ configuration, signoff/lisrf2r.toml, and LISRF's cells, netlists and rows do not
 The datasheet, doc/datasheet.rst, is the user guide to the macro, with its timing, every row of
 the sign-off and the figures at each corner.
 
-The bit column is drawn in Magic (doc/layout.md) and signed off in its own configuration,
-signoff/column.toml, with zero DRC errors, an LVS match and its sense row at typical, slow_cold and
-fast_hot. Every bench that holds the column simulates its extracted netlist, with capacitance
-only, so the rows marked "extracted column" below come from the extracted column inside
-schematic periphery, latches, decoders, drivers and loads. The rest of the macro is not drawn,
-so the full-array and periphery rows come from the schematic (transistor netlists with junction
-areas and estimated wire loads). The model rows come from model/lisrf.sv in Icarus, with
-parameters that the model bench measures on the extracted column at the same corner, and the
-flow rows from the routed controller.
+Every leaf of the macro is drawn in Magic (doc/layout.md): the bit column, the row decoder
+pitch-matched to the bitcell rows, the write driver and the input latch at the column pitch, and
+the clock driver. They are signed off together in signoff/leaves.toml, each with zero DRC
+errors, an LVS match and one row of its own at typical, slow_cold and fast_hot. Every bench of
+signoff/lisrf.toml that holds a leaf simulates its extracted netlist, with capacitance only, so
+the rows marked "extracted column and periphery" below come from the extracted column, decoders,
+latches, write drivers and clock driver, joined by the wire estimates of the wires that cross
+the array. The leaves are not yet placed into one macro, so the macro's area is the sum of the
+leaves' (6,131 um², 23.9 um² a bit, with no straps). The two-read variant uses the drawn
+decoders, write drivers and latches, while its column and clock driver are schematics. The model
+rows come from model/lisrf.sv in Icarus, with parameters that the model bench measures at the
+same corner, and the flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit 7da1647. `signoff run signoff/column.toml`
-ended in SIGNOFF PASS, `signoff run signoff/lisrf.toml` in SIGNOFF PASS with 40 of 40 spec items
-and 3 of 3 faults passed, and `signoff run signoff/lisrf2r.toml` in SIGNOFF PASS with 18 of 18
-spec items and 1 of 1 fault; the stretch row energy_ratio was printed as missed, which gates
-nothing. Its reports are build/signoff/NAME/report.json. `signoff` labels every kind-models
-figure "on the schematic"; the run decks of the access, energy, noise, sense, baseline,
-column_read and model benches hold the column extracted by Magic.
+The sign-off run is `.ci/run` on a fresh clone of commit ea795de. `signoff run
+signoff/leaves.toml` ended in SIGNOFF PASS with 6 of 6 spec items and 1 of 1 fault,
+`signoff run signoff/lisrf.toml` in SIGNOFF PASS with 40 of 40 spec items and 3 of 3 faults
+passed, and `signoff run signoff/lisrf2r.toml` in SIGNOFF PASS with 18 of 18 spec items and 1 of
+1 fault; the stretch row energy_ratio was
+printed as missed, which gates nothing. Its reports are build/signoff/NAME/report.json.
+`signoff` labels every kind-models figure "on the schematic", whichever extracted leaves a deck
+holds; the run folders' cells.spice show the extracted netlists.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| function_full_array: bits read back, full array checkerboard | at least 256 | typical | 256 | schematic (array as transistors, columns extracted) |
-| function_every_corner: bits read back, critical row and column, checkerboard and inverse, 30 of 32 reads beside a write | at least 62 | all five | 62 at every corner | schematic (critical column extracted) |
-| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 68.3 fJ (32.8 fJ of it on VDDB) | extracted column |
-| read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 3.30 ns | extracted column |
+| function_full_array: bits read back, full array checkerboard | at least 256 | typical | 256 | extracted columns and periphery, wires between them estimated |
+| function_every_corner: bits read back, critical row and column, checkerboard and inverse, 30 of 32 reads beside a write | at least 62 | all five | 62 at every corner | extracted critical column and periphery, the rest as loads |
+| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 69.1 fJ (33.0 fJ of it on VDDB) | extracted column and periphery |
+| read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 3.50 ns | extracted column and periphery |
 | noise_margin: DC on 15 unselected read wordlines | at least 300 mV | fast_hot | 911 mV | extracted column |
 | sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 298 mV | extracted column |
-| standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 0.99 uA | schematic (array as transistors, columns extracted) |
-| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 23.9 uW | schematic (array as transistors, columns extracted) |
-| model_agreement: model access time against the access circuit | at most 15% | all five | 5.23% (fs_cold); 0.64 typical, 4.04 slow_cold, 0.80 fast_hot, 0.46 sf_hot | model against extracted column |
-| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.604 (33.0 against 54.7 fJ), missed | LISRF extracted column, baseline schematic |
+| standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 0.99 uA | extracted columns and periphery, wires between them estimated |
+| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 29.9 uW | extracted columns and periphery, wires between them estimated |
+| model_agreement: model access time against the access circuit | at most 15% | all five | 5.15% (fs_cold); 1.05 typical, 4.01 slow_cold, 0.62 fast_hot, 0.02 sf_hot | model against extracted column and periphery |
+| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.604 (32.8 against 54.4 fJ), missed | LISRF extracted column and periphery, baseline schematic |
 | march_bench: failures of the controller's self-checking bench around the model | 0 | one run | 0 (24 of 26 injected faults detected, 2 listed misses) | model and controller in Icarus |
 | reset_test: controller outputs X or Z after reset | 0 | one run | 0 | controller and its Yosys netlist in Icarus |
 | flow_violations: routing, antenna, slew, capacitance and fanout violations | 0 | slow and fast Liberty | 0 | routed controller |
@@ -91,35 +95,35 @@ The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 68.3 fJ | model, from the energy bench's circuit on the extracted column |
+| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 69.1 fJ | model, from the energy bench's circuit on the extracted column and periphery |
 | sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 282 mV (sf_hot); worst elsewhere 298 (slow_cold), 347 (fs_cold), 382 (typical), 467 (fast_hot) | extracted column |
-| read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 3.30 ns (slow_cold) | extracted column |
-| read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 51.8, 60.0 and 55.5 fJ | extracted column |
+| read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 3.50 ns (slow_cold) | extracted column and periphery |
+| read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 51.9, 60.1 and 55.5 fJ | extracted column and periphery |
 | rbl_capacitance: precharge charge over the swing | at most 18 fF | typical | 14.0 fF | extracted column |
-| baseline_equal_access: baseline against LISRF access | within 5% | typical | +0.3% | LISRF extracted column, baseline schematic |
-| distinct_words: 16 different words written, then read beside 15 writes | at least 256 bits | typical | 256 | schematic (columns extracted) |
-| array_q_idle, address_q_idle, critical_q_idle: Q rising in a cycle without a read | 0 | typical, and all five for critical | 0 | schematic (columns extracted) |
-| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.14 ns (slow_cold) | extracted column |
-| precharge_overlap: PRE_B on while RWL15 is above 10% of VDD | 0 ns | all five | 0 ns | extracted column |
-| latch, write, decoder and clock function and measure rows | 0 errors, 0 missed measures | all five | 0 | schematic |
-| replica_margin_write, replica_margin_read | at least 0 ns | all five | 0.37 ns and 0.42 ns (fast_hot) | schematic |
-| latch_close: CLK falling to CLK_LATE falling | at most 3 ns | all five | 1.31 ns (slow_cold) | schematic |
-| precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.043 ns (fast_hot) | schematic |
+| baseline_equal_access: baseline against LISRF access | within 5% | typical | -0.4% | LISRF extracted column and periphery, baseline schematic |
+| distinct_words: 16 different words written, then read beside 15 writes | at least 256 bits | typical | 256 | extracted columns and periphery, wires between them estimated |
+| array_q_idle, address_q_idle, critical_q_idle: Q rising in a cycle without a read | 0 | typical, and all five for critical | 0 | extracted columns and periphery, wires between them estimated |
+| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.21 ns (fast_hot) to 2.50 ns (slow_cold) | extracted column and periphery |
+| precharge_overlap: PRE_B on while RWL15 is above 10% of VDD | 0 ns | all five | 0 ns | extracted column and periphery |
+| latch, write, decoder and clock function and measure rows | 0 errors, 0 missed measures | all five | 0 | extracted latches, write driver, decoders and clock driver |
+| replica_margin_write, replica_margin_read | at least 0 ns | all five | 0.43 ns and 0.49 ns (fast_hot) | extracted clock driver, latches and decoders |
+| latch_close: CLK falling to CLK_LATE falling | at most 3 ns | all five | 1.62 ns (slow_cold) | extracted clock driver, latches and decoders |
+| precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.111 ns (fast_hot) | extracted clock driver, latches and decoders |
 | march_latches, march_undefined_bits: latches and X or Z constant bits in the controller's Yosys netlist | 0 | one run | 0 | Yosys netlist |
 
 The access and model benches of the same run give these figures at each corner. The access
 time is the worst of five consecutive reads, and the model's is its delay over four reads,
-with parameters measured on the extracted column. The read energy is the energy bench's circuit,
+with parameters measured on the extracted column and periphery. The read energy is the energy bench's circuit,
 which the model bench runs at every corner; the energy bench itself runs only at the corners of
 its rows.
 
 | Corner | access_ns, transistors | access_ns, model | q_hold_ns | energy_fj |
 |---|---|---|---|---|
-| typical | 1.23 | 1.22 | 1.43 | 68.3 |
-| slow_cold | 3.30 | 3.43 | 2.14 | 51.8 |
-| fast_hot | 0.77 | 0.78 | 1.10 | 105.7 |
-| fs_cold | 3.09 | 3.25 | 1.72 | 60.0 |
-| sf_hot | 1.42 | 1.42 | 1.78 | 55.5 |
+| typical | 1.31 | 1.33 | 1.64 | 69.1 |
+| slow_cold | 3.50 | 3.64 | 2.50 | 51.9 |
+| fast_hot | 0.83 | 0.84 | 1.21 | 106.7 |
+| fs_cold | 3.23 | 3.40 | 2.03 | 60.1 |
+| sf_hot | 1.56 | 1.56 | 2.04 | 55.5 |
 
 The read energy at fast_hot is limited by no row, because the swing and the column's leakage
 over the period grow with the supply there. The slowest read is at slow_cold. At fs_cold and
@@ -130,11 +134,12 @@ e716acb; doc/crossings.rst).
 
 The keeper-domino baseline (doc/baseline.rst) is driven, like the LISRF column beside it, from
 the input latches, the clock driver and the read decoder, on the same PRE_B and RWL15, with its
-read length set for equal access (0.68 um). Both read in 1.21 ns at typical (+0.3 %). The LISRF
-column's bitline supply VDDB uses 0.604 of the baseline's precharge and keeper energy (33.0 fJ
-against 54.7 fJ), so the stretch limit of 0.6 is missed by 0.004, after three recorded design
-attempts and two later fixes (doc/energy.rst). On the whole column supplies the ratio is 0.760
-(57.3 fJ against 75.4 fJ), because the read-path cut-off that saves energy on VDDB spends most
+read length set for equal access (0.68 um), all of them now extracted. Both read in 1.32 ns at
+typical (-0.4 %). The LISRF column's bitline supply VDDB uses 0.604 of the baseline's precharge
+and keeper energy (32.8 fJ against 54.4 fJ), so the stretch limit of 0.6 is missed by 0.004, after
+three recorded design attempts, two later fixes and a redraw of the always-on nfet's gate tie
+that moved it by 0.0001 (doc/energy.rst). On the whole column supplies the ratio is 0.754
+(56.7 fJ against 75.1 fJ), because the read-path cut-off that saves energy on VDDB spends most
 of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95 on the whole column.
 
 The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
@@ -145,10 +150,10 @@ cells (1,591.5 um² of cells on a 4,080 um² die), setup slack of 42.42 ns at th
 hold slack of 0.281 ns at the fast one.
 
 The planted faults were caught in the same run: the swapped precharge and keeper-switch gates
-(patched in the schematic and in the layout script) by read_energy at 1765 fJ, the keeper switch
-with its gate on VSS (also patched in both) by model_energy at 94.4 fJ, the March element run
+(patched in the schematic and in the layout script) by read_energy at 1767 fJ, the keeper switch
+with its gate on VSS (also patched in both) by model_energy at 95.1 fJ, the March element run
 in the wrong address order by march_bench at 66 failures, and the footer gate left unstrapped
-in the layout script by the LVS of signoff/column.toml.
+in the layout script by the LVS of signoff/leaves.toml.
 
 The crossings of the specification's ranges and the access mismatch runs are outside CI and are
 recorded in doc/crossings.rst. The read at fs_hot now costs 73.3 fJ (`make crossings
@@ -160,13 +165,15 @@ sf_cold, commit fd73929). These figures print below 0.01 uA, so the standby benc
 current_ua as printed, without which `signoff sim` refuses them as seeming to lack their unit
 prefix.
 
-Run times in the 7da1647 run, on eight cores: the spec check of signoff/lisrf.toml 25.0 minutes
-and its faults check 3.2 minutes, the spec check of signoff/lisrf2r.toml 13.7 minutes and its
-faults check 1.4 minutes, so the variant adds 15.1 minutes, and the whole CI run took 44
-minutes. The plan gives the variant at most 15 minutes, so it is over by about 6 seconds (906 s), within
-the spread between runs of the same decks (LISRF's spec check took 24.4 and 25.0 minutes in the
-runs of 4bd4851 and 7da1647). The CI run of 25a8926, whose decks are those of 7da1647 and whose
-figures are the same, took 14.2 minutes for the variant (779 s and 75 s) and 42 minutes in all. In the run of 4bd4851, before the variant's access deck moved into
+Run times in the ea795de run, on eight cores: the spec check of signoff/leaves.toml 3.9
+minutes, that of signoff/lisrf.toml 25.5 minutes and its faults check 3.6 minutes, the spec check
+of signoff/lisrf2r.toml 12.4 minutes and its faults check 1.6 minutes, and the whole CI run 48
+minutes (2869 s). The extracted periphery made LISRF's spec check 2.7 minutes longer than in the
+run of 57bd425 (22.8 minutes), and the drawn leaves' configuration, with its clock and decoder
+benches at three corners, adds 4 minutes. The clock, decoder and variant clock benches now run
+with KLU, which gave the same figures a quarter to a third faster, so the variant took 14.0
+minutes against 14.6 before. The CI run of 7da1647 took 44 minutes, with the variant at 15.1
+minutes, 6 seconds over the plan's 15, and that of 25a8926 42 minutes. In the run of 4bd4851, before the variant's access deck moved into
 its model bench, the variant took 18 minutes ("Design failures"). Earlier CI runs on this
 machine overran: that of 4d54a0c ended in an error after 89 minutes of the spec check of
 signoff/lisrf.toml, with 48 of 150 sense runs and some decoder, clock and column_read runs past
@@ -181,9 +188,10 @@ mV (sf_hot, the cba7dca run against the 435d993 run).
 ### Two-read variant
 
 Every row of signoff/lisrf2r.toml was met in the sign-off run above (`.ci/run` on a fresh clone
-of commit 7da1647, SIGNOFF PASS), on the variant's schematic column with the estimated wire
-loads and bitline couplings of netlist/loads2r.spice. The variant is not drawn, so every
-transistor figure here comes from the schematic. The model rows compare model/lisrf2r.sv in
+of commit ea795de, SIGNOFF PASS), on the variant's schematic column with the estimated wire
+loads and bitline couplings of netlist/loads2r.spice. The variant's column and clock driver are
+not drawn and come from the schematic, while its decoders, latches and write drivers are
+LISRF's drawn leaves, extracted. The model rows compare model/lisrf2r.sv in
 Icarus with the access bench's deck, which the model bench (model2r) runs once a corner and
 whose access, output hold, overlap and bitline capacitance it prints for the access rows.
 
@@ -191,18 +199,18 @@ whose access, output hold, overlap and bitline capacitance it prints for the acc
 |---|---|---|---|---|
 | dual_read_function: bits read on both ports, different words, the same word and inverse data, beside writes of a third word | at least 18 | all five | 18 at every corner | dual_read2r |
 | dual_read_q_idle: Q high on an idle port or outside a read | 0 | all five | 0 | dual_read2r |
-| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.3 fJ (port A alone; port B alone 69.9, both 62.9 a port) | energy2r |
-| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.78 ns (slow_cold); 1.33 typical, 0.82 fast_hot, 3.61 fs_cold, 1.49 sf_hot | model2r (access deck) |
-| q_hold_2r | at least 0.5 ns | all five | 1.10 ns (fast_hot) to 2.15 ns (slow_cold) | model2r (access deck) |
+| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.9 fJ (port A alone; port B alone 69.8, both 63.0 a port) | energy2r |
+| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.95 ns (slow_cold); 1.42 typical, 0.88 fast_hot, 3.74 fs_cold, 1.60 sf_hot | model2r (access deck) |
+| q_hold_2r | at least 0.5 ns | all five | 1.17 ns (fast_hot) to 2.28 ns (slow_cold) | model2r (access deck) |
 | precharge_overlap_2r | 0 ns | all five | 0 ns | model2r (access deck) |
-| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.7 fF | model2r (access deck) |
-| model_agreement_2r: model access against the transistors, worse port | at most 15% | all five | 4.19% (fs_cold, port A; B 3.91); A/B 2.62/2.46 typical, 3.88/3.88 slow_cold, 2.58/2.46 fast_hot, 2.15/2.02 sf_hot | model2r, model against schematic |
-| model_energy_2r: the model's read energy per port per read of a 1, worst of its three cases | at most 80 fJ | typical | 70.3 fJ (A alone; B alone 69.9, both 62.9 a port) | model2r, model from the energy deck on the schematic |
+| rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.8 fF | model2r (access deck) |
+| model_agreement_2r: model access against the transistors, worse port | at most 15% | all five | 4.09% (fs_cold, port B; A 4.09); A/B 2.49/2.35 typical, 3.70/3.59 slow_cold, 2.07/2.07 fast_hot, 1.63/1.50 sf_hot | model2r, model against the transistors |
+| model_energy_2r: the model's read energy per port per read of a 1, worst of its three cases | at most 80 fJ | typical | 70.9 fJ (A alone; B alone 69.8, both 63.0 a port) | model2r, model from the energy deck |
 | noise_margin_2r: port A's 15 unselected wordlines, port B discharging | at least 300 mV | fast_hot | 918 mV | noise2r |
 | sense_margin_2r: both ports, 30 mismatch samples a corner | at least 150 mV | slow_cold, fs_cold, sf_hot | 187 mV (fs_cold, sample 20); worst at slow_cold 280, at sf_hot 261 | sense2r |
 | sense_margin_2r_nominal | at least 150 mV | typical, fast_hot | 441 and 530 mV | sense2r |
-| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.377 ns (write) and 0.434 ns (read), latch close at most 1.36 ns | clock2r |
-| precharge_off_margin_2r | at least 0 ns | all five | 0.161 ns (fast_hot) | clock2r |
+| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.400 ns (write) and 0.451 ns (read), latch close at most 1.43 ns | clock2r |
+| precharge_off_margin_2r | at least 0 ns | all five | 0.216 ns (fast_hot) | clock2r |
 
 The variant's smallest margin is the sense margin at fs_cold: one of 30 samples (sample 20)
 reads 187 mV, against 431 mV without mismatch (the nominal run of `signoff sim
@@ -309,10 +317,11 @@ stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the re
 one tool item (the pattern benches that cannot run on the schematic column), and the variant's
 access tail with mismatch at fs_cold (10.84 ns in 1 of 30 samples), which no row takes. Every other row
 of the specification is built and met, the two-read variant's included, and the datasheet lists
-the same items. The variant's configuration took 15.1 and 14.2 minutes in the last two CI runs of
-the same decks, against the plan's 15 (see Results). The periphery and the
-variant's column are not drawn, so the periphery rows, the full-array rows and every row of the
-variant come from the schematic, and the macro's area is not known.
+the same items. The variant's configuration took 14.0 minutes in the last CI run, against the plan's
+15 (see Results). Every leaf of LISRF is drawn and
+extracted into its benches, but the leaves are not yet placed into one macro, so the macro's
+area, its LEF and a row on the whole extracted macro are still to come. The variant's column and
+clock driver are not drawn, so its rows hold them as schematics.
 
 The column_read bench's one row is rbl_capacitance; its other figures are printed for design
 work. The stability and start-up rows of the sign-off do not apply: the macro has no feedback

@@ -9,15 +9,17 @@ faces what it joins.
 
 | Leaf | Script | Size (um) | Pitch | Area, signoff (um²) | Wiring (fF) |
 |---|---|---|---|---|---|
-| column | layout/column.tcl | 6.43 by 36.21 | 6.43 um wide, rows at 1.70 um | 233.6 | 90.5 |
+| column | layout/column.tcl | 6.43 by 36.21 | 6.43 um wide, rows at 1.70 um | 233.6 | 90.6 |
 | row_decoder | layout/row_decoder.tcl | 13.75 by 36.62 | rows at 1.70 um | 508.4 | 157.0 |
 | write_driver | layout/write_driver.tcl | 6.43 by 4.64 | 6.43 um wide | 31.0 | 5.0 |
 | input_latch | layout/input_latch.tcl | 6.43 by 4.21 | 6.43 um wide | 28.4 | 6.3 |
 | clock_driver | layout/clock_driver.tcl | 13.20 by 16.49 | none | 217.6 | 38.2 |
 
 Area and wiring are signoff's figures (CELL.area_um2, which counts the implant layers that Magic
-adds to the GDS, and CELL.wiring_fF) from `signoff run signoff/leaves.toml --only drc,lvs,pex`
-at commit 3bf0f4e, where DRC, LVS and extraction passed for all five. signoff/leaves.toml, of
+adds to the GDS, and CELL.wiring_fF) from `signoff run signoff/leaves.toml` in the CI run on a
+fresh clone of commit ea795de, which ended in SIGNOFF PASS with DRC, LVS and extraction passed
+for all five, every leaf's row met at its three corners and the column's footer fault caught by
+LVS. The size is Magic's bounding box. signoff/leaves.toml, of
 kind analog, holds every drawn leaf with one row on it alone, at typical, slow_cold and
 fast_hot: the column's sense margin and the function errors of the write, latch, clock and
 decoder benches. In signoff/lisrf.toml every leaf has its layout key, and so do the row decoder,
@@ -574,7 +576,8 @@ extracted column, decoders, latches, write drivers and clock driver together, jo
 wire estimates of netlist/loads.spice for the wires that cross the array. The table compares the
 clock and access benches at every corner before, with the schematic periphery (CI run on a fresh
 clone of commit 57bd425), and after, with every leaf extracted (`signoff sim signoff/lisrf.toml
-clock --corner CORNER -j 1` and the same for access, at commit 3bf0f4e).
+clock --corner CORNER -j 1` and the same for access, at commit 3bf0f4e, whose figures the CI run
+on a fresh clone of commit ea795de repeated to the last digit).
 
 | Figure (ns) | typical | slow_cold | fast_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
@@ -605,3 +608,14 @@ The clock driver's supply energy per read cycle (clock_read_cycle_fj, which mete
 driver, latches and decoders together and is limited by no row) went from 943 to 1211 fJ at
 typical and from 1184 to 1515 fJ at fast_hot, the charge of the wiring that the extraction adds:
 157 fF in each decoder, 6.3 fF in each of the 26 latches and 38 fF in the clock driver.
+
+The other rows of signoff/lisrf.toml moved as follows between the same two CI runs (57bd425
+before, ea795de after). The full array's power grew from 23.9 to 29.9 uW at typical (+25%, the
+limit is 40 uW), because each cycle now also charges the decoders' predecode lines and GATE_B,
+the latches' inner nets and the clock driver's wiring. The read energy grew from 68.3 to 69.1 fJ
+at typical and VDDB's share from 32.8 to 33.0 fJ. The column now sees the later wordline, REV_B
+and PRE_B edges of the extracted periphery, and which of them adds the 0.8 fJ has not been
+separated. The model's agreement stayed within 5.2% at every corner (5.15%
+at fs_cold), and the sense, noise and standby rows, whose benches hold no periphery leaf or
+only its leakage, did not move. energy_ratio, whose bench drives both columns from the same
+extracted periphery, is 0.60395 against 0.60397.

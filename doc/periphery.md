@@ -2,7 +2,7 @@
 
 The periphery of the 16x16 register file contains four leaf cells. Each is an xschem schematic under `cells/`, built from static CMOS on `nfet_01v8` and `pfet_01v8`. Every pfet uses L = 0.2 um because the fast-hot pfet at L = 0.15 um leaks about 50 nA per um of width, which alone would use up the standby budget. Nfets use L = 0.15 um, since their leakage at fast_hot is below 0.05 nA/um.
 
-You build the netlists with `make cells`. The row decoder schematic is generated: after changing a size in `scripts/make_row_decoder.py`, run `python3 scripts/make_row_decoder.py` from the project root and commit both files.
+Every leaf is also drawn in Magic, and the benches simulate its extracted netlist (the layout document, Drawn leaves). The tables of this guide come from the schematics. You build the netlists with `make cells`. The row decoder schematic is generated: after changing a size in `scripts/make_row_decoder.py`, run `python3 scripts/make_row_decoder.py` from the project root and commit both files.
 
 ## Cells
 
