@@ -73,6 +73,12 @@ xrestore12 vdd rev_b q_idle12 q_b_idle12 0 vdd 0 sense_restore
 xrestore13 vdd rev_b q_idle13 q_b_idle13 0 vdd 0 sense_restore
 xrestore14 vdd rev_b q_idle14 q_b_idle14 0 vdd 0 sense_restore
 xrestore15 vdd rev_b q_idle15 q_b_idle15 0 vdd 0 sense_restore
+* their PRE_B and REV_B wiring
+cpre_columns pre_b 0 {15*c_column_pre_b}
+crev_columns rev_b 0 {15*c_column_rev_b}
+cclock_columns pre_b rev_b {15*c_column_clock_couple}
+
+* PRE_B and REV_B wire estimate
 cpre pre_b 0 {c_clock_wire}
 crev rev_b 0 {c_clock_wire}
 
