@@ -45,7 +45,8 @@ proc r {name layer x1 y1 x2 y2} {
 }
 
 # Row B holds PRE_B and REV_B with VSS on top, so both outputs run to the
-# right edge just above it at the column's heights (y = -0.43 and -0.83).
+# right edge just above it at the column's heights and layers (PRE_B on met1
+# at y = -0.43, REV_B on met3 at y = -0.83).
 # Rows B and A stay 1.4 um from the right edge, so the column's well can
 # abut there. Row C lies below the column's periphery.
 row B -1.35 -1 1.5 2.0
@@ -413,14 +414,14 @@ bar B li $at(inner,2) $at(header,1)
 foreach i {0 4} {rmcon B $at(precharge,$i) 3.05}
 track B $at(precharge,0) $at(precharge,4) 3.05
 
-# REV_B and PRE_B up over the VSS rail and out at the right edge
+# REV_B and PRE_B up over the VSS rail and out at the right edge, REV_B on met3
 set yRev -0.83
 set yPre -0.43
 rmcon B $at(header,2) 1.16
 rvia B $at(header,2) 1.16
 rise $at(header,2) [Y B 1.16] $yRev
-via_at $at(header,2) $yRev
-rect m1 $at(header,2) [expr {$yRev - 0.07}] $width [expr {$yRev + 0.07}]
+via2_at $at(header,2) $yRev
+rect m3 [expr {$at(header,2) - 0.165}] [expr {$yRev - 0.15}] $width [expr {$yRev + 0.15}]
 rmcon B $at(precharge,0) 0.74
 rvia B $at(precharge,0) 0.74
 rise $at(precharge,0) [Y B 0.74] $yPre
@@ -432,7 +433,7 @@ pin CLK m2 $xClock [expr {$bottom + 0.1}]
 pin RE m2 $at(evaluate,3) [expr {$bottom + 0.1}]
 pin CLK_LATE m2 $xLate [expr {$bottom + 0.1}]
 pin PRE_B m1 [expr {$width - 0.1}] $yPre
-pin REV_B m1 [expr {$width - 0.1}] $yRev
+pin REV_B m3 [expr {$width - 0.2}] $yRev
 pin VDD m1 0.1 [lindex $rails(VDD) 0]
 pin VSS m1 0.1 [lindex $rails(VSS) 0]
 make_ports {CLK RE CLK_LATE PRE_B REV_B VDD VSS}

@@ -359,11 +359,16 @@ rect nwell 0.3 [expr {$yKeeperVdd + $dyLogic - 0.41}] 1.3 -0.5
 # the rest of the periphery routing is drawn in the local y of the logic
 set dy $dyLogic
 
-# PRE_B and REV_B cross the column on met1
-rect m1 0 -3.31 $cell_width -3.05
-rect m1 0 -3.71 $cell_width -3.45
+# PRE_B crosses the column on met1 and REV_B on met3. The two switch in
+# opposite directions at both clock edges, so side by side on met1 their
+# coupling was charged through twice the swing, 16 columns over.
+rect m1 0 -3.25 $cell_width -3.11
 cut mcon 0.32 -3.18
-cut mcon 3.045 -3.58
+rect m1 0.175 -3.295 0.465 -3.065
+rect m3 0 -3.73 $cell_width -3.43
+mcon_at 3.045 -3.58
+via_at 3.045 -3.58
+via2_at 3.045 -3.58
 
 # VDDB to the precharge source, VDD to the restore header
 set xVDDB 1.05
@@ -484,7 +489,7 @@ pin WBLB m2 $xWBLB [expr {$column_top - 0.3}]
 pin RBL m2 $xRBL -0.8
 pin VS m2 $xVS -0.8
 pin PRE_B m1 0.1 [expr {-3.18 + $dyLogic}]
-pin REV_B m1 0.1 [expr {-3.58 + $dyLogic}]
+pin REV_B m3 0.2 [expr {-3.58 + $dyLogic}]
 pin Q m1 $xQ [expr {-5.78 + $dyLogic}]
 pin VDDB m2 $xVDDB [expr {-4.6 + $dyLogic}]
 pin VDD m2 $xVDD -0.8

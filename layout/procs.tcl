@@ -42,6 +42,13 @@ proc via_at {x y} {
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
+# met2 to met3 via with both landings, met2 long in y
+proc via2_at {x y} {
+    cut via2 $x $y 0.28
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # Tap of 0.41 um square with its cut and li
 proc tap {type x y} {
     if {$type eq "n"} {set diff nsd; set contact nsc} else {set diff psd; set contact psc}
