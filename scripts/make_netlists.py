@@ -33,9 +33,9 @@ def load_estimates():
 .param c_cell_rwl=0.6f c_cell_wwl=1.0f c_cell_rbl=0.45f c_cell_vs=0.45f c_cell_wbl=0.7f
 
 * PRE_B and REV_B wiring inside a column that a bench does not simulate, from the drawn
-* column's extraction at commit 1f66eb2: each net to every net but the other, and the two to
+* column's extraction at commit e7f0b1c: each net to every net but the other, and the two to
 * each other, which switch in opposite directions at both clock edges
-.param c_column_pre_b=1.17f c_column_rev_b=1.21f c_column_clock_couple=0.76f
+.param c_column_pre_b=1.31f c_column_rev_b=1.46f c_column_clock_couple=0.085f
 """
 
 
