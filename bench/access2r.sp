@@ -141,6 +141,13 @@ cpre pre_b 0 {c_clock_wire2r}
 crev_a rev_ba 0 {c_clock_wire2r}
 crev_b rev_bb 0 {c_clock_wire2r}
 
+* PRE_B, REV_BA and REV_BB wiring inside all 16 columns, the simulated column2r included
+cpre_columns pre_b 0 {16*c_column_pre_b2r}
+crev_a_columns rev_ba 0 {16*c_column_rev_b2r}
+crev_b_columns rev_bb 0 {16*c_column_rev_b2r}
+cclock_a_columns pre_b rev_ba {16*c_column_clock_couple2r}
+cclock_b_columns pre_b rev_bb {16*c_column_clock_couple2r}
+
 * wordline loads of the other 15 columns
 crwla0 rwla0 0 {15*c_cell_rwl+c_wordline_wire2r}
 crwla1 rwla1 0 {15*c_cell_rwl+c_wordline_wire2r}

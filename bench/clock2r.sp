@@ -40,6 +40,13 @@ cpre_b pre_b 0 {c_clock_wire2r}
 crev_ba rev_ba 0 {c_clock_wire2r}
 crev_bb rev_bb 0 {c_clock_wire2r}
 
+* PRE_B, REV_BA and REV_BB wiring inside all 16 columns
+cpre_columns pre_b 0 {16*c_column_pre_b2r}
+crev_a_columns rev_ba 0 {16*c_column_rev_b2r}
+crev_b_columns rev_bb 0 {16*c_column_rev_b2r}
+cclock_a_columns pre_b rev_ba {16*c_column_clock_couple2r}
+cclock_b_columns pre_b rev_bb {16*c_column_clock_couple2r}
+
 * The 31 input latches on CLK_LATE: port A reads 8 or 1, port B 5 or 2, writes go to 15 or 6
 xlatch_rea rea clk_late rea_q vdd_latches 0 input_latch
 xlatch_reb reb clk_late reb_q vdd_latches 0 input_latch

@@ -17,3 +17,11 @@
 * wordline and clock wires cross a cell estimated at 8.5 um wide (three more met2 tracks:
 * RBLB, VSB and the VSS track between the bitlines), against 6.43 um for one port
 .param c_wordline_wire2r=11f c_clock_wire2r=20f
+
+* PRE_B, REV_BA and REV_BB wiring inside each column, which column2r does not carry: the drawn
+* one-port column's (extraction at commit e7f0b1c) scaled by 8.5/6.43 = 1.322. PRE_B to every
+* net but the REV_B nets is 1.31 x 1.322 = 1.73 fF, each REV_B to every net but PRE_B is
+* 1.46 x 1.322 = 1.93 fF, and each REV_B to PRE_B is 0.085 x 1.322 = 0.112 fF.
+* The drawn cell is taken to keep REV_BA and REV_BB off PRE_B's track as the one-port column
+* keeps REV_B, so no coupling is added between REV_BA and REV_BB.
+.param c_column_pre_b2r=1.73f c_column_rev_b2r=1.93f c_column_clock_couple2r=0.112f

@@ -59,6 +59,15 @@ def row_wires(ground="VSS"):
     lines.append(f"cpre PRE_B {ground} {{c_clock_wire2r}}")
     lines.append(f"crev_a REV_BA {ground} {{c_clock_wire2r}}")
     lines.append(f"crev_b REV_BB {ground} {{c_clock_wire2r}}")
+
+    # Add the clock wiring inside every column, which column2r leaves out
+    lines.append("")
+    lines.append(f"* PRE_B, REV_BA and REV_BB wiring inside the {BITS} columns")
+    lines.append(f"cpre_columns PRE_B {ground} {{{BITS}*c_column_pre_b2r}}")
+    lines.append(f"crev_a_columns REV_BA {ground} {{{BITS}*c_column_rev_b2r}}")
+    lines.append(f"crev_b_columns REV_BB {ground} {{{BITS}*c_column_rev_b2r}}")
+    lines.append(f"cclock_a_columns PRE_B REV_BA {{{BITS}*c_column_clock_couple2r}}")
+    lines.append(f"cclock_b_columns PRE_B REV_BB {{{BITS}*c_column_clock_couple2r}}")
     return lines
 
 
