@@ -476,3 +476,26 @@ inverter's nfet. Magic's full rules flagged the last inverter's nfets in rows 6 
 check grows the tap's reach around wells, never across them, and the inverters' well runs the
 whole height of the decoder between that tap and the last nfet. Fix: a second substrate tap on
 the array edge of every row, beside the last nfet, which widened the slice from 13.50 to 13.75 um.
+
+PRE_B and REV_B wiring left out of the energy bench
+---------------------------------------------------
+
+The energy and access benches stood in for the other 15 columns with schematic precharge and
+sense-restore cells, which carry the gates on PRE_B and REV_B but none of the wiring that each
+drawn column puts there: 1.93 fF on PRE_B and 1.97 fF on REV_B, 0.76 fF of it between two
+adjacent met1 tracks. The two nets switch in opposite directions at both clock edges, so that
+coupling was charged through twice the swing. The bench metered less than half of the charge
+that the array draws on PRE_B and REV_B, and read_energy passed at 69.1 fJ at typical. With
+15 columns' wiring from the column's extraction beside the cells, the same column read at
+84.5 fJ against the 80 fJ limit (``signoff sim signoff/lisrf.toml energy --corner typical -j
+1`` at commit f330e1d; a copy of the deck with 15 extracted columns gave 84.9 fJ). Fix: REV_B
+crosses the column on met3, which it reaches through a via stack at its pick-up, and PRE_B on a
+minimum met1 track. The wiring fell to 1.39 fF on PRE_B and 1.55 fF on REV_B, 0.085 fF of it
+between them, and the read to 78.3 fJ (the same command at commit 3291695). A copy of the
+script with both tracks at minimum width on met1, at their old heights, still gave 0.59 fF
+between them.
+The two-read variant's estimates had left out the same wiring. With each column's PRE_B, REV_BA
+and REV_BB wiring estimated from the redrawn LISRF column, its read costs 84.1 fJ a port at
+typical against 80 fJ (``signoff sim signoff/lisrf2r.toml energy2r --corner typical -j 1`` at
+commit 9285923, 70.9 fJ before), and energy_per_port stands on the pending list until the
+variant's column is drawn.

@@ -263,3 +263,9 @@ sign-off configuration, and the README's table of results gives the figure of ea
        typical; on LISRF's column the ramp reads the trip point 0.3 mV below a DC sweep in 4 mV
        steps.
      - rows sense_margin_2r and sense_margin_2r_nominal, and the CI time in the README
+   * - 30
+     - The energy and access benches omitted 15 columns' PRE_B and REV_B wiring, so read energy
+       passed at 69 fJ where the array draws 85 fJ.
+     - moderate
+     - REV_B runs on met3. The benches carry 15 columns' extracted wiring.
+     - rows read_energy and model_energy

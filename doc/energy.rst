@@ -7,6 +7,8 @@ VDD feeds the bitcells, the sense-restore stage and its Q_B inverter. The clock 
 PRE_B and REV_B for all 16 columns, and a column is given one sixteenth of that charge. The
 energy bench (bench/energy.sp) drives RWL15 from the real read decoder and PRE_B and REV_B from
 the real clock driver, and meters each supply over one period from the second falling clock edge.
+The other 15 columns hang on PRE_B and REV_B as the array has them: their precharge and
+sense-restore cells, and beside them the PRE_B and REV_B wiring of a drawn column.
 
 ============ ==========================================================================
 Figure       Meaning
@@ -20,9 +22,11 @@ The rows read_energy (at most 80 fJ at typical), read_energy_low_supply (80 fJ a
 fs_cold and sf_hot) and model_energy hold energy_fj. The stretch row energy_ratio holds the
 bitline energy against the keeper-domino baseline (see doc/baseline.rst).
 
-The column as drawn at commit e716acb reads a 1 for 68.3 fJ at typical on the extracted column,
-with 32.8 fJ of it on VDDB (`signoff sim signoff/lisrf.toml energy --corner typical`). The
-steps after the design attempts, each on the extracted column at typical:
+The column as drawn reads a 1 for 78.3 fJ at typical on the extracted column and periphery,
+57.4 fJ of it on the column's own supplies (33.3 fJ on VDDB) and 21.0 fJ in the PRE_B and REV_B
+shares (CI run of CIRUN). The steps after the design attempts were taken on the energy bench as
+it was then, whose other 15 columns carried their gates on PRE_B and REV_B but none of their
+wiring, each on the extracted column at typical:
 
 ============================================================ ========= ===========
 Column                                                       energy_fj bitline_fj
@@ -35,7 +39,24 @@ footer 16/0.5 and REV_B with precharge (e716acb)             68.3      32.8
 
 The last two steps mend rows that the column had missed under mismatch (design failures "Sense
 margin at sf_hot under mismatch" and "Slow read under mismatch at fs_cold"). The aim of 55 fJ
-at typical is missed by 13.3 fJ. That aim gates nothing.
+at typical is missed by 23.3 fJ. That aim gates nothing.
+
+Clock shares
+------------
+
+A column is given one sixteenth of the charge that the clock driver puts on PRE_B and on REV_B.
+Per column those nets carry the precharge device's gate, the header's and the reset's gates and
+the drawn column's wiring, 1.39 fF on PRE_B and 1.55 fF on REV_B. The energy bench puts 15
+columns' worth of that wiring beside the 15 schematic cells (c_column_pre_b, c_column_rev_b and
+c_column_clock_couple in netlist/loads.spice, from the column's extraction), and the 15 fF wire
+estimate c_clock_wire on each net. At typical the clock driver charges PRE_B with 84.0 fC and
+REV_B with 102.3 fC a cycle (`signoff sim signoff/lisrf.toml energy --corner typical -j 1` at
+commit 3291695, the charges read from its raw file with measure/energy.py).
+
+PRE_B and REV_B switch in opposite directions at both clock edges, so each fF between them
+costs twice as much as a fF to a quiet net. Side by side on met1 they shared 0.76 fF in each
+column. REV_B now crosses the column on met3 and PRE_B on a minimum met1 track, and they share
+0.085 fF (the layout document, section Column, Wires).
 
 Where the energy goes
 ---------------------

@@ -80,6 +80,13 @@ the place of the neighbour part of the RBL wire estimate. The rest of the estima
 ground, is the drawn column's RBL wiring without its two neighbours plus a third wordline
 crossing.
 
+PRE_B, REV_BA and REV_BB cross every column as PRE_B and REV_B cross the drawn LISRF column, so
+each carries that column's in-column wiring scaled by the width ratio 8.5/6.43: 1.73 fF on PRE_B
+and 1.93 fF on each REV_B, and 0.112 fF from each REV_B to PRE_B. The benches hang 16 columns'
+worth on the three nets, the simulated column's own included, beside the 20 fF wire estimate
+c_clock_wire2r on each. The drawn column is taken to keep REV_BA and REV_BB apart, as LISRF's
+keeps REV_B off PRE_B's track, so no coupling is estimated between them.
+
 Note that the direct coupling between the bitlines loads a falling bitline most when the other
 port holds its precharged level, so the access row takes the worse of the other port reading a
 1 and reading a 0, and the noise row and the high level of the sense row are taken with the

@@ -83,7 +83,11 @@ keeps its substrate tap under its first source.
 ### Wires
 
 The wordlines run across the whole cell on met1, so columns abut at a pitch of 6.43 um. PRE_B
-and REV_B cross the column on met1 under row 0. The vertical tracks are on met2.
+crosses the column under row 0 on a met1 track of minimum width (y = -0.43 um), and REV_B on a
+met3 track of minimum width at y = -0.83 um, which it reaches through a via stack at the
+restore's gate pick-up. The two switch in opposite directions at both clock edges, so any
+coupling between them is charged through twice the swing in each of the 16 columns. Kept on
+different metals, they share 0.085 fF. The vertical tracks are on met2.
 
 | Net | x (um) | Width (um) |
 |---|---|---|
@@ -334,7 +338,8 @@ The clock driver is drawn by layout/clock_driver.tcl in the same manner as the c
 `make layout` runs it after the column's script. It is a compact cell for the lower left corner
 of the macro, 13.20 um by 16.49 um, placed left of the first column's read periphery and next to
 the read decoder's foot. The cell uses the column's y, so PRE_B and REV_B leave its right edge at
-exactly the heights where they cross the column (y = -0.43 and -0.83 um). Its x runs from 0 at
+exactly the heights and on the metals where they cross the column (PRE_B on met1 at y = -0.43 um,
+REV_B on met3 at y = -0.83 um). Its x runs from 0 at
 the left edge to 13.20 um at the right edge, which the column abuts.
 
 ![Clock driver layout](clock_driver_layout.png)
@@ -383,7 +388,7 @@ right end, so PRE_B and REV_B are made next to the right edge.
 | RE | met2 | bottom | x = 6.58 |
 | CLK_LATE | met2 | bottom | x = 3.00 |
 | PRE_B | met1, 0.14 um wide | right | y = -0.43 |
-| REV_B | met1, 0.14 um wide | right | y = -0.83 |
+| REV_B | met3, 0.30 um wide | right | y = -0.83 |
 | VDD | met1 rails, 0.34 um wide | left and right | y = -6.75 and -16.37 |
 | VSS | met1 rails, 0.34 um wide | left and right | y = -1.35 and -11.15 |
 
@@ -392,7 +397,7 @@ The rails run over the whole width. Two met2 straps near the right edge join the
 which faces the row of input latches under the periphery. The devices and the well of rows B
 and A stay 1.4 um from the right edge, so the column's well can abut there without a spacing
 error. Row C lies below the column's periphery and its well reaches to 0.5 um from that edge.
-Only PRE_B, REV_B and the rails reach the right edge, on met1 and li. Inside the cell, r_wl and r_gate_b are
+Only PRE_B (met1), REV_B (met3) and the rails (met1 and li) reach the right edge. Inside the cell, r_wl and r_gate_b are
 labelled for probes.
 
 ### Dummy loads
