@@ -8,7 +8,6 @@ vsupply vdd 0 {vdd}
 vclock vdd_clock 0 {vdd}
 vlatches vdd_latches 0 {vdd}
 vdecoders vdd_decoders 0 {vdd}
-vloads vdd_loads 0 {vdd}
 
 * Stop the clock high for 350 ns, then run 100 ns cycles
 vclk clk_source 0 pulse({vdd} 0 350n 0.1n 0.1n 49.9n 100n)
@@ -35,9 +34,9 @@ cclk_late clk_late 0 {30f * wire_scale}
 cpre_b pre_b 0 {15f * wire_scale}
 crev_b rev_b 0 {15f * wire_scale}
 
-* PRE_B and REV_B wiring inside the 16 columns
-cpre_columns pre_b 0 {16*c_column_pre_b}
-crev_columns rev_b 0 {16*c_column_rev_b}
+* PRE_B and REV_B in the 16 columns, gates and in-column wiring
+cpre_columns pre_b 0 {16*(c_gate_pre_b+c_column_pre_b)}
+crev_columns rev_b 0 {16*(c_gate_rev_b+c_column_rev_b)}
 cclock_columns pre_b rev_b {16*c_column_clock_couple}
 
 * The 26 input latches on CLK_LATE: read address 8 or 1, write address 15 or 6
@@ -83,40 +82,6 @@ cd12 d12_q 0 3f
 cd13 d13_q 0 3f
 cd14 d14_q 0 3f
 cd15 d15_q 0 3f
-
-* PRE_B on the 16 precharge gates and REV_B on 16 restores, bitlines held high
-xprecharge0 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge1 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge2 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge3 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge4 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge5 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge6 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge7 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge8 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge9 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge10 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge11 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge12 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge13 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge14 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xprecharge15 pre_b vdd_loads vdd_loads vdd_loads vdd_loads 0 precharge
-xrestore0 vdd_loads rev_b q_idle0 q_b_idle0 0 vdd_loads 0 sense_restore
-xrestore1 vdd_loads rev_b q_idle1 q_b_idle1 0 vdd_loads 0 sense_restore
-xrestore2 vdd_loads rev_b q_idle2 q_b_idle2 0 vdd_loads 0 sense_restore
-xrestore3 vdd_loads rev_b q_idle3 q_b_idle3 0 vdd_loads 0 sense_restore
-xrestore4 vdd_loads rev_b q_idle4 q_b_idle4 0 vdd_loads 0 sense_restore
-xrestore5 vdd_loads rev_b q_idle5 q_b_idle5 0 vdd_loads 0 sense_restore
-xrestore6 vdd_loads rev_b q_idle6 q_b_idle6 0 vdd_loads 0 sense_restore
-xrestore7 vdd_loads rev_b q_idle7 q_b_idle7 0 vdd_loads 0 sense_restore
-xrestore8 vdd_loads rev_b q_idle8 q_b_idle8 0 vdd_loads 0 sense_restore
-xrestore9 vdd_loads rev_b q_idle9 q_b_idle9 0 vdd_loads 0 sense_restore
-xrestore10 vdd_loads rev_b q_idle10 q_b_idle10 0 vdd_loads 0 sense_restore
-xrestore11 vdd_loads rev_b q_idle11 q_b_idle11 0 vdd_loads 0 sense_restore
-xrestore12 vdd_loads rev_b q_idle12 q_b_idle12 0 vdd_loads 0 sense_restore
-xrestore13 vdd_loads rev_b q_idle13 q_b_idle13 0 vdd_loads 0 sense_restore
-xrestore14 vdd_loads rev_b q_idle14 q_b_idle14 0 vdd_loads 0 sense_restore
-xrestore15 vdd_loads rev_b q_idle15 q_b_idle15 0 vdd_loads 0 sense_restore
 
 * Read and write decoders on the latched inputs
 xread ra0_q ra1_q ra2_q ra3_q re_q clk rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10

@@ -36,6 +36,11 @@ def load_estimates():
 * column's extraction at commit e7f0b1c: each net to every net but the other, and the two to
 * each other, which switch in opposite directions at both clock edges
 .param c_column_pre_b=1.31f c_column_rev_b=1.46f c_column_clock_couple=0.085f
+
+* gate charge over VDD of a precharge cell on PRE_B and of a restore's header and reset on
+* REV_B, from a transient of each cell alone at fast_hot (0.45 and 0.98 fF at typical), for
+* benches that hold neither cell
+.param c_gate_pre_b=0.5f c_gate_rev_b=1.05f
 """
 
 

@@ -31,7 +31,7 @@ In each stack the input that switches last (CLKB in the gate NAND2, GATE_B in th
 
 CLK_LATE is CLK delayed through a replica of the wordline turn-off path. The replica copies the decoder CLK inverter, gate NAND2, NOR3 and two-inverter driver with their sizes, ties the enable and address inputs to their active levels, and loads GATE_B and the replica wordline with dummy nfet and pfet gates. The wordline load stands for 32 pass gates of 0.6 um plus the wire. A detector inverter with a weak pfet and two buffers follow, so CLK_LATE rises only after every wordline is below 10 % of VDD. The last buffer (p 3.0 n 1.5) drives the 26 latches.
 
-PRE_B = NAND2(CLK, CLK_LATE) is a single stage with 2 um pfets, so precharge starts after the wordlines are off and ends directly after CLK falls. REV_B = NAND2(RE, REV_PRE), buffered by two inverters, is low only during a read evaluation. REV_PRE = NAND2(CLK, CLK_LATE) is a minimum-size copy of the precharge gate, so REV_B rises together with the start of precharge, once the read wordline is off: the restore's reset of FOOT then no longer drains RBL and VS through a read stack that is still open. It was first taken from PRE_B itself, whose extra load cut the precharge margin at fast_hot from 41 to 30 ps; with the copy it is 43 ps, and CLK falling to REV_B falling takes 0.27 ns at fast_hot (`signoff sim signoff/lisrf.toml clock --corner fast_hot`, commit e716acb). The table below is from an earlier run of the schematic benches, before that change. The clock bench loads PRE_B and REV_B as 16 drawn columns do: 16 precharge and 16 sense-restore cells on a supply of their own, 16 times a drawn column's PRE_B and REV_B wiring (1.31 and 1.46 fF, with 0.085 fF between the two nets, in netlist/loads.spice), and the 15 fF wire estimate on each net.
+PRE_B = NAND2(CLK, CLK_LATE) is a single stage with 2 um pfets, so precharge starts after the wordlines are off and ends directly after CLK falls. REV_B = NAND2(RE, REV_PRE), buffered by two inverters, is low only during a read evaluation. REV_PRE = NAND2(CLK, CLK_LATE) is a minimum-size copy of the precharge gate, so REV_B rises together with the start of precharge, once the read wordline is off: the restore's reset of FOOT then no longer drains RBL and VS through a read stack that is still open. It was first taken from PRE_B itself, whose extra load cut the precharge margin at fast_hot from 41 to 30 ps; with the copy it is 43 ps, and CLK falling to REV_B falling takes 0.27 ns at fast_hot (`signoff sim signoff/lisrf.toml clock --corner fast_hot`, commit e716acb). The table below is from an earlier run of the schematic benches, before that change. The clock bench loads PRE_B and REV_B as 16 drawn columns do, with capacitors from netlist/loads.spice: 16 times the gate charge of a precharge cell on PRE_B and of a restore's header and reset on REV_B (0.5 and 1.05 fF at fast_hot), 16 times a drawn column's PRE_B and REV_B wiring (1.31 and 1.46 fF, with 0.085 fF between the two nets), and the 15 fF wire estimate on each net. It holds no precharge or restore cell, because signoff/leaves.toml, which judges the clock driver on this bench, accepts only drawn cells in its decks.
 
 ## Timing
 
