@@ -9,9 +9,9 @@ import klayout.lay as lay
 
 # drawing layers shown, as (layer, datatype)
 SHOWN = {
-    # wells, diffusion, poly, li, met1, met2 and cuts
+    # wells, diffusion, poly, li, met1 to met3 and cuts
     "column": {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
-               (65, 44)},
+               (65, 44), (69, 44), (70, 20)},
     # poly, li, met1 to met5 and their cuts
     "routing": {(66, 20), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44),
                 (71, 20), (71, 44), (72, 20)},
