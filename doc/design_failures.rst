@@ -499,3 +499,13 @@ and REV_BB wiring estimated from the redrawn LISRF column, its read costs 84.1 f
 typical against 80 fJ (``signoff sim signoff/lisrf2r.toml energy2r --corner typical -j 1`` at
 commit 9285923, 70.9 fJ before), and energy_per_port stands on the pending list until the
 variant's column is drawn.
+
+Restore and precharge cells in the drawn leaves' clock bench
+------------------------------------------------------------
+
+When the clock bench first took the 16 columns' gates as precharge and sense-restore cells, the
+CI run of commit 37a9a0e failed signoff/leaves.toml on clock_function ("precharge,
+sense_restore has no layout yet"): that configuration is of kind analog and judges a row only
+on drawn cells, and the precharge and restore are drawn inside the column, not as leaves of
+their own. Fix: the bench carries their gate charge as capacitors (c_gate_pre_b and
+c_gate_rev_b in netlist/loads.spice) beside the in-column wiring.
