@@ -63,8 +63,9 @@ Read energy and standby after the cut-off
 The read path now stops once Q has risen (doc/energy.rst). The energy bench was run again at
 every crossing on the extracted column, with `make crossings CROSSING_BENCHES=energy`: at
 commit bcafb18 (JOBS=2), at commit edf8d81 with the always-on nfet under the restore's pull-down
-(JOBS=3), and on the column as drawn at commit e716acb, with the footer of twice the width and
-REV_B rising with precharge (JOBS=3). The standby bench was run at fast_cold with `signoff sim
+(JOBS=3), on the column as drawn at commit e716acb, with the footer of twice the width and
+REV_B rising with precharge (JOBS=3), and at commit 3c35371 (JOBS=1), after the energy bench took
+the other 15 columns' PRE_B and REV_B wiring and REV_B moved to met3 in the column. The standby bench was run at fast_cold with `signoff sim
 crossings/lisrf.toml standby --corner fast_cold -j 1` at commit 5f8b247, before those changes,
 and again at fast_cold and sf_cold on commit 30daa77, whose circuit is that of e716acb: 5.9 nA
 and 2.8 nA, the same to two figures as before.
@@ -80,6 +81,22 @@ and 2.8 nA, the same to two figures as before.
      - sf_cold
      - slow_cold_low_rc
      - fast_hot_high_rc
+   * - energy_fj (commit 3c35371)
+     - 63.3
+     - 95.6
+     - 74.8
+     - 81.0
+     - 58.6
+     - 59.4
+     - 118.0
+   * - bitline_fj (commit 3c35371)
+     - 27.5
+     - 39.7
+     - 27.9
+     - 27.8
+     - 25.0
+     - 25.1
+     - 42.7
    * - energy_fj (commit e716acb)
      - 55.6
      - 85.7
@@ -137,8 +154,12 @@ and 2.8 nA, the same to two figures as before.
      - 52.8
      - 101.4
 
-The read at fs_hot now costs 73.3 fJ and meets the 80 fJ of the other 1.62 V corners. It was
-the highest of the 1.62 V corners because fs pairs slow nfets with fast pfets. The slow read
+The read at fs_hot costs 81.0 fJ, over the 80 fJ that read_energy_low_supply holds the other
+1.62 V corners to, and the case stands on signoff/pending. Of that, 63.9 fJ is the column's own
+and 17.1 fJ the PRE_B and REV_B shares. The figures of e716acb and before were taken on the
+energy bench that left the other columns' PRE_B and REV_B wiring out, so they leave out that
+wiring's share. The read at fs_hot is the highest of the 1.62 V corners because fs pairs
+slow nfets with fast pfets. The slow read
 stack lets RBL pass the restore's trip point slowly while the fast lvt pull-up conducts, which
 is a long crowbar in the restore, and at 85 C the bitcells' fast pfets leak about 12 fJ over a
 period (the energy_parts bench on the schematic column gives 13.4 fJ of crowbar and 12.1 fJ of
