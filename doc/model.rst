@@ -171,8 +171,8 @@ Results
 The column has changed since these runs (the read-path cut-off, the always-on nfet under the
 restore's pull-down, the wider footer and REV_B rising with precharge). The model's agreement on
 the column as drawn now is in the datasheet's corner table, from the sign-off run that it names,
-and the defaults in model/lisrf.sv come from the model bench at typical on commit e716acb
-(access within 0.64 % of the transistors, E_READ 68.32 fJ).
+and the defaults in model/lisrf.sv come from the model bench at typical in the CI run of
+2b885c2 (access within 1.29 % of the transistors, E_READ 78.35 fJ).
 
 These runs were made at commit 68cbe7d, after ``make clean`` and ``make all``, one corner at a
 time with ``signoff sim signoff/lisrf.toml model --corner CORNER -j 1``. The parameters and

@@ -2,16 +2,16 @@
 `timescale 1ns / 1ps
 
 module lisrf #(
-  // Typical corner (tt, 1.8 V, 27 C), from the model bench on the extracted column at
-  // commit e716acb: signoff sim signoff/lisrf.toml model --corner typical
+  // Typical corner (tt, 1.8 V, 27 C), from the model bench on the extracted column and
+  // periphery in the CI run of commit 2b885c2 (signoff run signoff/lisrf.toml)
   parameter real VDD = 1.8,          // V
-  parameter real T_WL = 0.516,       // ns, CLK falling to RWL15 at VDD/2
-  parameter real C_RBL = 14.12,      // fF, precharge charge over the RBL swing
+  parameter real T_WL = 0.623,       // ns, CLK falling to RWL15 at VDD/2
+  parameter real C_RBL = 14.34,      // fF, precharge charge over the RBL swing
   parameter real V_TRIP = 0.964,     // V, sense-restore trip point
-  parameter real I_READ = 30.75,     // uA, mean net RBL current from VDD down to V_TRIP
-  parameter real T_RESTORE = 0.319,  // ns, RBL at V_TRIP to Q at VDD/2
-  parameter real E_READ = 68.32,     // fJ per column per read of a 1
-  parameter real T_QHOLD = 1.43,     // ns, CLK rising to Q falling, from the access circuit
+  parameter real I_READ = 30.92,     // uA, mean net RBL current from VDD down to V_TRIP
+  parameter real T_RESTORE = 0.320,  // ns, RBL at V_TRIP to Q at VDD/2
+  parameter real E_READ = 78.35,     // fJ per column per read of a 1
+  parameter real T_QHOLD = 1.73,     // ns, CLK rising to Q falling, from the access circuit
   parameter real T_SETUP = 2.0,      // ns, inputs stable before CLK falls
   parameter real T_HOLD = 3.0        // ns, inputs stable after CLK falls
 ) (

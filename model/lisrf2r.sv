@@ -2,24 +2,24 @@
 `timescale 1ns / 1ps
 
 module lisrf2r #(
-  // Typical corner (tt, 1.8 V, 27 C), from the variant's model bench on the schematic column at
-  // commit 32c92db: signoff sim signoff/lisrf2r.toml model2r --corner typical -j 1. Both ports
+  // Typical corner (tt, 1.8 V, 27 C), from the variant's model bench on the schematic column in
+  // the CI run of commit 2b885c2 (signoff run signoff/lisrf2r.toml). Both ports
   // take the set of the other port holding a precharged 1, the slower case by the equation.
   parameter real VDD = 1.8,             // V
-  parameter real T_WL_A = 0.5393,       // ns, CLK falling to RWLA15 at VDD/2
+  parameter real T_WL_A = 0.6358,       // ns, CLK falling to RWLA15 at VDD/2
   parameter real C_RBL_A = 16.79,       // fF, VDDBA recharge over the RBLA swing
   parameter real V_TRIP_A = 0.962,      // V, port A restore trip point
-  parameter real I_READ_A = 26.38,      // uA, mean net RBLA current until RBLA reaches V_TRIP_A
-  parameter real T_RESTORE_A = 0.2883,  // ns, RBLA at V_TRIP_A to QA at VDD/2
-  parameter real T_WL_B = 0.5393,       // ns, CLK falling to RWLB15 at VDD/2
+  parameter real I_READ_A = 26.50,      // uA, mean net RBLA current until RBLA reaches V_TRIP_A
+  parameter real T_RESTORE_A = 0.2919,  // ns, RBLA at V_TRIP_A to QA at VDD/2
+  parameter real T_WL_B = 0.6358,       // ns, CLK falling to RWLB15 at VDD/2
   parameter real C_RBL_B = 16.74,       // fF, VDDBB recharge over the RBLB swing
   parameter real V_TRIP_B = 0.962,      // V, port B restore trip point
-  parameter real I_READ_B = 26.38,      // uA, mean net RBLB current until RBLB reaches V_TRIP_B
-  parameter real T_RESTORE_B = 0.2883,  // ns, RBLB at V_TRIP_B to QB at VDD/2
-  parameter real E_READ_A = 70.25,      // fJ per column per read of a 1 on port A, B idle
-  parameter real E_READ_B = 69.89,      // fJ per column per read of a 1 on port B, A idle
-  parameter real E_READ_BOTH = 62.87,   // fJ per port per column, both ports reading a 1
-  parameter real T_QHOLD = 1.457,       // ns, CLK rising to QA and QB falling, access circuit
+  parameter real I_READ_B = 26.50,      // uA, mean net RBLB current until RBLB reaches V_TRIP_B
+  parameter real T_RESTORE_B = 0.2919,  // ns, RBLB at V_TRIP_B to QB at VDD/2
+  parameter real E_READ_A = 83.81,      // fJ per column per read of a 1 on port A, B idle
+  parameter real E_READ_B = 84.11,      // fJ per column per read of a 1 on port B, A idle
+  parameter real E_READ_BOTH = 74.29,   // fJ per port per column, both ports reading a 1
+  parameter real T_QHOLD = 1.632,       // ns, CLK rising to QA and QB falling, access circuit
   parameter real T_SETUP = 2.0,         // ns, inputs stable before CLK falls
   parameter real T_HOLD = 3.0           // ns, inputs stable after CLK falls
 ) (
