@@ -9,8 +9,8 @@ nfet_01v8_lvt footer holds above ground while the read current flows. RBL theref
 towards VS, and a high-skewed sense-restore inverter gives Q its full swing. Once Q has risen, a
 switch under the footer diode opens, so RBL stops a little below the trip point. The precharge
 and keeper draw from a bitline supply of their own, VDDB, so that the bitline's energy can be
-metered apart. A read of a stored 1 costs 69.1 fJ per column at typical on the extracted column
-and periphery, 33.0 fJ of it on VDDB, against the 80 fJ that the specification allows.
+metered apart. A read of a stored 1 costs 78.3 fJ per column at typical on the extracted column
+and periphery, 33.3 fJ of it on VDDB, against the 80 fJ that the specification allows.
 
 The macro is built at transistor level. Every leaf (the bit column, the row decoder, the write
 driver, the input latch and the clock driver) is drawn and extracted, and the benches join the
@@ -105,7 +105,7 @@ returns low after the output hold time. Sample Q on the rising edge that ends th
 
 The drawing shows a read of a stored 1. Q rises after the access time and falls after the
 output hold, once CLK has risen. The notes in the table give the worst figures of the CI run of
-ea795de (see Results), with every leaf extracted.
+2b885c2 (see Results), with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -130,11 +130,11 @@ ea795de (see Results), with every leaf extracted.
    * - access time, CLK falling to Q rising
      -
      - 10 ns
-     - at most 3.50 ns at the five corners (slow_cold, row read_access_every_corner)
+     - at most 3.55 ns at the five corners (slow_cold, row read_access_every_corner)
    * - output hold, CLK rising to Q falling
      - 0.5 ns
      -
-     - at least 1.21 ns at the five corners (fast_hot, row q_hold)
+     - at least 1.27 ns at the five corners (fast_hot, row q_hold)
 
 A read of the word that is being written in the same cycle is undefined, and the model returns
 X on Q for it. A read and a write of two different words in one cycle are defined, and the
@@ -206,7 +206,7 @@ Results
 -------
 
 Every figure in this section comes from one sign-off run, ``.ci/run`` on a fresh clone of commit
-ea795de, which ended in SIGNOFF PASS for signoff/leaves.toml and signoff/lisrf.toml. The source
+2b885c2, which ended in SIGNOFF PASS for signoff/leaves.toml and signoff/lisrf.toml. The source
 column says what the bench simulates. "Extracted column and periphery" means the leaves drawn in
 Magic and extracted with capacitance, joined by estimated wire loads for the wires that cross the
 array. "Schematic" means transistor netlists with junction areas and estimated wire loads. "Model" means model/lisrf.sv in Icarus. The
@@ -215,7 +215,7 @@ holds. The table is typed out from the run's own table by ``make datasheet``.
 
 .. include:: datasheet_rows.rst
 
-energy_ratio is a stretch row, which is printed and gates nothing. It is missed by 0.004 (see
+energy_ratio is a stretch row, which is printed and gates nothing. It is missed by 0.011 (see
 Baseline below).
 
 Access time and read energy at every corner
@@ -246,8 +246,8 @@ Output hold
 
 Q stays high for at least the output hold after CLK rises, because precharge starts only after
 the wordlines are off. The row q_hold holds the transistors to 0.5 ns at every corner, and the
-controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.21 ns at fast_hot
-and up to 2.50 ns at slow_cold.
+controller's flow constrains Q's hold to 0.5 ns. The access bench measures 1.27 ns at fast_hot
+and up to 2.62 ns at slow_cold.
 
 Area
 ----
@@ -304,10 +304,11 @@ bitcell, with its read sources on ground, lengthened read devices that give it t
 time at typical, and a keeper at a ratio of 0.2. Its precharge and keeper draw from a bitline
 supply of their own, as in the LISRF column. The bench drives the LISRF column from the input
 latches, the clock driver and the read decoder, and the baseline from the same PRE_B and RWL15,
-with the baseline's read length set to 0.68 um for equal access. In the sign-off run above both
-read in 1.32 ns at typical (-0.4 %), and the LISRF column's bitline supply used 0.604 of the
-baseline's precharge and keeper energy (32.8 fJ against 54.4 fJ), so the stretch goal of 0.6 is
-missed by 0.004. On the whole column supplies the ratio is 0.754 (56.7 fJ against 75.1 fJ),
+with the baseline's read length set to 0.68 um for equal access. In the sign-off run above the
+LISRF column read in 1.32 ns and the baseline in 1.31 ns at typical (-1.1 %), and the LISRF
+column's bitline supply used 0.611 of the baseline's precharge and keeper energy (33.3 fJ against
+54.4 fJ), so the stretch goal of 0.6 is missed by 0.011. On the whole column supplies the ratio
+is 0.764 (57.4 fJ against 75.1 fJ),
 because the read-path cut-off that saves energy on VDDB spends most of it on VDD (see "Read
 energy"). The LISRF column and the periphery are extracted there and the baseline is a
 schematic.
@@ -405,13 +406,15 @@ worse of that case and both ports reading a 1.
 Results of the variant
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure in the two tables below comes from the CI run of commit ea795de (``.ci/run`` on a
-fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF PASS with 18 of 18 rows and 1 of 1 planted fault. The variant's column and
-clock driver are not drawn, so they are schematics in its benches. Every bench that holds the
-column simulates its netlist with the bitcell2r schematic and the wire estimates and bitline
-couplings of the guide "Two-read variant", and the decoders, latches and write drivers are
-LISRF's drawn leaves, extracted. The clock bench holds no column,
-only the array's precharge and restore gates as loads on the clock driver. The rows table is
+Every figure in the two tables below comes from the CI run of commit 2b885c2 (``.ci/run`` on a
+fresh clone), in which ``signoff run signoff/lisrf2r.toml`` ended in SIGNOFF OPEN with 16 of 18
+rows and 1 of 1 planted fault: energy_per_port and model_energy_2r miss at 84.1 fJ and stand on
+signoff/pending. The variant's column and clock driver are not drawn, so they are schematics in
+its benches. Every bench that holds the column simulates its netlist with the bitcell2r schematic
+and the wire estimates, bitline couplings and in-column clock wiring of the guide "Two-read
+variant", and the decoders, latches and write drivers are LISRF's drawn leaves, extracted. The
+clock bench holds no column, only the array's precharge and restore gates and the in-column
+clock wiring as loads on the clock driver. The rows table is
 typed out from the run's report by ``make datasheet``.
 
 .. include:: datasheet_rows2r.rst
@@ -431,8 +434,8 @@ The energy bench reads a stored 1 on port A beside an idle port B, then on port 
 port A, then on both ports from two different words in one cycle. Each case counts the column's
 VDD, both bitline supplies and the column's sixteenth of the charge on PRE_B and on the reading
 port's footer enable. When both ports read, the sum is split evenly between them. The figures are
-the energy2r log at typical of the CI run of ea795de, on the schematic column and the extracted
-decoders and latches.
+the energy2r log at typical of the CI run of 2b885c2, on the schematic column with its wire
+estimates and the extracted decoders and latches.
 
 .. list-table::
    :header-rows: 1
@@ -442,16 +445,19 @@ decoders and latches.
      - Energy per port per read of a 1
      - Of it on the bitline supply
    * - port A reading, port B idle
-     - 70.9 fJ
-     - 37.4 fJ on VDDBA
+     - 83.8 fJ
+     - 37.5 fJ on VDDBA
    * - port B reading, port A idle
-     - 69.8 fJ
-     - 37.9 fJ on VDDBB
+     - 84.1 fJ
+     - 38.0 fJ on VDDBB
    * - both ports reading different words
-     - 63.0 fJ
-     - 35.0 fJ on VDDBA, 34.5 fJ on VDDBB
+     - 74.3 fJ
+     - 35.0 fJ on VDDBA, 34.6 fJ on VDDBB
 
-The row energy_per_port holds the worst of the three cases to 80 fJ. A read costs less per port
+The row energy_per_port holds the worst of the three cases to 80 fJ, and it is missed by 4.1 fJ.
+Of a read on port A alone, 28.2 fJ is the column's shares of PRE_B and REV_BA, which carry 16
+columns' in-column wiring scaled from the drawn LISRF column and the 20 fF wire estimate
+c_clock_wire2r each. A read costs less per port
 when both ports read, because the column's own supply and its share of PRE_B are split over two
 reads, and the coupling between the two bitlines carries no charge while both fall together.
 
@@ -467,7 +473,7 @@ RBLA and holds there, and QB stays low.
 .. figure:: dual_read_waveforms.png
 
    The variant's access bench deck at typical, on the schematic column, as the model bench ran it
-   in the CI run of ea795de (its raw file spec/model2r/typical/access2r.raw).
+   in the CI run of 2b885c2 (its raw file spec/model2r/typical/access2r.raw).
 
 Timed model of the variant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -496,14 +502,18 @@ Full pattern, gives the cycle table.
 Open items
 ----------
 
-* energy_ratio (stretch) is 0.604 against 0.6 at typical (see "Read energy").
-* The read energy at typical is 69.1 fJ against an aim of 55 fJ, which gates nothing
+* energy_ratio (stretch) is 0.611 against 0.6 at typical (see "Read energy").
+* The read energy at typical is 78.3 fJ against an aim of 55 fJ, which gates nothing
   (doc/energy.rst).
+* At the fs_hot crossing (fs, 1.62 V, 85 C), outside CI, a read costs 81.0 fJ, over the 80 fJ
+  that the other 1.62 V corners are held to (doc/crossings.rst).
+* The variant's read energy per port is 84.1 fJ at typical, over its 80 fJ row, on estimates of
+  its undrawn column (see "Read energy per port").
 * The generated array, address, critical and standby benches run on the extracted column only,
   because ``signoff sim --schematic`` does not rename their flat cell nodes.
 * With 30 mismatch samples at fs_cold, one sample reads the variant's port A in 10.84 ns, over
   the 10 ns access limit, which no row takes with mismatch (see "Design failures"). Without
-  mismatch the variant's access is at most 3.95 ns.
+  mismatch the variant's access is at most 3.94 ns.
 * Every leaf is drawn, but the leaves are not placed into one macro yet, so the macro's area
   (beyond the sum of its leaves), its LEF and an access on the whole extracted macro are not
   known. The two-read variant's column and clock driver are not drawn.

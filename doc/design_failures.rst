@@ -493,7 +493,9 @@ crosses the column on met3, which it reaches through a via stack at its pick-up,
 minimum met1 track. The wiring fell to 1.39 fF on PRE_B and 1.55 fF on REV_B, 0.085 fF of it
 between them, and the read to 78.3 fJ (the same command at commit 3291695). A copy of the
 script with both tracks at minimum width on met1, at their old heights, still gave 0.59 fF
-between them.
+between them, and one with PRE_B on met3 and REV_B on met1 read at 79.0 fJ. The redraw costs
+0.5 fJ on VDDB, because PRE_B, no longer beside REV_B, couples more into RBL, so the stretch row
+energy_ratio moved from 0.604 to 0.611.
 The two-read variant's estimates had left out the same wiring. With each column's PRE_B, REV_BA
 and REV_BB wiring estimated from the redrawn LISRF column, its read costs 84.1 fJ a port at
 typical against 80 fJ (``signoff sim signoff/lisrf2r.toml energy2r --corner typical -j 1`` at

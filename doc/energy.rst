@@ -24,7 +24,7 @@ bitline energy against the keeper-domino baseline (see doc/baseline.rst).
 
 The column as drawn reads a 1 for 78.3 fJ at typical on the extracted column and periphery,
 57.4 fJ of it on the column's own supplies (33.3 fJ on VDDB) and 21.0 fJ in the PRE_B and REV_B
-shares (CI run of CIRUN). The steps after the design attempts were taken on the energy bench as
+shares (CI run of 2b885c2). The steps after the design attempts were taken on the energy bench as
 it was then, whose other 15 columns carried their gates on PRE_B and REV_B but none of their
 wiring, each on the extracted column at typical:
 
@@ -233,11 +233,13 @@ cut-off, extracted                  0.580 (32.5/56.0) 0.748 (57.9/77.4)   +0.7
 always-on nfet, extracted           0.599 (33.5/56.0) 0.773 (59.8/77.4)   -0.1
 as drawn, extracted                 0.605 (33.2/54.9) 0.776 (58.4/75.3)   +0.2
 as drawn, real drivers, extracted   0.604 (33.0/54.7) 0.760 (57.3/75.4)   +0.3
+REV_B on met3, extracted            0.611 (33.3/54.4) 0.764 (57.4/75.1)   -1.1
 =================================== ================= =================== ===================
 
 The rows are from `signoff sim signoff/lisrf.toml baseline --corner typical`, at commits
-4a5b0a7, bcafb18, edf8d81 and e716acb, and the last at commit a494a66 with ``-j 1``. Up to the
-fourth row the bench drove both columns from PWL sources timed as copies of the clock driver.
+4a5b0a7, bcafb18, edf8d81 and e716acb, the fifth at commit a494a66 with ``-j 1``, and the sixth
+is the CI run of 2b885c2. Up to the fourth row the bench drove both columns from PWL sources
+timed as copies of the clock driver.
 Since commit a494a66 it drives the LISRF column from the input latches, the clock driver and the
 read decoder, as the energy bench does, and the baseline column hangs on the same PRE_B and
 RWL15. Both reads are then about 0.45 ns faster (1.213 ns against 1.679 ns for LISRF), and the
@@ -246,7 +248,7 @@ on commit 12edfde, whose column is the one drawn at e716acb, gave 0.6046 (33.17/
 the whole columns at 58.40 and 75.25 fJ and access times of 1.679 and 1.683 ns. With the real
 drivers it gives 0.6040 (33.05/54.71 fJ), the whole columns at 57.35 and 75.43 fJ, and access
 times of 1.213 and 1.217 ns (Keeper-domino baseline, section "Before and after the real
-drivers"). On the column as drawn the stretch row is missed by 0.004: 0.604 against 0.6. The
+drivers"). On the column as drawn at e716acb the stretch row was missed by 0.004: 0.604 against 0.6. The
 column as drawn at commit edf8d81 met it with 0.599, but that column missed read access under
 mismatch at fs_cold (13.3 ns against 10 ns), so it is no design to keep.
 
@@ -266,8 +268,10 @@ adds with the wiring of RBL and VS. The ratio could be met by a higher V_low, th
 narrower footer, but that is the change that the access under mismatch at fs_cold has just
 ruled out, or by less wiring on RBL: the always-on nfet's strip added 0.26 fF to RBL (6.43 fF
 against 6.17 fF), about 0.5 fJ a read, which a redraw of its gate tie might win back. The row
-stays on signoff/pending with its figure from the bench with the real drivers, 0.604 (commit
-a494a66).
+stays on signoff/pending with its figure of the CI run of 2b885c2, 0.611 (33.3 against 54.4 fJ).
+Moving REV_B to met3 (section Clock shares) cost 0.5 fJ on VDDB: PRE_B, no longer beside REV_B,
+couples 0.089 fF into RBL against 0.039 fF, and REV_B, which rises with RBL at the start of
+precharge, 0.141 fF against 0.196 fF.
 
 The gate tie was then moved from under the RBL track to its right (commit 7c794b6). RBL's
 extracted wiring went from 6.430 to 6.427 fF, and with the tie's li left out of a copy of the

@@ -64,12 +64,13 @@ decoders, write drivers and latches, while its column and clock driver are schem
 rows come from model/lisrf.sv in Icarus, with parameters that the model bench measures at the
 same corner, and the flow rows from the routed controller.
 
-The sign-off run is `.ci/run` on a fresh clone of commit ea795de. `signoff run
-signoff/leaves.toml` ended in SIGNOFF PASS with 6 of 6 spec items and 1 of 1 fault,
+The sign-off run is `.ci/run` on a fresh clone of commit 2b885c2. `signoff run
+signoff/leaves.toml` ended in SIGNOFF PASS with 6 of 6 spec items and 1 of 1 fault, and
 `signoff run signoff/lisrf.toml` in SIGNOFF PASS with 40 of 40 spec items and 3 of 3 faults
-passed, and `signoff run signoff/lisrf2r.toml` in SIGNOFF PASS with 18 of 18 spec items and 1 of
-1 fault; the stretch row energy_ratio was
-printed as missed, which gates nothing. Its reports are build/signoff/NAME/report.json.
+passed; the stretch row energy_ratio was printed as missed, which gates nothing. `signoff run
+signoff/lisrf2r.toml` ended in SIGNOFF OPEN with 16 of 18 spec items and 1 of 1 fault passed:
+the variant's two read-energy rows miss and stand on signoff/pending (section Two-read
+variant). Its reports are build/signoff/NAME/report.json.
 `signoff` labels every kind-models figure "on the schematic", whichever extracted leaves a deck
 holds; the run folders' cells.spice show the extracted netlists.
 
@@ -77,14 +78,14 @@ holds; the run folders' cells.spice show the extracted netlists.
 |---|---|---|---|---|
 | function_full_array: bits read back, full array checkerboard | at least 256 | typical | 256 | extracted columns and periphery, wires between them estimated |
 | function_every_corner: bits read back, critical row and column, checkerboard and inverse, 30 of 32 reads beside a write | at least 62 | all five | 62 at every corner | extracted critical column and periphery, the rest as loads |
-| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 69.1 fJ (33.0 fJ of it on VDDB) | extracted column and periphery |
-| read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 3.50 ns | extracted column and periphery |
+| read_energy: supply energy per column per read of a 1 | at most 80 fJ | typical | 78.3 fJ (33.3 fJ of it on VDDB, 21.0 fJ of PRE_B and REV_B shares) | extracted column and periphery, the other 15 columns' gates and wiring on PRE_B and REV_B |
+| read_access: CLK falling to Q rising, worst of five reads | at most 10 ns | slow_cold | 3.55 ns | extracted column and periphery |
 | noise_margin: DC on 15 unselected read wordlines | at least 300 mV | fast_hot | 911 mV | extracted column |
-| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 298 mV | extracted column |
+| sense_margin: both levels from the trip point, worst of 30 samples | at least 150 mV | slow_cold | 297 mV | extracted column |
 | standby_current: full array, clock stopped high | at most 8 uA (stretch 4 uA) | fast_hot | 0.99 uA | extracted columns and periphery, wires between them estimated |
-| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 29.9 uW | extracted columns and periphery, wires between them estimated |
-| model_agreement: model access time against the access circuit | at most 15% | all five | 5.15% (fs_cold); 1.05 typical, 4.01 slow_cold, 0.62 fast_hot, 0.02 sf_hot | model against extracted column and periphery |
-| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.604 (32.8 against 54.4 fJ), missed | LISRF extracted column and periphery, baseline schematic |
+| array_power: writing and reading a checkerboard at 10 MHz | at most 40 uW | typical | 29.4 uW | extracted columns and periphery, wires between them estimated |
+| model_agreement: model access time against the access circuit | at most 15% | all five | 4.72% (fs_cold); 1.29 typical, 3.12 slow_cold, 0.62 fast_hot, 0.60 sf_hot | model against extracted column and periphery |
+| energy_ratio (stretch): bitline energy (VDDB) against the keeper-domino baseline's precharge and keeper at equal access | at most 0.6 | typical | 0.611 (33.3 against 54.4 fJ), missed | LISRF extracted column and periphery, baseline schematic |
 | march_bench: failures of the controller's self-checking bench around the model | 0 | one run | 0 (24 of 26 injected faults detected, 2 listed misses) | model and controller in Icarus |
 | reset_test: controller outputs X or Z after reset | 0 | one run | 0 | controller and its Yosys netlist in Icarus |
 | flow_violations: routing, antenna, slew, capacitance and fanout violations | 0 | slow and fast Liberty | 0 | routed controller |
@@ -95,20 +96,20 @@ The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 69.1 fJ | model, from the energy bench's circuit on the extracted column and periphery |
-| sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 282 mV (sf_hot); worst elsewhere 298 (slow_cold), 347 (fs_cold), 382 (typical), 467 (fast_hot) | extracted column |
-| read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 3.50 ns (slow_cold) | extracted column and periphery |
-| read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 51.9, 60.1 and 55.5 fJ | extracted column and periphery |
-| rbl_capacitance: precharge charge over the swing | at most 18 fF | typical | 14.0 fF | extracted column |
-| baseline_equal_access: baseline against LISRF access | within 5% | typical | -0.4% | LISRF extracted column and periphery, baseline schematic |
+| model_energy: the model's read energy per column per read of a 1 | at most 80 fJ | typical | 78.3 fJ | model, from the energy bench's circuit on the extracted column and periphery |
+| sense_margin_every_corner: sense row, worse of two consecutive reads, 30 samples | at least 150 mV | all five | 282 mV (sf_hot); worst elsewhere 297 (slow_cold), 346 (fs_cold), 382 (typical), 468 (fast_hot) | extracted column |
+| read_access_every_corner: worst of five consecutive reads | at most 10 ns | all five | 3.55 ns (slow_cold) | extracted column and periphery |
+| read_energy_low_supply | at most 80 fJ | slow_cold, fs_cold, sf_hot | 59.4, 67.6 and 63.9 fJ | extracted column and periphery |
+| rbl_capacitance: precharge charge over the swing | at most 18 fF | typical | 14.1 fF | extracted column |
+| baseline_equal_access: baseline against LISRF access | within 5% | typical | -1.1% | LISRF extracted column and periphery, baseline schematic |
 | distinct_words: 16 different words written, then read beside 15 writes | at least 256 bits | typical | 256 | extracted columns and periphery, wires between them estimated |
 | array_q_idle, address_q_idle, critical_q_idle: Q rising in a cycle without a read | 0 | typical, and all five for critical | 0 | extracted columns and periphery, wires between them estimated |
-| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.21 ns (fast_hot) to 2.50 ns (slow_cold) | extracted column and periphery |
+| q_hold: CLK rising to Q falling | at least 0.5 ns | all five | 1.27 ns (fast_hot) to 2.62 ns (slow_cold) | extracted column and periphery |
 | precharge_overlap: PRE_B on while RWL15 is above 10% of VDD | 0 ns | all five | 0 ns | extracted column and periphery |
 | latch, write, decoder and clock function and measure rows | 0 errors, 0 missed measures | all five | 0 | extracted latches, write driver, decoders and clock driver |
 | replica_margin_write, replica_margin_read | at least 0 ns | all five | 0.43 ns and 0.49 ns (fast_hot) | extracted clock driver, latches and decoders |
 | latch_close: CLK falling to CLK_LATE falling | at most 3 ns | all five | 1.62 ns (slow_cold) | extracted clock driver, latches and decoders |
-| precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.111 ns (fast_hot) | extracted clock driver, latches and decoders |
+| precharge_off_margin: PRE_B off before RWL reaches 10% | at least 0 ns | all five | 0.079 ns (fast_hot) | extracted clock driver, latches and decoders, the 16 columns' gates and wiring as capacitors |
 | march_latches, march_undefined_bits: latches and X or Z constant bits in the controller's Yosys netlist | 0 | one run | 0 | Yosys netlist |
 
 The access and model benches of the same run give these figures at each corner. The access
@@ -119,11 +120,11 @@ its rows.
 
 | Corner | access_ns, transistors | access_ns, model | q_hold_ns | energy_fj |
 |---|---|---|---|---|
-| typical | 1.31 | 1.33 | 1.64 | 69.1 |
-| slow_cold | 3.50 | 3.64 | 2.50 | 51.9 |
-| fast_hot | 0.83 | 0.84 | 1.21 | 106.7 |
-| fs_cold | 3.23 | 3.40 | 2.03 | 60.1 |
-| sf_hot | 1.56 | 1.56 | 2.04 | 55.5 |
+| typical | 1.31 | 1.33 | 1.73 | 78.3 |
+| slow_cold | 3.55 | 3.66 | 2.62 | 59.4 |
+| fast_hot | 0.83 | 0.84 | 1.27 | 118.0 |
+| fs_cold | 3.27 | 3.42 | 2.14 | 67.6 |
+| sf_hot | 1.56 | 1.57 | 2.14 | 63.9 |
 
 The read energy at fast_hot is limited by no row, because the swing and the column's leakage
 over the period grow with the supply there. The slowest read is at slow_cold. At fs_cold and
@@ -134,12 +135,13 @@ e716acb; doc/crossings.rst).
 
 The keeper-domino baseline (doc/baseline.rst) is driven, like the LISRF column beside it, from
 the input latches, the clock driver and the read decoder, on the same PRE_B and RWL15, with its
-read length set for equal access (0.68 um), all of them now extracted. Both read in 1.32 ns at
-typical (-0.4 %). The LISRF column's bitline supply VDDB uses 0.604 of the baseline's precharge
-and keeper energy (32.8 fJ against 54.4 fJ), so the stretch limit of 0.6 is missed by 0.004, after
-three recorded design attempts, two later fixes and a redraw of the always-on nfet's gate tie
-that moved it by 0.0001 (doc/energy.rst). On the whole column supplies the ratio is 0.754
-(56.7 fJ against 75.1 fJ), because the read-path cut-off that saves energy on VDDB spends most
+read length set for equal access (0.68 um), all of them now extracted. LISRF reads in 1.32 ns
+and the baseline in 1.31 ns at typical (-1.1 %). The LISRF column's bitline supply VDDB uses
+0.611 of the baseline's precharge and keeper energy (33.3 fJ against 54.4 fJ), so the stretch
+limit of 0.6 is missed by 0.011, after three recorded design attempts and two later fixes
+(doc/energy.rst). The redraw that put REV_B on met3 for the read energy cost 0.5 fJ of VDDB and
+moved the ratio from 0.604 to 0.611. On the whole column supplies the ratio is 0.764 (57.4 fJ
+against 75.1 fJ), because the read-path cut-off that saves energy on VDDB spends most
 of it on VDD. The review of the plan expected a ratio of 0.85 to 0.95 on the whole column.
 
 The March C- controller's bench (doc/march.rst) detected 24 of the 26 cell faults that it
@@ -150,14 +152,15 @@ cells (1,591.5 um² of cells on a 4,080 um² die), setup slack of 42.42 ns at th
 hold slack of 0.281 ns at the fast one.
 
 The planted faults were caught in the same run: the swapped precharge and keeper-switch gates
-(patched in the schematic and in the layout script) by read_energy at 1767 fJ, the keeper switch
-with its gate on VSS (also patched in both) by model_energy at 95.1 fJ, the March element run
+(patched in the schematic and in the layout script) by read_energy at 1776 fJ, the keeper switch
+with its gate on VSS (also patched in both) by model_energy at 105.1 fJ, the March element run
 in the wrong address order by march_bench at 66 failures, and the footer gate left unstrapped
 in the layout script by the LVS of signoff/leaves.toml.
 
 The crossings of the specification's ranges and the access mismatch runs are outside CI and are
-recorded in doc/crossings.rst. The read at fs_hot now costs 73.3 fJ (`make crossings
-CROSSING_BENCHES=energy JOBS=3`, commit e716acb), under the 80 fJ of the other 1.62 V corners.
+recorded in doc/crossings.rst. The read at fs_hot costs 81.0 fJ (`make crossings
+CROSSING_BENCHES=energy JOBS=1`, commit 3c35371), over the 80 fJ of the other 1.62 V corners, and
+stands on signoff/pending.
 The standby transient at fast_cold now finishes, with a shunt that mends ngspice's operating point
 there. The full array draws 5.9 nA at fast_cold and 2.8 nA at sf_cold, which meet both standby
 rows (`signoff sim crossings/lisrf.toml standby --corner fast_cold -j 1`, and the same at
@@ -165,10 +168,12 @@ sf_cold, commit fd73929). These figures print below 0.01 uA, so the standby benc
 current_ua as printed, without which `signoff sim` refuses them as seeming to lack their unit
 prefix.
 
-Run times in the ea795de run, on eight cores: the spec check of signoff/leaves.toml 3.9
-minutes, that of signoff/lisrf.toml 25.5 minutes and its faults check 3.6 minutes, the spec check
-of signoff/lisrf2r.toml 12.4 minutes and its faults check 1.6 minutes, and the whole CI run 48
-minutes (2869 s). The extracted periphery made LISRF's spec check 2.7 minutes longer than in the
+Run times in the 2b885c2 run, on eight cores: the spec check of signoff/leaves.toml 3.6
+minutes, that of signoff/lisrf.toml 22.7 minutes and its faults check 3.0 minutes, the spec check
+of signoff/lisrf2r.toml 7.7 minutes and its faults check 1.4 minutes, and the whole CI run 39
+minutes (2357 s). The clock bench with the 16 columns' loads took 198 s alone at fast_hot, against
+184 s before. In the ea795de run the same checks took 3.9, 25.5, 3.6, 12.4 and 1.6 minutes and
+the whole run 48 minutes (2869 s). The extracted periphery made LISRF's spec check 2.7 minutes longer than in the
 run of 57bd425 (22.8 minutes), and the drawn leaves' configuration, with its clock and decoder
 benches at three corners, adds 4 minutes. The clock, decoder and variant clock benches now run
 with KLU, which gave the same figures a quarter to a third faster, so the variant took 14.0
@@ -187,9 +192,11 @@ mV (sf_hot, the cba7dca run against the 435d993 run).
 
 ### Two-read variant
 
-Every row of signoff/lisrf2r.toml was met in the sign-off run above (`.ci/run` on a fresh clone
-of commit ea795de, SIGNOFF PASS), on the variant's schematic column with the estimated wire
-loads and bitline couplings of netlist/loads2r.spice. The variant's column and clock driver are
+In the sign-off run above (`.ci/run` on a fresh clone of commit 2b885c2) signoff/lisrf2r.toml
+ended in SIGNOFF OPEN. Every row was met but energy_per_port and model_energy_2r, which miss at
+84.1 fJ and stand on signoff/pending. Its benches hold the variant's schematic column with the
+estimated wire loads, bitline couplings and in-column PRE_B, REV_BA and REV_BB wiring of
+netlist/loads2r.spice. The variant's column and clock driver are
 not drawn and come from the schematic, while its decoders, latches and write drivers are
 LISRF's drawn leaves, extracted. The model rows compare model/lisrf2r.sv in
 Icarus with the access bench's deck, which the model bench (model2r) runs once a corner and
@@ -199,18 +206,18 @@ whose access, output hold, overlap and bitline capacitance it prints for the acc
 |---|---|---|---|---|
 | dual_read_function: bits read on both ports, different words, the same word and inverse data, beside writes of a third word | at least 18 | all five | 18 at every corner | dual_read2r |
 | dual_read_q_idle: Q high on an idle port or outside a read | 0 | all five | 0 | dual_read2r |
-| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 70.9 fJ (port A alone; port B alone 69.8, both 63.0 a port) | energy2r |
-| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.95 ns (slow_cold); 1.42 typical, 0.88 fast_hot, 3.74 fs_cold, 1.60 sf_hot | model2r (access deck) |
-| q_hold_2r | at least 0.5 ns | all five | 1.17 ns (fast_hot) to 2.28 ns (slow_cold) | model2r (access deck) |
+| energy_per_port: worse of one port reading a 1 beside the idle other and both ports reading a 1 of different words | at most 80 fJ | typical | 84.1 fJ (port B alone; port A alone 83.8, both 74.3 a port), missed | energy2r |
+| access_every_corner_2r: fourth of four reads of each port, worse of the other port reading a 1 and holding a 1 | at most 10 ns | all five | 3.94 ns (slow_cold); 1.42 typical, 0.88 fast_hot, 3.74 fs_cold, 1.61 sf_hot | model2r (access deck) |
+| q_hold_2r | at least 0.5 ns | all five | 1.23 ns (fast_hot) to 2.38 ns (slow_cold) | model2r (access deck) |
 | precharge_overlap_2r | 0 ns | all five | 0 ns | model2r (access deck) |
 | rbl_capacitance_2r: worse port, its bitline supply's charge over its swing | at most 18 fF | typical | 16.8 fF | model2r (access deck) |
-| model_agreement_2r: model access against the transistors, worse port | at most 15% | all five | 4.09% (fs_cold, port B; A 4.09); A/B 2.49/2.35 typical, 3.70/3.59 slow_cold, 2.07/2.07 fast_hot, 1.63/1.50 sf_hot | model2r, model against the transistors |
-| model_energy_2r: the model's read energy per port per read of a 1, worst of its three cases | at most 80 fJ | typical | 70.9 fJ (A alone; B alone 69.8, both 63.0 a port) | model2r, model from the energy deck |
+| model_agreement_2r: model access against the transistors, worse port | at most 15% | all five | 4.29% (fs_cold, port A; B 4.13); A/B 2.65/2.51 typical, 3.75/3.63 slow_cold, 2.65/2.65 fast_hot, 2.21/2.09 sf_hot | model2r, model against the transistors |
+| model_energy_2r: the model's read energy per port per read of a 1, worst of its three cases | at most 80 fJ | typical | 84.1 fJ (B alone; A alone 83.8, both 74.3 a port), missed | model2r, model from the energy deck |
 | noise_margin_2r: port A's 15 unselected wordlines, port B discharging | at least 300 mV | fast_hot | 918 mV | noise2r |
 | sense_margin_2r: both ports, 30 mismatch samples a corner | at least 150 mV | slow_cold, fs_cold, sf_hot | 187 mV (fs_cold, sample 20); worst at slow_cold 280, at sf_hot 261 | sense2r |
 | sense_margin_2r_nominal | at least 150 mV | typical, fast_hot | 441 and 530 mV | sense2r |
-| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.400 ns (write) and 0.451 ns (read), latch close at most 1.43 ns | clock2r |
-| precharge_off_margin_2r | at least 0 ns | all five | 0.216 ns (fast_hot) | clock2r |
+| clock rows on the variant's loads (function, measures, replica margins, latch close) | as LISRF's | all five | 0 errors, 0 missed measures; replica margins at least 0.399 ns (write) and 0.444 ns (read), latch close at most 1.46 ns | clock2r |
+| precharge_off_margin_2r | at least 0 ns | all five | 0.132 ns (fast_hot) | clock2r |
 
 The variant's smallest margin is the sense margin at fs_cold: one of 30 samples (sample 20)
 reads 187 mV, against 431 mV without mismatch (the nominal run of `signoff sim
@@ -313,12 +320,13 @@ by scripts/make_baseline_bitcell.py from the LISRF bitcell.
 ## Open items
 
 signoff/pending lists every open item with its reason, and CI prints it. It holds the missed
-stretch row energy_ratio (0.604 against 0.6 since the baseline bench uses the real clock driver),
-one tool item (the pattern benches that cannot run on the schematic column), and the variant's
-access tail with mismatch at fs_cold (10.84 ns in 1 of 30 samples), which no row takes. Every other row
-of the specification is built and met, the two-read variant's included, and the datasheet lists
-the same items. The variant's configuration took 14.0 minutes in the last CI run, against the plan's
-15 (see Results). Every leaf of LISRF is drawn and
+stretch row energy_ratio (0.611 against 0.6), one tool item (the pattern benches that cannot run
+on the schematic column), the variant's access tail with mismatch at fs_cold (10.84 ns in 1 of
+30 samples), which no row takes, the variant's read energy (energy_per_port and model_energy_2r,
+84.1 fJ against 80 fJ at typical, on estimates of its undrawn column), and the read at the fs_hot
+crossing (81.0 fJ against the 80 fJ of the other 1.62 V corners). Every other row of the
+specification is built and met, and the datasheet lists the same items. The variant's
+configuration took 9.1 minutes in the last CI run, against the plan's 15 (see Results). Every leaf of LISRF is drawn and
 extracted into its benches, but the leaves are not yet placed into one macro, so the macro's
 area, its LEF and a row on the whole extracted macro are still to come. The variant's column and
 clock driver are not drawn, so its rows hold them as schematics.

@@ -9,15 +9,15 @@ faces what it joins.
 
 | Leaf | Script | Size (um) | Pitch | Area, signoff (um²) | Wiring (fF) |
 |---|---|---|---|---|---|
-| column | layout/column.tcl | 6.43 by 36.21 | 6.43 um wide, rows at 1.70 um | 233.6 | 90.6 |
+| column | layout/column.tcl | 6.43 by 36.21 | 6.43 um wide, rows at 1.70 um | 233.6 | 90.4 |
 | row_decoder | layout/row_decoder.tcl | 13.75 by 36.62 | rows at 1.70 um | 508.4 | 157.0 |
 | write_driver | layout/write_driver.tcl | 6.43 by 4.64 | 6.43 um wide | 31.0 | 5.0 |
 | input_latch | layout/input_latch.tcl | 6.43 by 4.21 | 6.43 um wide | 28.4 | 6.3 |
-| clock_driver | layout/clock_driver.tcl | 13.20 by 16.49 | none | 217.6 | 38.2 |
+| clock_driver | layout/clock_driver.tcl | 13.20 by 16.49 | none | 217.6 | 38.1 |
 
 Area and wiring are signoff's figures (CELL.area_um2, which counts the implant layers that Magic
 adds to the GDS, and CELL.wiring_fF) from `signoff run signoff/leaves.toml` in the CI run on a
-fresh clone of commit ea795de, which ended in SIGNOFF PASS with DRC, LVS and extraction passed
+fresh clone of commit 2b885c2, which ended in SIGNOFF PASS with DRC, LVS and extraction passed
 for all five, every leaf's row met at its three corners and the column's footer fault caught by
 LVS. The size is Magic's bounding box. signoff/leaves.toml, of
 kind analog, holds every drawn leaf with one row on it alone, at typical, slow_cold and
@@ -129,25 +129,26 @@ estimates stay, because those wires cross the array.
 
 ### Results
 
-Every figure comes from the extracted column as drawn at commit e716acb, in the CI run on a fresh
-clone of commit cba7dca, whose layout is the same. Areas are from the script, and wiring from the
-extracted netlist of that run (build/signoff/lisrf/netlists/column.spice), where a net's figure
+Every figure comes from the extracted column as drawn at commit e7f0b1c, in the CI run on a fresh
+clone of commit 2b885c2, whose layout is the same. Areas are from the script, and wiring from the
+extracted netlist of that run (build/signoff/leaves/netlists/column.spice), where a net's figure
 counts every capacitor that touches it. The sense margins at the three corners are from `signoff
-run signoff/column.toml`, which ended in SIGNOFF PASS, and the rest from `signoff run
+run signoff/leaves.toml`, which ended in SIGNOFF PASS, and the rest from `signoff run
 signoff/lisrf.toml` in the same run.
 
 | Figure | Value |
 |---|---|
 | Bitcell area (pitch) | 10.93 um² (6.43 um by 1.70 um) |
 | Column area (Magic's bounding box) | 232.83 um² (6.43 um by 36.21 um) |
-| Wiring capacitance of the column | 90.5 fF |
-| Wiring capacitance on RBL | 6.43 fF |
-| Wiring capacitance on VS | 10.33 fF |
-| Wiring capacitance on FOOT and Q_B | 2.61 fF and 0.58 fF |
-| sense_margin, typical, slow_cold, fast_hot | 470, 380 and 583 mV |
-| sense_margin_every_corner, worst of 30 samples | 282 mV at sf_hot, 299 mV at slow_cold |
-| read_energy, typical | 68.3 fJ |
-| read_access, slow_cold | 3.30 ns |
+| Wiring capacitance of the column | 90.4 fF |
+| Wiring capacitance on RBL | 6.44 fF |
+| Wiring capacitance on VS | 10.38 fF |
+| Wiring capacitance on FOOT and Q_B | 2.61 fF and 0.59 fF |
+| Wiring capacitance on PRE_B and REV_B | 1.39 fF and 1.55 fF, 0.085 fF of it between them |
+| sense_margin, typical, slow_cold, fast_hot | 470, 379 and 586 mV |
+| sense_margin_every_corner, worst of 30 samples | 282 mV at sf_hot, 297 mV at slow_cold |
+| read_energy, typical | 78.3 fJ |
+| read_access, slow_cold | 3.55 ns |
 | noise_margin, fast_hot | 911 mV |
 
 The footer's fingers grew from 2 um to 4 um, so the column is 2 um taller than with the footer
@@ -428,7 +429,7 @@ CLK_LATE, PRE_B and REV_B estimates stay because those wires cross the array.
 | clock_driver.area_um2 | 217.6 um² (13.20 um by 16.49 um) |
 | clock_driver.wiring_fF | 38.2 fF, 24.6 fF of it on VSS and 20.9 fF on VDD (a capacitor between two nets counts on both) |
 | Wiring on R_WL, R_GATE_B, R_DET | 3.75, 4.87 and 1.23 fF |
-| Wiring on PRE_B, REV_B, CLK_LATE | 2.00, 1.73 and 3.67 fF |
+| Wiring on PRE_B, REV_B, CLK_LATE | 1.93, 1.42 and 3.67 fF, 0.40 fF of it between PRE_B and REV_B (REV_B on met3 at the right edge, CI run of 2b885c2) |
 
 Area and wiring come from `signoff run signoff/leaves.toml --only drc,lvs,pex` at commit
 92f055e, which drew the layout as it is now. The per-net figures add every capacitor that
