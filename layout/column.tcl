@@ -359,9 +359,9 @@ rect nwell 0.3 [expr {$yKeeperVdd + $dyLogic - 0.41}] 1.3 -0.5
 # the rest of the periphery routing is drawn in the local y of the logic
 set dy $dyLogic
 
-# PRE_B crosses the column on met1 and REV_B on met3. The two switch in
-# opposite directions at both clock edges, so side by side on met1 their
-# coupling was charged through twice the swing, 16 columns over.
+# PRE_B crosses the column on met1 and REV_B on met3, kept apart because
+# the two switch in opposite directions at both clock edges, which charges
+# any coupling between them through twice the swing in all 16 columns.
 rect m1 0 -3.25 $cell_width -3.11
 cut mcon 0.32 -3.18
 rect m1 0.175 -3.295 0.465 -3.065
