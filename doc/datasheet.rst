@@ -68,7 +68,9 @@ Ports
      - write data
    * - Q[15:0]
      - output
-     - read data. Low outside a read, and low through a read of a stored 0
+     - read data. Low outside a read, and low through a read of a stored 0. Access, output hold
+       and read energy are given with each Q driving one sky130_fd_sc_hd__dfxtp_1 D pin and no
+       wire.
    * - VDD, VSS
      - supply
      - 1.8 V supply and ground
