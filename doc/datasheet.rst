@@ -334,7 +334,7 @@ RBLB and VSB, and each port of a column has a precharge and keeper on a bitline 
 a footer with its own switch and a sense-restore stage. A read on one port therefore never cuts or
 resets the read path of the other. The clock driver (clock_driver2r) adds the footer enable REV_BB
 of port B and drives the precharge devices of both ports from PRE_B, and a second read decoder
-serves port B. The variant is signed off in its own configuration, signoff/lisrf2r.toml, at LISRF's
+serves port B. The variant is judged in its own configuration, signoff/lisrf2r.toml, at LISRF's
 five corners, and LISRF's cells, netlists and rows do not depend on it. The variant's own guide,
 "Two-read variant", describes its circuit and its wire estimates.
 

@@ -9,7 +9,7 @@ the same cycle is undefined on either port, as it is in LISRF.
 
 The variant is built from LISRF's leaf cells. Only the bitcell and the clock driver change, and
 each has a file of its own (cells/bitcell2r.sch, cells/clock_driver2r.sch). LISRF's cells,
-netlists, benches and rows are not touched by it, and it is signed off in its own configuration,
+netlists, benches and rows are not touched by it, and it is judged in its own configuration,
 signoff/lisrf2r.toml, at LISRF's five corners.
 
 Ports

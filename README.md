@@ -34,7 +34,7 @@ lisrf2r is a variant with a second read port on the same bitline scheme, beside 
 from its leaf cells (doc/lisrf2r.rst). Its bitcell has a second read stack on RWLB, RBLB and VSB,
 and each port of its column has a precharge and keeper on a bitline supply of its own, a footer
 with its own switch and a sense-restore. Both ports may read any words in one cycle, the same
-word included, beside a write of a third word. The variant is signed off in its own
+word included, beside a write of a third word. The variant is judged in its own
 configuration, signoff/lisrf2r.toml, and LISRF's cells, netlists and rows do not depend on it.
 
 ```
